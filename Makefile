@@ -22,10 +22,11 @@ all: signoff
 
 netlists: $(NETLISTS)
 
-# xschem exits 1 without a netlist where HOME has no .xschem folder.
+# xschem exits 1 without a netlist where HOME has no .xschem folder, and
+# comments out a top cell's .subckt line unless top_is_subckt is set.
 build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	@mkdir -p $(@D) $(HOME)/.xschem
-	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' \
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
 	    -o $(@D) -N $(@F) $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
 

@@ -1,0 +1,206 @@
+Gemthrow whole circuit: throws 1 to 4 routed in turn, break before make
+
+.include ../spice/gemthrow.spice
+
+* ------------------------------------------------------------------------------
+* Timing and tone
+* ------------------------------------------------------------------------------
+
+* The supply is up from the operating point and EN starts the pump. Reset
+* is released with throw 1 requested as the pump drops to slow mode, and
+* each later throw change happens in slow mode. Each throw gets a short tone
+* once its gates and the rail have settled, never while the arms move.
+.param t_en    = 100n
+.param t_fast  = 2.5u
+.param t_reset = 2.5u
+.param t_step  = 1.8u
+.param t_tone  = 1.5u
+.param t_edge  = 5n
+.param t_hold  = 25n
+.param t_end   = {t_reset + 4*t_step}
+
+* 0 dBm available from 50 ohm, so 0.632 V peak open circuit
+.param f_rf    = 1.9e9
+.param a_rf    = 0.632
+
+.csparam t_reset = {t_reset}
+.csparam t_step  = {t_step}
+.csparam t_tone  = {t_tone}
+.csparam t_edge  = {t_edge}
+.csparam t_end   = {t_end}
+.csparam a_rf    = {a_rf}
+
+* ------------------------------------------------------------------------------
+* Supplies
+* ------------------------------------------------------------------------------
+
+vdd    vdd     0  {vdd}
+vss    vss     0  0
+
+* ------------------------------------------------------------------------------
+* Control inputs
+* ------------------------------------------------------------------------------
+
+vclk   clk_src 0  pulse(0 {vdd} 50n 1n 1n 49n 100n)
+rclk   clk_src clk 100
+
+ven    en_src  0  pwl(0 0 {t_en} 0 {t_en+1n} {vdd})
+ren    en_src  en 1k
+
+vfast  fast_src 0 pwl(0 {vdd} {t_fast} {vdd} {t_fast+1n} 0)
+rfast  fast_src fast 1k
+
+vrst   rst_src 0  pwl(0 0 {t_reset} 0 {t_reset+1n} {vdd})
+rrst   rst_src rst_n 1k
+
+vten   ten_src 0  {vdd}
+rten   ten_src throw_en 1k
+
+* SEL = 00, 01, 10, 11 selects throws 1, 2, 3, 4
+vsel0  sel0_src 0 pwl(0 0 {t_reset+t_step} 0 {t_reset+t_step+1n} {vdd}
++                     {t_reset+2*t_step} {vdd} {t_reset+2*t_step+1n} 0
++                     {t_reset+3*t_step} 0 {t_reset+3*t_step+1n} {vdd})
+rsel0  sel0_src sel0 1k
+vsel1  sel1_src 0 pwl(0 0 {t_reset+2*t_step} 0 {t_reset+2*t_step+1n} {vdd})
+rsel1  sel1_src sel1 1k
+
+* ------------------------------------------------------------------------------
+* RF ports
+* ------------------------------------------------------------------------------
+
+* The tone is gated by a trapezoid per throw, so that the run steps at
+* 1.9 GHz only inside the four windows.
+venv   env 0 pwl(0 0
++  {t_reset+0*t_step+t_tone} 0 {t_reset+0*t_step+t_tone+t_edge} 1
++  {t_reset+0*t_step+t_tone+t_edge+t_hold} 1 {t_reset+0*t_step+t_tone+2*t_edge+t_hold} 0
++  {t_reset+1*t_step+t_tone} 0 {t_reset+1*t_step+t_tone+t_edge} 1
++  {t_reset+1*t_step+t_tone+t_edge+t_hold} 1 {t_reset+1*t_step+t_tone+2*t_edge+t_hold} 0
++  {t_reset+2*t_step+t_tone} 0 {t_reset+2*t_step+t_tone+t_edge} 1
++  {t_reset+2*t_step+t_tone+t_edge+t_hold} 1 {t_reset+2*t_step+t_tone+2*t_edge+t_hold} 0
++  {t_reset+3*t_step+t_tone} 0 {t_reset+3*t_step+t_tone+t_edge} 1
++  {t_reset+3*t_step+t_tone+t_edge+t_hold} 1 {t_reset+3*t_step+t_tone+2*t_edge+t_hold} 0)
+brf    rf_src 0 v = {a_rf}*v(env)*sin(2*pi*{f_rf}*time)
+rant   rf_src ant 50
+
+rrf1   rf1 vss 50
+rrf2   rf2 vss 50
+rrf3   rf3 vss 50
+rrf4   rf4 vss 50
+
+* ------------------------------------------------------------------------------
+* Device under test
+* ------------------------------------------------------------------------------
+
+xdut ant rf1 rf2 rf3 rf4 vdd vss clk en fast rst_n throw_en sel1 sel0 gemthrow
+
+.control
+set num_threads=1
+save v(rf1) v(rf2) v(rf3) v(rf4) v(xdut.vneg)
++ v(xdut.xcore.xs1.g1) v(xdut.xcore.xs1.g2) v(xdut.xcore.xs1.g3) v(xdut.xcore.xs1.g4)
++ v(xdut.xcore.xs2.g1) v(xdut.xcore.xs2.g2) v(xdut.xcore.xs2.g3) v(xdut.xcore.xs2.g4)
++ v(xdut.xcore.xs3.g1) v(xdut.xcore.xs3.g2) v(xdut.xcore.xs3.g3) v(xdut.xcore.xs3.g4)
++ v(xdut.xcore.xs4.g1) v(xdut.xcore.xs4.g2) v(xdut.xcore.xs4.g3) v(xdut.xcore.xs4.g4)
++ v(xdut.xcore.xs1.n1) v(xdut.xcore.xs1.n2) v(xdut.xcore.xs1.n3) v(xdut.rf1_core)
++ v(xdut.xcore.xs2.n1) v(xdut.xcore.xs2.n2) v(xdut.xcore.xs2.n3) v(xdut.rf2_core)
++ v(xdut.xcore.xs3.n1) v(xdut.xcore.xs3.n2) v(xdut.xcore.xs3.n3) v(xdut.rf3_core)
++ v(xdut.xcore.xs4.n1) v(xdut.xcore.xs4.n2) v(xdut.xcore.xs4.n3) v(xdut.rf4_core)
+tran 0.5n $&t_end 0 5n
+
+* ------------------------------------------------------------------------------
+* Series arms above threshold
+* ------------------------------------------------------------------------------
+
+* An arm conducts only when every FET in its stack does, so it counts as on
+* while all four gate-to-source voltages (source toward the throw) are above
+* 0.4 V.
+let on1 = ((v(xdut.xcore.xs1.g1) - v(xdut.xcore.xs1.n1)) gt 0.4) * ((v(xdut.xcore.xs1.g2) - v(xdut.xcore.xs1.n2)) gt 0.4) * ((v(xdut.xcore.xs1.g3) - v(xdut.xcore.xs1.n3)) gt 0.4) * ((v(xdut.xcore.xs1.g4) - v(xdut.rf1_core)) gt 0.4)
+let on2 = ((v(xdut.xcore.xs2.g1) - v(xdut.xcore.xs2.n1)) gt 0.4) * ((v(xdut.xcore.xs2.g2) - v(xdut.xcore.xs2.n2)) gt 0.4) * ((v(xdut.xcore.xs2.g3) - v(xdut.xcore.xs2.n3)) gt 0.4) * ((v(xdut.xcore.xs2.g4) - v(xdut.rf2_core)) gt 0.4)
+let on3 = ((v(xdut.xcore.xs3.g1) - v(xdut.xcore.xs3.n1)) gt 0.4) * ((v(xdut.xcore.xs3.g2) - v(xdut.xcore.xs3.n2)) gt 0.4) * ((v(xdut.xcore.xs3.g3) - v(xdut.xcore.xs3.n3)) gt 0.4) * ((v(xdut.xcore.xs3.g4) - v(xdut.rf3_core)) gt 0.4)
+let on4 = ((v(xdut.xcore.xs4.g1) - v(xdut.xcore.xs4.n1)) gt 0.4) * ((v(xdut.xcore.xs4.g2) - v(xdut.xcore.xs4.n2)) gt 0.4) * ((v(xdut.xcore.xs4.g3) - v(xdut.xcore.xs4.n3)) gt 0.4) * ((v(xdut.xcore.xs4.g4) - v(xdut.rf4_core)) gt 0.4)
+let overlap = (on1 + on2 + on3 + on4) gt 1.5
+let arms_on = on1 + on2 + on3 + on4
+
+* ------------------------------------------------------------------------------
+* Per throw: overlap during the change, tone at every throw
+* ------------------------------------------------------------------------------
+
+let v_avail = a_rf/2/sqrt(2)
+let routed = 0
+let worst_rejection = 1000
+let worst_overlap = 0
+let worst_vneg = -10
+let worst_gap = 1
+let losses = vector(4)
+let throw = 1
+while throw le 4
+  let t_change = t_reset + (throw - 1)*t_step
+  let t_tone_on = t_change + t_tone
+  let t_read = t_tone_on + t_edge + 10n
+  let t_read_end = t_read + 10n
+  let t_check = t_tone_on - 10n
+
+  meas tran overlap_s integ overlap from=$&t_change to=$&t_tone_on
+  meas tran armcount find arms_on at=$&t_check
+  meas tran vneg_now find v(xdut.vneg) at=$&t_check
+  meas tran rms1 rms v(rf1) from=$&t_read to=$&t_read_end
+  meas tran rms2 rms v(rf2) from=$&t_read to=$&t_read_end
+  meas tran rms3 rms v(rf3) from=$&t_read to=$&t_read_end
+  meas tran rms4 rms v(rf4) from=$&t_read to=$&t_read_end
+
+  let levels = vector(4)
+  let levels[0] = rms1
+  let levels[1] = rms2
+  let levels[2] = rms3
+  let levels[3] = rms4
+  let wanted = levels[throw - 1]
+  let levels[throw - 1] = 0
+  let leak = vecmax(levels)
+  let loss = 20*log10(v_avail/wanted)
+  let rejection = 20*log10(wanted/leak)
+  let overlap_ns = overlap_s*1e9
+  let losses[throw - 1] = loss
+
+  if rejection lt worst_rejection
+    let worst_rejection = rejection
+  end
+  if overlap_ns gt worst_overlap
+    let worst_overlap = overlap_ns
+  end
+  if vneg_now gt worst_vneg
+    let worst_vneg = vneg_now
+  end
+
+  * break-to-make gap, from the old arm leaving threshold to the new one reaching it
+  if throw gt 1
+    let previous = throw - 1
+    meas tran t_off when on$&previous=0.5 fall=1 td=$&t_change
+    meas tran t_on  when on$&throw=0.5    rise=1 td=$&t_change
+    let gap = t_on - t_off
+    if gap lt worst_gap
+      let worst_gap = gap
+    end
+  end
+  if (loss lt 3) and (rejection ge 20) and (overlap_ns eq 0) and (armcount eq 1)
+    let routed = routed + 1
+  end
+  echo "throw $&throw: loss $&loss dB, rejection $&rejection dB, overlap $&overlap_ns ns, arms on $&armcount, vneg $&vneg_now V"
+  let throw = throw + 1
+end
+
+let loss_rf1_db = losses[0]
+let loss_rf2_db = losses[1]
+let loss_rf3_db = losses[2]
+let loss_rf4_db = losses[3]
+echo "routed_throws = $&routed"
+echo "loss_rf1_db = $&loss_rf1_db"
+echo "loss_rf2_db = $&loss_rf2_db"
+echo "loss_rf3_db = $&loss_rf3_db"
+echo "loss_rf4_db = $&loss_rf4_db"
+echo "rejection_db = $&worst_rejection"
+echo "series_overlap_ns = $&worst_overlap"
+let series_gap_ns = worst_gap*1e9
+echo "series_gap_ns = $&series_gap_ns"
+echo "vneg_at_tone_v = $&worst_vneg"
+.endc
+
+.end

@@ -1,0 +1,81 @@
+* ------------------------------------------------------------------------------
+* gemthrow.spice    Gemthrow SP4T switch with negative-rail controller
+* ------------------------------------------------------------------------------
+
+.include sw_core.spice
+.include sw_wells.spice
+.include wires.spice
+.include cp_slice.spice
+.include cp_clock.spice
+.include vneg_sense.spice
+.include neg_level_shifter.spice
+.include throw_control.spice
+
+.subckt gemthrow ANT RF1 RF2 RF3 RF4 VDD VSS CLK EN FAST RST_N THROW_EN SEL1 SEL0
+
+* ------------------------------------------------------------------------------
+* Switch core
+* ------------------------------------------------------------------------------
+
+xwire ANT ant_core RF1 rf1_core RF2 rf2_core RF3 rf3_core RF4 rf4_core VSS wires
+xcore ant_core rf1_core rf2_core rf3_core rf4_core gs1 gs2 gs3 gs4 gh1 gh2 gh3 gh4 VDD VSS ws1 bs1_1
++ bs1_2 bs1_3 bs1_4 ws2 bs2_1 bs2_2 bs2_3 bs2_4 ws3 bs3_1 bs3_2 bs3_3 bs3_4 ws4 bs4_1 bs4_2 bs4_3
++ bs4_4 wh1 bh1_1 bh1_2 bh1_3 bh1_4 wh2 bh2_1 bh2_2 bh2_3 bh2_4 wh3 bh3_1 bh3_2 bh3_3 bh3_4 wh4
++ bh4_1 bh4_2 bh4_3 bh4_4 sw_core
+
+* Well junctions sit above the core so that the drawn core can replace its
+* overlap capacitance with them.
+xwells VSS ws1 bs1_1 bs1_2 bs1_3 bs1_4 ws2 bs2_1 bs2_2 bs2_3 bs2_4 ws3 bs3_1 bs3_2 bs3_3 bs3_4 ws4
++ bs4_1 bs4_2 bs4_3 bs4_4 wh1 bh1_1 bh1_2 bh1_3 bh1_4 wh2 bh2_1 bh2_2 bh2_3 bh2_4 wh3 bh3_1 bh3_2
++ bh3_3 bh3_4 wh4 bh4_1 bh4_2 bh4_3 bh4_4 sw_wells
+
+* ------------------------------------------------------------------------------
+* Arm drivers
+* ------------------------------------------------------------------------------
+
+xlss1 ctl_s1 gs1 gsb1 VDD vneg VSS neg_level_shifter
+xlss2 ctl_s2 gs2 gsb2 VDD vneg VSS neg_level_shifter
+xlss3 ctl_s3 gs3 gsb3 VDD vneg VSS neg_level_shifter
+xlss4 ctl_s4 gs4 gsb4 VDD vneg VSS neg_level_shifter
+xlsh1 ctl_h1 gh1 ghb1 VDD vneg VSS neg_level_shifter
+xlsh2 ctl_h2 gh2 ghb2 VDD vneg VSS neg_level_shifter
+xlsh3 ctl_h3 gh3 ghb3 VDD vneg VSS neg_level_shifter
+xlsh4 ctl_h4 gh4 ghb4 VDD vneg VSS neg_level_shifter
+
+* ------------------------------------------------------------------------------
+* Negative rail
+* ------------------------------------------------------------------------------
+
+xclock CLK EN FAST pump VDD VSS pa0 pb0 pa1 pb1 pa2 pb2 pa3 pb3 cp_clock
+xpump0 vneg pa0 pb0 VDD VSS cp_slice
+xpump1 vneg pa1 pb1 VDD VSS cp_slice
+xpump2 vneg pa2 pb2 VDD VSS cp_slice
+xpump3 vneg pa3 pb3 VDD VSS cp_slice
+xsense CLK EN vneg pump VDD VSS vneg_sense
+
+* C_OUT, 100 pF in 16 plates of 56 x 56 um
+xcout1  vneg VSS sky130_fd_pr__cap_mim_m3_1 w=56 l=56
+xcout2  vneg VSS sky130_fd_pr__cap_mim_m3_1 w=56 l=56
+xcout3  vneg VSS sky130_fd_pr__cap_mim_m3_1 w=56 l=56
+xcout4  vneg VSS sky130_fd_pr__cap_mim_m3_1 w=56 l=56
+xcout5  vneg VSS sky130_fd_pr__cap_mim_m3_1 w=56 l=56
+xcout6  vneg VSS sky130_fd_pr__cap_mim_m3_1 w=56 l=56
+xcout7  vneg VSS sky130_fd_pr__cap_mim_m3_1 w=56 l=56
+xcout8  vneg VSS sky130_fd_pr__cap_mim_m3_1 w=56 l=56
+xcout9  vneg VSS sky130_fd_pr__cap_mim_m3_1 w=56 l=56
+xcout10 vneg VSS sky130_fd_pr__cap_mim_m3_1 w=56 l=56
+xcout11 vneg VSS sky130_fd_pr__cap_mim_m3_1 w=56 l=56
+xcout12 vneg VSS sky130_fd_pr__cap_mim_m3_1 w=56 l=56
+xcout13 vneg VSS sky130_fd_pr__cap_mim_m3_1 w=56 l=56
+xcout14 vneg VSS sky130_fd_pr__cap_mim_m3_1 w=56 l=56
+xcout15 vneg VSS sky130_fd_pr__cap_mim_m3_1 w=56 l=56
+xcout16 vneg VSS sky130_fd_pr__cap_mim_m3_1 w=56 l=56
+
+* ------------------------------------------------------------------------------
+* Throw sequencer
+* ------------------------------------------------------------------------------
+
+xcontrol CLK RST_N THROW_EN SEL1 SEL0 ctl_s1 ctl_s2 ctl_s3 ctl_s4 ctl_h1 ctl_h2 ctl_h3 ctl_h4 VDD VSS
++ throw_control
+
+.ends gemthrow

@@ -1,0 +1,113 @@
+* ----------------------------------------------------------------------------
+* sw_wells.spice    Well junctions of the eight switch arms
+* ----------------------------------------------------------------------------
+
+.include junctions.spice
+
+.subckt sw_wells VSS WS1 BS1_1 BS1_2 BS1_3 BS1_4 WS2 BS2_1 BS2_2 BS2_3 BS2_4 WS3 BS3_1 BS3_2 BS3_3
++ BS3_4 WS4 BS4_1 BS4_2 BS4_3 BS4_4 WH1 BH1_1 BH1_2 BH1_3 BH1_4 WH2 BH2_1 BH2_2 BH2_3 BH2_4 WH3
++ BH3_1 BH3_2 BH3_3 BH3_4 WH4 BH4_1 BH4_2 BH4_3 BH4_4 wseries=520
+
+* ----------------------------------------------------------------------------
+* Drawn well sizes
+* ----------------------------------------------------------------------------
+
+* Each FET is folded into two rows of 5 um fingers at 0.44 um pitch, with a
+* 1.5 um tap ring inside its p-well. Four p-wells sit in one deep n-well with
+* 3 um n-well walls and a 2 um margin. wseries must equal the series arm's own
+* wfet; it is a parameter here only so that the width sweep can follow it.
+
+.param lpws  = {wseries/10*0.44 + 3.29}   $ 26.17 um at 520 um
+.param hpws  = 14.5
+.param apws  = {lpws*hpws}                $ 379.5 um2
+.param ppws  = {2*(lpws + hpws)}          $ 81.34 um
+.param adns  = {(4*lpws + 13)*(hpws + 4)} $ 117.68 x 18.5 um, 2177.1 um2
+.param pdns  = {2*(4*lpws + 13 + hpws + 4)}  $ 272.36 um
+
+* Shunt FETs, 80 um in one row of 16 fingers
+.param apwh  = 82.64    $ 10.33 x 8.0 um
+.param ppwh  = 36.66
+.param adnh  = 651.84   $ 54.32 x 12.0 um
+.param pdnh  = 132.64
+
+* ----------------------------------------------------------------------------
+* Series arm 1
+* ----------------------------------------------------------------------------
+
+xdpws1_1 BS1_1   WS1  well_pw2dn area={apws} perim={ppws}
+xdpws1_2 BS1_2   WS1  well_pw2dn area={apws} perim={ppws}
+xdpws1_3 BS1_3   WS1  well_pw2dn area={apws} perim={ppws}
+xdpws1_4 BS1_4   WS1  well_pw2dn area={apws} perim={ppws}
+xddns1   VSS     WS1  well_ps2dn area={adns} perim={pdns}
+
+* ----------------------------------------------------------------------------
+* Series arm 2
+* ----------------------------------------------------------------------------
+
+xdpws2_1 BS2_1   WS2  well_pw2dn area={apws} perim={ppws}
+xdpws2_2 BS2_2   WS2  well_pw2dn area={apws} perim={ppws}
+xdpws2_3 BS2_3   WS2  well_pw2dn area={apws} perim={ppws}
+xdpws2_4 BS2_4   WS2  well_pw2dn area={apws} perim={ppws}
+xddns2   VSS     WS2  well_ps2dn area={adns} perim={pdns}
+
+* ----------------------------------------------------------------------------
+* Series arm 3
+* ----------------------------------------------------------------------------
+
+xdpws3_1 BS3_1   WS3  well_pw2dn area={apws} perim={ppws}
+xdpws3_2 BS3_2   WS3  well_pw2dn area={apws} perim={ppws}
+xdpws3_3 BS3_3   WS3  well_pw2dn area={apws} perim={ppws}
+xdpws3_4 BS3_4   WS3  well_pw2dn area={apws} perim={ppws}
+xddns3   VSS     WS3  well_ps2dn area={adns} perim={pdns}
+
+* ----------------------------------------------------------------------------
+* Series arm 4
+* ----------------------------------------------------------------------------
+
+xdpws4_1 BS4_1   WS4  well_pw2dn area={apws} perim={ppws}
+xdpws4_2 BS4_2   WS4  well_pw2dn area={apws} perim={ppws}
+xdpws4_3 BS4_3   WS4  well_pw2dn area={apws} perim={ppws}
+xdpws4_4 BS4_4   WS4  well_pw2dn area={apws} perim={ppws}
+xddns4   VSS     WS4  well_ps2dn area={adns} perim={pdns}
+
+* ----------------------------------------------------------------------------
+* Shunt arm 1
+* ----------------------------------------------------------------------------
+
+xdpwh1_1 BH1_1   WH1  well_pw2dn area={apwh} perim={ppwh}
+xdpwh1_2 BH1_2   WH1  well_pw2dn area={apwh} perim={ppwh}
+xdpwh1_3 BH1_3   WH1  well_pw2dn area={apwh} perim={ppwh}
+xdpwh1_4 BH1_4   WH1  well_pw2dn area={apwh} perim={ppwh}
+xddnh1   VSS     WH1  well_ps2dn area={adnh} perim={pdnh}
+
+* ----------------------------------------------------------------------------
+* Shunt arm 2
+* ----------------------------------------------------------------------------
+
+xdpwh2_1 BH2_1   WH2  well_pw2dn area={apwh} perim={ppwh}
+xdpwh2_2 BH2_2   WH2  well_pw2dn area={apwh} perim={ppwh}
+xdpwh2_3 BH2_3   WH2  well_pw2dn area={apwh} perim={ppwh}
+xdpwh2_4 BH2_4   WH2  well_pw2dn area={apwh} perim={ppwh}
+xddnh2   VSS     WH2  well_ps2dn area={adnh} perim={pdnh}
+
+* ----------------------------------------------------------------------------
+* Shunt arm 3
+* ----------------------------------------------------------------------------
+
+xdpwh3_1 BH3_1   WH3  well_pw2dn area={apwh} perim={ppwh}
+xdpwh3_2 BH3_2   WH3  well_pw2dn area={apwh} perim={ppwh}
+xdpwh3_3 BH3_3   WH3  well_pw2dn area={apwh} perim={ppwh}
+xdpwh3_4 BH3_4   WH3  well_pw2dn area={apwh} perim={ppwh}
+xddnh3   VSS     WH3  well_ps2dn area={adnh} perim={pdnh}
+
+* ----------------------------------------------------------------------------
+* Shunt arm 4
+* ----------------------------------------------------------------------------
+
+xdpwh4_1 BH4_1   WH4  well_pw2dn area={apwh} perim={ppwh}
+xdpwh4_2 BH4_2   WH4  well_pw2dn area={apwh} perim={ppwh}
+xdpwh4_3 BH4_3   WH4  well_pw2dn area={apwh} perim={ppwh}
+xdpwh4_4 BH4_4   WH4  well_pw2dn area={apwh} perim={ppwh}
+xddnh4   VSS     WH4  well_ps2dn area={adnh} perim={pdnh}
+
+.ends sw_wells

@@ -1,0 +1,95 @@
+* ----------------------------------------------------------------------------
+* vneg_sense.spice    VNEG divider and clocked comparator
+* ----------------------------------------------------------------------------
+
+.subckt vneg_sense_inv in out vdd vss wn=0.42 wp=0.84
+xn out in vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)} nrd={0.29/wn} nrs={0.29/wn}
+xp out in vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)} nrd={0.29/wp} nrs={0.29/wp}
+.ends vneg_sense_inv
+
+.subckt vneg_sense_nor2 a b out vdd vss
+xna out a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905
+xnb out b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905
+xpa mid a vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nrd=0.2302 nrs=0.2302
+xpb out b mid vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nrd=0.2302 nrs=0.2302
+.ends vneg_sense_nor2
+
+.subckt vneg_sense CLK EN VNEG PUMP VDD VSS
+
+* ------------------------------------------------------------------------------
+* Divider
+* ------------------------------------------------------------------------------
+
+* The divider is fed from EN, so that a disabled rail is pulled to VSS and
+* not towards VDD, where it would turn every off arm on.
+xenin EN enb VDD VSS vneg_sense_inv
+xentop enb top VDD VSS vneg_sense_inv wn=0.42 wp=1
+
+* Eight equal units of 300 kohm, five above the midpoint and three below, put
+* the midpoint at VSS when VNEG = -0.6 VDD. 2.4 Mohm draws 1.2 uA at 1.8 V.
+xrtop1 top top1 VSS sky130_fd_pr__res_high_po w=0.35 l=323
+xrtop2 top1 top2 VSS sky130_fd_pr__res_high_po w=0.35 l=323
+xrtop3 top2 top3 VSS sky130_fd_pr__res_high_po w=0.35 l=323
+xrtop4 top3 top4 VSS sky130_fd_pr__res_high_po w=0.35 l=323
+xrtop5 top4 mid VSS sky130_fd_pr__res_high_po w=0.35 l=323
+xrbot1 mid bot1 VSS sky130_fd_pr__res_high_po w=0.35 l=323
+xrbot2 bot1 bot2 VSS sky130_fd_pr__res_high_po w=0.35 l=323
+xrbot3 bot2 VNEG VSS sky130_fd_pr__res_high_po w=0.35 l=323
+
+* Speed-up capacitors in the same 5:3 ratio, 150 fF units. The 1.2 pF on the
+* midpoint absorbs the comparator's kickback, which is about 6 fC a decision
+* and would otherwise move the 560 kohm midpoint by tens of mV.
+xctop1 mid top sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
+xctop2 mid top sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
+xctop3 mid top sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
+xcbot1 mid VNEG sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
+xcbot2 mid VNEG sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
+xcbot3 mid VNEG sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
+xcbot4 mid VNEG sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
+xcbot5 mid VNEG sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
+
+* ------------------------------------------------------------------------------
+* Clock buffer
+* ------------------------------------------------------------------------------
+
+xckin CLK clkn VDD VSS vneg_sense_inv
+xck clkn ck VDD VSS vneg_sense_inv wn=0.84 wp=1.68
+
+* ------------------------------------------------------------------------------
+* Comparator
+* ------------------------------------------------------------------------------
+
+* PMOS-input StrongARM latch, since the midpoint sits at VSS. It resets
+* while CLK is high and decides on the falling edge. cp_clock toggles the
+* slices on the rising edge, half a period later.
+xtail tail ck VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+
+* long input pair for offset; inm sees the midpoint
+xinm xdn mid tail VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+xinp xup VSS tail VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+
+* regeneration
+xlpdn dn up xdn VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xlpup up dn xup VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xlndn dn up VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58
+xlnup up dn VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58
+
+* reset
+xrsxdn xdn ck VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905
+xrsxup xup ck VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905
+xrsdn dn ck VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905
+xrsup up ck VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905
+
+* ------------------------------------------------------------------------------
+* Output latch
+* ------------------------------------------------------------------------------
+
+* up wins while the midpoint is above VSS, which asks for a pump cycle.
+* Both outputs rest low during reset, so the NOR latch holds PUMP until
+* the next decision.
+xset dn qb q VDD VSS vneg_sense_nor2
+xclr up q qb VDD VSS vneg_sense_nor2
+xout q qn VDD VSS vneg_sense_inv
+xpump qn PUMP VDD VSS vneg_sense_inv wn=0.84 wp=1.68
+
+.ends vneg_sense
