@@ -19,17 +19,18 @@ vclk   clk_src  0     pulse(0 {vdd} 50n 1n 1n 49n 100n)
 rclk   clk_src  clk   100
 ren    vdd      en    100
 rfast  fast     0     100
-rrst   rst_n    0     100
-rthr   thr      0     100
-rsel1  sel1     0     100
-rsel0  sel0     0     100
 
 * ------------------------------------------------------------------------------
 * Device under test
 * ------------------------------------------------------------------------------
 
 .include ../spice/gemthrow.spice
-xdut ant rf1 rf2 rf3 rf4 vdd 0 clk en fast rst_n thr sel1 sel0 gemthrow
+xdut ant rf1 rf2 rf3 rf4 vdd 0 clk en fast ctl_off ctl_off ctl_off ctl_off ctl_on ctl_on ctl_on ctl_on
++ gemthrow
+
+* The sequencer's reset state: every series arm off, every shunt arm on
+rctloff ctl_off 0   1k
+rctlon  vdd     ctl_on 1k
 
 * Start just below the regulated level, so that the loop takes over within
 * a microsecond instead of pumping up from 0 V

@@ -10,28 +10,32 @@ Gemthrow sparams: S-parameters of the switch core, every throw
 * ----------------------------------------------------------------------------
 
 * The whole circuit wakes in fast mode, drops to slow mode, and goes from
-* reset (every series arm off, every shunt arm on) to throw 1, break before
-* make. Its gate and body levels at the end set the AC runs below.
+* the reset state (every series arm off, every shunt arm on) to throw 1,
+* break before make. Its gate and body levels at the end set the AC runs
+* below.
 
-xdut tant trf1 trf2 trf3 trf4 vdd 0 clk ten tfast trst_n tthrow tsel1 tsel0 gemthrow
+xdut tant trf1 trf2 trf3 trf4 vdd 0 clk ten tfast tcs1 tcs_off tcs_off tcs_off tch1 tch_on tch_on tch_on
++ gemthrow
 rtant tant 0 50
 rtrf1 trf1 0 50
 rtrf2 trf2 0 50
 rtrf3 trf3 0 50
 rtrf4 trf4 0 50
 
-vclk   tclk_src   0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
-rclk   tclk_src   clk 100
-ven    ten_src    0 pwl(0 0 100n 0 101n {vdd})
-ren    ten_src    ten 1k
-vfast  tfast_src  0 pwl(0 {vdd} 2.5u {vdd} 2.501u 0)
-rfast  tfast_src  tfast 1k
-vrst   trst_src   0 pwl(0 0 2.5u 0 2.501u {vdd})
-rrst   trst_src   trst_n 1k
-vthrow tthrow_src 0 {vdd}
-rthrow tthrow_src tthrow 1k
-rsel1  tsel1 0 1k
-rsel0  tsel0 0 1k
+vclk   tclk_src  0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
+rclk   tclk_src  clk 100
+ven    ten_src   0 pwl(0 0 100n 0 101n {vdd})
+ren    ten_src   ten 1k
+vfast  tfast_src 0 pwl(0 {vdd} 2.5u {vdd} 2.501u 0)
+rfast  tfast_src tfast 1k
+
+* Control lines as the sequencer drives them, with its dead time of 300 ns
+vcs1   tcs1_src  0 pwl(0 0 3.3u 0 3.301u {vdd})
+rcs1   tcs1_src  tcs1 1k
+vch1   tch1_src  0 pwl(0 {vdd} 3u {vdd} 3.001u 0)
+rch1   tch1_src  tch1 1k
+rcsoff tcs_off   0 1k
+rchon  vdd       tch_on 1k
 
 * ----------------------------------------------------------------------------
 * Device under test, AC

@@ -1,6 +1,7 @@
 Gemthrow whole circuit: throws 1 to 4 routed in turn, break before make
 
 .include ../spice/gemthrow.spice
+.include ../spice/throw_control.spice
 
 * ------------------------------------------------------------------------------
 * Timing and tone
@@ -91,7 +92,10 @@ rrf4   rf4 vss 50
 * Device under test
 * ------------------------------------------------------------------------------
 
-xdut ant rf1 rf2 rf3 rf4 vdd vss clk en fast rst_n throw_en sel1 sel0 gemthrow
+xdut ant rf1 rf2 rf3 rf4 vdd vss clk en fast ctl_s1 ctl_s2 ctl_s3 ctl_s4 ctl_h1 ctl_h2 ctl_h3 ctl_h4
++ gemthrow
+xcontrol clk rst_n throw_en sel1 sel0 ctl_s1 ctl_s2 ctl_s3 ctl_s4 ctl_h1 ctl_h2 ctl_h3 ctl_h4 vdd vss
++ throw_control
 
 .control
 set num_threads=1

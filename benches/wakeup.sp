@@ -22,22 +22,17 @@ ren    en_src   en    100
 vfast  fast_src 0     {vdd}
 rfast  fast_src fast  100
 
-* Reset holds every series arm off and every shunt arm on
-vrst   rst_src  0     0
-rrst   rst_src  rst_n 100
-vthr   thr_src  0     0
-rthr   thr_src  thr   100
-vsel1  sel1_src 0     0
-rsel1  sel1_src sel1  100
-vsel0  sel0_src 0     0
-rsel0  sel0_src sel0  100
-
 * ------------------------------------------------------------------------------
 * Device under test
 * ------------------------------------------------------------------------------
 
 .include ../spice/gemthrow.spice
-xdut ant rf1 rf2 rf3 rf4 vdd 0 clk en fast rst_n thr sel1 sel0 gemthrow
+xdut ant rf1 rf2 rf3 rf4 vdd 0 clk en fast ctl_off ctl_off ctl_off ctl_off ctl_on ctl_on ctl_on ctl_on
++ gemthrow
+
+* The sequencer's reset state: every series arm off, every shunt arm on
+rctloff ctl_off 0   1k
+rctlon  vdd     ctl_on 1k
 
 * Starting level of the rail, stepped below
 .param vstart=0

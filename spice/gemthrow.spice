@@ -9,9 +9,9 @@
 .include cp_clock.spice
 .include vneg_sense.spice
 .include neg_level_shifter.spice
-.include throw_control.spice
 
-.subckt gemthrow ANT RF1 RF2 RF3 RF4 VDD VSS CLK EN FAST RST_N THROW_EN SEL1 SEL0
+.subckt gemthrow ANT RF1 RF2 RF3 RF4 VDD VSS CLK EN FAST CTL_S1 CTL_S2 CTL_S3 CTL_S4 CTL_H1 CTL_H2
++ CTL_H3 CTL_H4
 
 * ------------------------------------------------------------------------------
 * Switch core
@@ -33,14 +33,14 @@ xwells VSS ws1 bs1_1 bs1_2 bs1_3 bs1_4 ws2 bs2_1 bs2_2 bs2_3 bs2_4 ws3 bs3_1 bs3
 * Arm drivers
 * ------------------------------------------------------------------------------
 
-xlss1 ctl_s1 gs1 gsb1 VDD vneg VSS neg_level_shifter
-xlss2 ctl_s2 gs2 gsb2 VDD vneg VSS neg_level_shifter
-xlss3 ctl_s3 gs3 gsb3 VDD vneg VSS neg_level_shifter
-xlss4 ctl_s4 gs4 gsb4 VDD vneg VSS neg_level_shifter
-xlsh1 ctl_h1 gh1 ghb1 VDD vneg VSS neg_level_shifter
-xlsh2 ctl_h2 gh2 ghb2 VDD vneg VSS neg_level_shifter
-xlsh3 ctl_h3 gh3 ghb3 VDD vneg VSS neg_level_shifter
-xlsh4 ctl_h4 gh4 ghb4 VDD vneg VSS neg_level_shifter
+xlss1 CTL_S1 gs1 gsb1 VDD vneg VSS neg_level_shifter
+xlss2 CTL_S2 gs2 gsb2 VDD vneg VSS neg_level_shifter
+xlss3 CTL_S3 gs3 gsb3 VDD vneg VSS neg_level_shifter
+xlss4 CTL_S4 gs4 gsb4 VDD vneg VSS neg_level_shifter
+xlsh1 CTL_H1 gh1 ghb1 VDD vneg VSS neg_level_shifter
+xlsh2 CTL_H2 gh2 ghb2 VDD vneg VSS neg_level_shifter
+xlsh3 CTL_H3 gh3 ghb3 VDD vneg VSS neg_level_shifter
+xlsh4 CTL_H4 gh4 ghb4 VDD vneg VSS neg_level_shifter
 
 * ------------------------------------------------------------------------------
 * Negative rail
@@ -70,12 +70,5 @@ xcout13 vneg VSS sky130_fd_pr__cap_mim_m3_1 w=56 l=56
 xcout14 vneg VSS sky130_fd_pr__cap_mim_m3_1 w=56 l=56
 xcout15 vneg VSS sky130_fd_pr__cap_mim_m3_1 w=56 l=56
 xcout16 vneg VSS sky130_fd_pr__cap_mim_m3_1 w=56 l=56
-
-* ------------------------------------------------------------------------------
-* Throw sequencer
-* ------------------------------------------------------------------------------
-
-xcontrol CLK RST_N THROW_EN SEL1 SEL0 ctl_s1 ctl_s2 ctl_s3 ctl_s4 ctl_h1 ctl_h2 ctl_h3 ctl_h4 VDD VSS
-+ throw_control
 
 .ends gemthrow

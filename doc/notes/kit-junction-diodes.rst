@@ -34,10 +34,15 @@ plain ngspice library carries 981 and 900 for the same cards, and a
 3. Fix
 ------
 
-* The arm body diodes pass ``rs_int=981``, the parameter that the kit's own
-  ``pw2nd_05v5`` subcircuit exposes (its ESD wrappers pass ``rs_int`` too).
-  ``rs_int=0`` also cleared the operating point but stopped the wake-up
-  transient at 633 ns on an arm gate, where 981 runs through.
+* The body-to-gate element of every arm FET is now a diode-connected
+  nfet_g5v0d10v5 (1/0.5 um, drain, gate and bulk on the body, source on the
+  FET gate), whose junctions are BSIM's. The kit's ``pw2nd_05v5`` with
+  ``rs_int=981``, the parameter its subcircuit exposes, cleared the operating
+  point and the wake-up run, but still stopped the supply-ramp start-up at
+  379 ns on a shunt-arm body diode, with ``rs_int=0`` likewise and with
+  gmin raised to 1e-10. The diode-connected device ran the same deck through.
+  It is a 5 V device because an on arm holds its gate 2.3 V above its
+  floating body, beyond the 1.95 V range of nfet_01v8.
 * The well junctions use ``well_pw2dn`` and ``well_ps2dn`` from
   ``spice/junctions.spice``. They repeat the kit's cards, with the corner
   parameters of the loaded library, and leave out the series resistance, as
@@ -52,4 +57,4 @@ plain ngspice library carries 981 and 900 for the same cards, and a
 Isolated decks of reverse-biased diodes on ideal sources at tt and -40 C,
 plain ngspice with the combined library. Then ``arm_nodes``, ``sparams``,
 ``throws``, ``wakeup`` and ``startup`` at tt through the sign-off tool on the
-schematic.
+schematic, and the start-up deck to 3 us by hand with each body element.
