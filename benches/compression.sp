@@ -12,28 +12,38 @@ Gemthrow compression: gain change at 20 dBm and 1.9 GHz, core FET stress
 
 * The rail starts at its settled level and the pump runs in slow mode from
 * t = 0. Reset is released with throw 1 requested. The sequencer connects it
-* about 800 ns later and its gates settle within 250 ns, so the tone starts
-* well after both. The run ends 40 periods after the tone edge, and the post
-* reads the last 20.
+* about 800 ns later and its gates settle within 250 ns, so the first tone
+* starts well after both. Both tones fit between two CLK edges (1.5 us and
+* 1.55 us) to keep the pump's switching out of the windows. Each tone lasts
+* 40 periods after its edge, and the post reads the last 20 of each.
+*
+* The two tones share one transient, because the sequencer's co-simulation
+* does not restart with a reset. The small tone runs first and steps up to
+* the large one. With reverse = 1 the large tone runs first.
 .param t_reset  = 200n
-.param t_tone   = 1.5u
+.param t_tone   = 1.5025u
 .param t_edge   = 2n
 .param periods  = 40
 .param f_rf     = 1.9e9
-.param t_end    = {t_tone + t_edge + periods/f_rf}
+.param t_first  = {t_tone + t_edge + periods/f_rf}
+.param t_change = {t_first + 100p}
+.param t_end    = {t_change + t_edge + periods/f_rf}
 .param t_max    = {1/(40*f_rf)}
 
 * EMF amplitudes, -10 dBm and 20 dBm available from 50 ohm
-.param large    = 0
+.param reverse  = 0
 .param a_small  = {2*sqrt(2*50*1e-4)}
 .param a_large  = {2*sqrt(2*50*0.1)}
-.param a_rf     = {a_small + large*(a_large - a_small)}
+.param a_first  = {a_small + reverse*(a_large - a_small)}
+.param a_second = {a_large - reverse*(a_large - a_small)}
 
-.csparam t_tone = {t_tone}
-.csparam t_end  = {t_end}
-.csparam t_max  = {t_max}
-.csparam f_rf   = {f_rf}
-.csparam supply = {vdd}
+.csparam t_tone  = {t_tone}
+.csparam t_first = {t_first}
+.csparam t_end   = {t_end}
+.csparam t_max   = {t_max}
+.csparam f_rf    = {f_rf}
+.csparam reverse = {reverse}
+.csparam supply  = {vdd}
 
 * ------------------------------------------------------------------------------
 * Presets
@@ -49,9 +59,9 @@ Gemthrow compression: gain change at 20 dBm and 1.9 GHz, core FET stress
 * shunt bodies reach +0.2 to +0.3 V within 50 ns, as the reset state flips
 * the shunt gates up.
 *
-* Both runs start the on-arm bodies at their no-RF level. At tt a 20 dBm tone
-* raised them from -0.16 V to -0.03 V over 800 ns without settling, and a
-* higher preset cannot pass through the off state, where the body diode
+* The large tone meets the on-arm bodies at their no-RF level. At tt a 20 dBm
+* tone raised them from -0.16 V to -0.03 V over 800 ns without settling, and
+* a higher preset cannot pass through the off state, where the body diode
 * discharges it within tens of nanoseconds.
 .param body_off     = {vneg_settled + 0.47}
 .param body_shunt   = 0.05
@@ -102,8 +112,8 @@ rsel1  sel1_src sel1 1k
 * RF ports
 * ------------------------------------------------------------------------------
 
-venv   env 0 pwl(0 0 {t_tone} 0 {t_tone+t_edge} 1)
-brf    src 0 v = {a_rf}*v(env)*sin(2*pi*{f_rf}*time)
+venv   env 0 pwl(0 0 {t_tone} 0 {t_tone+t_edge} {a_first} {t_change} {a_first} {t_change+t_edge} {a_second})
+brf    src 0 v = v(env)*sin(2*pi*{f_rf}*time)
 rant   src ant 50
 
 rrf1   out vss 50
@@ -112,9 +122,13 @@ rrf3   rf3 vss 50
 rrf4   rf4 vss 50
 
 * ngspice keeps one maximum step for a whole run. This silent source puts a
-* breakpoint every t_max from the tone onwards, which bounds the step while
-* the tone is on and leaves the settling part at its own pace.
-vtick  tick 0 pwl(0 0 {t_tone} 0 {t_tone+t_max} 0) r={t_tone}
+* breakpoint every third of t_max from the first tone onwards, which bounds
+* the step while the tones are on and leaves the settling part at its own
+* pace. A third, because ngspice drops a breakpoint that falls just after a
+* CLK or co-simulation event, and the step then spans two grid intervals.
+* The grid sits half an interval away from the envelope corners, since a
+* tick that lands on a corner stops the run with "timestep too small".
+vtick  tick 0 pwl(0 0 {t_tone+t_max/6} 0 {t_tone+t_max/2} 0) r={t_tone+t_max/6}
 rtick  tick 0 1meg
 
 * ------------------------------------------------------------------------------
@@ -157,36 +171,44 @@ let threshold = 0.4
 let failed = 0
 
 * ------------------------------------------------------------------------------
-* Small tone, then large tone
+* Tones, first and second
 * ------------------------------------------------------------------------------
 
 * Every window is a slice of samples between two indices, and no figure
-* comes from a measure, so none can keep a stale value. Each run is checked
+* comes from a measure, so none can keep a stale value. Each tone is checked
 * for its length, its step and its window sizes instead, and writes its
-* table only when every check so far has passed.
-foreach level 0 1
-  alterparam large = $level
-  reset
-  tran 1n $&t_end
-  rusage trantime tranpoints
+* table only when every check so far has passed. The first tone's table is
+* written while the run is stopped at its end.
+stop when time gt $&t_first
+foreach tone 1 2
+  if $tone eq 1
+    tran 1n $&t_end
+  else
+    delete all
+    resume
+    rusage trantime tranpoints
+  end
+  let large_now = (reverse eq 0)*($tone eq 2) + (reverse eq 1)*($tone eq 1)
 
   * Windows and steps
   let last = length(time) - 1
   let t_stop = time[last]
+  let t_target = t_first*($tone eq 1) + t_end*($tone eq 2)
   let i_tone = length(time)*mean(time lt t_tone)
   let i_early = length(time)*mean(time lt (t_stop - 20*period))
   let i_late = length(time)*mean(time lt (t_stop - 10*period))
   let step = time[1, last] - time[0, last - 1]
   let tone_step = step[i_tone, last - 1]
   let step_max_ps = vecmax(tone_step)*1e12
+  let t_step_max = vecmax((tone_step eq vecmax(tone_step))*time[i_tone, last - 1])
   let samples_early = i_late - i_early
   let samples_late = last - i_late
-  if (t_stop lt t_end - period) or (step_max_ps gt t_max*1.001e12) or (samples_early lt 400) or (samples_late lt 400)
-    echo "error: run $level ended at $&t_stop s, steps up to $&step_max_ps ps, $&samples_early and $&samples_late samples per window"
+  if (t_stop lt t_target - period) or (t_stop gt t_target + t_max) or (step_max_ps gt t_max*1.001e12) or (samples_early lt 400) or (samples_late lt 400)
+    echo "error: tone $tone ended at $&t_stop s, steps up to $&step_max_ps ps (at $&t_step_max s), $&samples_early and $&samples_late samples per window"
     let failed = failed + 1
   end
 
-  * Throw 1 routed and settled before the tone
+  * Throw 1 routed and settled before the first tone
   let i_check = i_tone - 1
   let gate_error = 0
   foreach fet 1 2 3 4
@@ -199,7 +221,7 @@ foreach level 0 1
   let gs1_tone = v(xdut.gs1)[i_check]
   let gh1_tone = v(xdut.gh1)[i_check]
   if (gs1_tone lt 0.95*supply) or (gh1_tone gt -0.5) or (gate_error_mv gt 5)
-    echo "error: run $level, throw 1 not settled at the tone (gs1 $&gs1_tone V, gh1 $&gh1_tone V, gates $&gate_error_mv mV apart)"
+    echo "error: throw 1 not settled at the tone (gs1 $&gs1_tone V, gh1 $&gh1_tone V, gates $&gate_error_mv mV apart)"
     let failed = failed + 1
   end
 
@@ -217,13 +239,13 @@ foreach level 0 1
       let body_drift = abs(late - early)
     end
     let body_tone = body[i_check]
-    echo "run $level, on-arm body $fet: $&body_tone V before the tone, $&late V in the last window"
+    echo "tone $tone, on-arm body $fet: $&body_tone V before the tones, $&late V in the last window"
   end
   let body_mean = body_sum/4
   let body_drift_mv = body_drift*1e3
-  echo "run $level: tone steps up to $&step_max_ps ps, throw 1 gates within $&gate_error_mv mV"
+  echo "tone $tone: steps up to $&step_max_ps ps, throw 1 gates within $&gate_error_mv mV"
 
-  if $level eq 0
+  if large_now eq 0
     set body_small = "$&body_mean"
     set drift_small = "$&body_drift_mv"
     if failed eq 0
@@ -235,6 +257,62 @@ foreach level 0 1
     if failed eq 0
       wrdata comp_large.txt v(src) v(out)
     end
+
+    * Core FET stress over the last window. Drain is the terminal toward A,
+    * source the one toward B. The off FETs are those of series arms 2 to 4
+    * and of shunt arm 1, and their margin is the threshold (0.4 V) less
+    * Vgs taken to the lower terminal.
+    let vgs_max_v = 0
+    let vgd_max_v = 0
+    let vds_max_v = 0
+    let vth_margin_min_v = 10
+    let ant_swing = v(xdut.ant_core)[i_late, last] - v(xdut.rf2_core)[i_late, last]
+    let ant_swing_pp = vecmax(ant_swing) - vecmin(ant_swing)
+    foreach shunt 0 1
+      foreach throw 1 2 3 4
+        if $shunt eq 0
+          set arm = "s{$throw}"
+          let node0 = v(xdut.ant_core)[i_late, last]
+          let node4 = v(xdut.rf{$throw}_core)[i_late, last]
+        else
+          set arm = "h{$throw}"
+          let node0 = v(xdut.rf{$throw}_core)[i_late, last]
+          let node4 = v(vss)[i_late, last]
+        end
+        let node1 = v(xdut.xcore.x{$arm}.n1)[i_late, last]
+        let node2 = v(xdut.xcore.x{$arm}.n2)[i_late, last]
+        let node3 = v(xdut.xcore.x{$arm}.n3)[i_late, last]
+        let arm_off = ($shunt eq 0)*($throw gt 1) + ($shunt eq 1)*($throw eq 1)
+
+        foreach fet 1 2 3 4
+          let previous = $fet - 1
+          let gate = v(xdut.xcore.x{$arm}.g{$fet})[i_late, last]
+          let drain = node$&previous
+          let source = node$fet
+          let vgs = vecmax(abs(gate - source))
+          let vgd = vecmax(abs(gate - drain))
+          let vds = vecmax(abs(drain - source))
+          let vgs_max_v = vgs_max_v + (vgs - vgs_max_v)*(vgs gt vgs_max_v)
+          let vgd_max_v = vgd_max_v + (vgd - vgd_max_v)*(vgd gt vgd_max_v)
+          let vds_max_v = vds_max_v + (vds - vds_max_v)*(vds gt vds_max_v)
+          let margin = 10
+          if arm_off eq 1
+            let lower = (drain + source - abs(drain - source))/2
+            let margin = vecmin(threshold - (gate - lower))
+            let vth_margin_min_v = vth_margin_min_v + (margin - vth_margin_min_v)*(margin lt vth_margin_min_v)
+          end
+          echo "$arm fet $fet: vgs $&vgs V, vgd $&vgd V, vds $&vds V, margin $&margin V"
+          if ($shunt eq 0) and ($throw eq 2)
+            let share = (vecmax(drain - source) - vecmin(drain - source))/ant_swing_pp*100
+            echo "share_fet{$fet}_pct = $&share"
+          end
+        end
+      end
+    end
+    echo "vgs_max_v = $&vgs_max_v"
+    echo "vgd_max_v = $&vgd_max_v"
+    echo "vds_max_v = $&vds_max_v"
+    echo "vth_margin_min_v = $&vth_margin_min_v"
   end
 end
 
@@ -242,67 +320,6 @@ echo "body_small_v = $body_small"
 echo "body_large_v = $body_large"
 echo "body_drift_mv = $drift_large"
 echo "body_drift_small_mv = $drift_small"
-
-* ------------------------------------------------------------------------------
-* Core FET stress, last window of the large run
-* ------------------------------------------------------------------------------
-
-* Drain is the terminal toward A, source the one toward B. The off FETs are
-* those of series arms 2 to 4 and of shunt arm 1. Their margin is the
-* threshold (0.4 V) less Vgs taken to the lower terminal.
-let vgs_max_v = 0
-let vgd_max_v = 0
-let vds_max_v = 0
-let vth_margin_min_v = 10
-let ant_swing = v(xdut.ant_core)[i_late, last] - v(xdut.rf2_core)[i_late, last]
-let ant_swing_pp = vecmax(ant_swing) - vecmin(ant_swing)
-
-foreach shunt 0 1
-  foreach throw 1 2 3 4
-    if $shunt eq 0
-      set arm = "s{$throw}"
-      let node0 = v(xdut.ant_core)[i_late, last]
-      let node4 = v(xdut.rf{$throw}_core)[i_late, last]
-    else
-      set arm = "h{$throw}"
-      let node0 = v(xdut.rf{$throw}_core)[i_late, last]
-      let node4 = v(vss)[i_late, last]
-    end
-    let node1 = v(xdut.xcore.x{$arm}.n1)[i_late, last]
-    let node2 = v(xdut.xcore.x{$arm}.n2)[i_late, last]
-    let node3 = v(xdut.xcore.x{$arm}.n3)[i_late, last]
-    let arm_off = ($shunt eq 0)*($throw gt 1) + ($shunt eq 1)*($throw eq 1)
-
-    foreach fet 1 2 3 4
-      let previous = $fet - 1
-      let gate = v(xdut.xcore.x{$arm}.g{$fet})[i_late, last]
-      let drain = node$&previous
-      let source = node$fet
-      let vgs = vecmax(abs(gate - source))
-      let vgd = vecmax(abs(gate - drain))
-      let vds = vecmax(abs(drain - source))
-      let vgs_max_v = vgs_max_v + (vgs - vgs_max_v)*(vgs gt vgs_max_v)
-      let vgd_max_v = vgd_max_v + (vgd - vgd_max_v)*(vgd gt vgd_max_v)
-      let vds_max_v = vds_max_v + (vds - vds_max_v)*(vds gt vds_max_v)
-      let margin = 10
-      if arm_off eq 1
-        let lower = (drain + source - abs(drain - source))/2
-        let margin = vecmin(threshold - (gate - lower))
-        let vth_margin_min_v = vth_margin_min_v + (margin - vth_margin_min_v)*(margin lt vth_margin_min_v)
-      end
-      echo "$arm fet $fet: vgs $&vgs V, vgd $&vgd V, vds $&vds V, margin $&margin V"
-      if ($shunt eq 0) and ($throw eq 2)
-        let share = (vecmax(drain - source) - vecmin(drain - source))/ant_swing_pp*100
-        echo "share_fet$fet\_pct = $&share"
-      end
-    end
-  end
-end
-
-echo "vgs_max_v = $&vgs_max_v"
-echo "vgd_max_v = $&vgd_max_v"
-echo "vds_max_v = $&vds_max_v"
-echo "vth_margin_min_v = $&vth_margin_min_v"
 echo "failed_checks = $&failed"
 .endc
 

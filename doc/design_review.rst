@@ -42,7 +42,7 @@ work and has not run.
        bootstrapped at RF.
      - width_sweep at ss_hot over 300 to 540 um with the tie, sparams printing
        each off arm's input capacitance.
-     - STATUS_DR2
+     - Run in part. width_sweep at ss_hot chose 520 um (doc/notes/series-width.rst), and sparams prints 87 fF (tt) and 100 fF (ss_hot) per off arm, 561 fF on the path at ss_hot. The case with the tie removed has not run.
    * - DR-3
      - Stacked nfet_01v8 on-resistance with source and drain resistance is near
        1.05 kohm um at ss_hot, so a 480 um arm is 8.7 ohm and the path loses
@@ -50,7 +50,7 @@ work and has not run.
      - likely miss
      - Loss budget taken at 1.05 kohm um, nrd and nrs set, width chosen from a bench.
      - fet_ron at tt, ss_hot and ff_hot, body at 0 and -0.5 V.
-     - STATUS_DR3
+     - Run at tt, ss_hot and ff_hot: 923, 1243 and 1100 ohm um with the body at 0 V. The arm is 9.6 ohm at ss_hot, and the loss row still holds.
    * - DR-4
      - The on-arm body floats and a 20 dBm tone rectifies it to about -0.5 V,
        raising Ron by 15 to 29%. The figure depends on which window runs first.
@@ -66,7 +66,7 @@ work and has not run.
      - A res_high_po across every FET holds the inner nodes at 0 V.
      - arm_nodes at ss_hot (operating point of every inner node), then the top
        FET's gate-source voltage at 20 dBm with and without the resistors.
-     - STATUS_DR5
+     - Run in part. arm_nodes holds n1 to n3 within 14 uV of 0 V at tt and ss_hot. The 20 dBm run without the resistors has not run.
    * - DR-6
      - An unregulated rail sits near -VDD, and at 20 dBm the top off FET then sees
        2.67 V gate to drain, outside the model's range.
@@ -75,7 +75,7 @@ work and has not run.
        FET's largest terminal voltages and each off FET's least margin.
      - compression at ff_hot and ss_hot with the stress figures, startup at
        every corner with VNEG and its ripple.
-     - STATUS_DR6
+     - Run in part. startup at every corner settles VNEG at -0.98 to -1.22 V with 7 to 17 mV of ripple. STATUS_DR6_STRESS
    * - DR-7
      - The wake-up bench flipped no level shifter, because the latches were set
        while VNEG was 0 V. Contention is worst at sf, -40 C and 1.62 V.
@@ -84,7 +84,7 @@ work and has not run.
        against a settled VNEG. Shifters sized at sf, -40 C, 1.62 V with twice the
        needed current.
      - level_shifter at sf, -40 C, 1.62 V, 8 samples, settled VNEG.
-     - STATUS_DR7
+     - Run outside CI. level_shifter at sf, -40 C, 1.62 V with 8 samples flips in 2.45 to 2.65 ns, with a stand-in arm load (doc/notes/neg-level-shifter.rst). The throws row at ss_cold routes every throw in all 8 samples.
    * - DR-8
      - A stopped slice with both bottom plates low discharges VNEG, and reversion
        in the non-overlap gap costs charge and current.
@@ -93,7 +93,7 @@ work and has not run.
        reversion, throw-change recovery is budgeted.
      - cp_slice at tt and ss_cold over gaps of 0, 2, 5 and 10 ns, and the whole
        circuit with FAST, EN and throw steps at ss_cold and ff_hot.
-     - STATUS_DR8
+     - Run in part. cp_slice at tt, ss_cold and ff_hot over the four gaps. The whole-circuit FAST and EN steps have not run. After the four throw changes of throws in slow mode, VNEG is 0.17 V short of its settled level at ss_cold, so recovery misses the plan's 2 us (listed open).
    * - DR-9
      - The body-to-well capacitance unbalances an off stack, and balancing
        capacitors would raise the load on ANT.
@@ -108,14 +108,14 @@ work and has not run.
      - margin risk
      - DEAD is three cycles.
      - throws bench overlap check at ss_cold.
-     - STATUS_DR10
+     - Run. throws at every corner and in 8 samples at ss_cold shows no overlap, with 299 to 306 ns between break and make.
    * - DR-11
      - Compression needs about 170k steps, 1.5 to 6 minutes a corner.
      - margin risk
      - Bodies start at their rectified level so that short windows suffice, and
        each bench's CPU time is recorded.
      - CPU time per bench in the README.
-     - STATUS_DR11
+     - Run. CPU times per bench at tt are in the README.
 
 2. Second review
 ================
@@ -145,10 +145,10 @@ outcome.
    * - R2-3
      - One fast-mode cycle of four slices can move VNEG past the 5% band, and
        the load alone brings it back too slowly.
-     - STATUS_R23
+     - Fixed. C_OUT is 100 pF against 1 pF flying capacitors, and wakeup judges every gate against the settled level from three starting VNEG levels (0, -0.4 and -0.8 V), late excursions included. The worst is 4.05 us at ff_hot.
      - wakeup bench
    * - R2-4
      - A short reset while SEL moves can connect the new throw before the old
        gates have discharged.
-     - STATUS_R24
+     - Fixed in the sequencer, which waits the full dead time after every reset release (8th CLK edge) and restarts on any reset pulse. The short-pulse case belongs to the logic bench, which is not built yet.
      - throws bench, logic bench (later)
