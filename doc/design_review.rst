@@ -58,7 +58,7 @@ work and has not run.
      - Well bootstrap, body levels taken from a transient after a throw change,
        body drift under 5 mV between the compression windows.
      - compression at ss_hot and ss_cold in both window orders, within 0.01 dB.
-     - STATUS_DR4
+     - Run at tt in both orders, which agree within 0.003 dB (doc/notes/compression-windows.rst). A 20 dBm tone raises the on-arm bodies by about 0.15 V in 800 ns rather than rectifying them down, so there is no rectified level to start from. Drift between the windows is 3.8 mV at tt. The ss_hot and ss_cold runs in reversed order have not been made.
    * - DR-5
      - The inner nodes of an off stack have no DC path and sit near VNEG + 0.2 V,
        so the top FET turns on at the positive peaks of a 20 dBm tone.
@@ -75,7 +75,7 @@ work and has not run.
        FET's largest terminal voltages and each off FET's least margin.
      - compression at ff_hot and ss_hot with the stress figures, startup at
        every corner with VNEG and its ripple.
-     - Run in part. startup at every corner settles VNEG at -0.98 to -1.22 V with 7 to 17 mV of ripple. STATUS_DR6_STRESS
+     - Run in part. startup at every corner settles VNEG at -0.98 to -1.22 V with 7 to 17 mV of ripple. compression prints the stress figures at every corner, and the top FET of an off stack sees 2.10 to 2.19 V gate to drain, beyond 1.95 V (doc/notes/off-stack-stress.rst, listed open).
    * - DR-7
      - The wake-up bench flipped no level shifter, because the latches were set
        while VNEG was 0 V. Contention is worst at sf, -40 C and 1.62 V.
@@ -101,7 +101,7 @@ work and has not run.
      - No balancing capacitors. The design is judged by the stress and margin
        figures of DR-6.
      - compression at ss_hot with every FET's drain-source and gate-drain voltage.
-     - STATUS_DR9
+     - Run at every corner. FET 1 of an off series arm takes 42.9 to 46.5% of the swing, and the gate-drain stress is listed open under DR-6.
    * - DR-10
      - A dead time of two cycles (200 ns) is shorter than four gate time constants
        plus the shifter delay (about 250 ns).
@@ -134,7 +134,7 @@ outcome.
    * - R2-1
      - A compression bench that starts both tones from the rectified body level
        cancels the Ron rise that it should measure.
-     - STATUS_R21
+     - Handled. The small tone is measured with the on-arm bodies at their no-RF level after the throw change, and the 20 dBm tone starts from that level with its drift printed. The feared rectification did not appear, since the bodies rise under the tone. The leakage-settled reference near 0 V takes milliseconds and was not simulated (listed open).
      - compression bench
    * - R2-2
      - Extraction without wire resistance lets the loss row pass while the drawn

@@ -9,14 +9,13 @@ behind its resistor, so column j of the S-matrix is 2 V / E less the unit
 vector of port j.
 """
 
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 import skrf
 
-from gemthrow.wrdata import TableError, read_table, vector
+from gemthrow.wrdata import TableError, print_figures, read_table, vector
 
 PORTS  = ("ant", "rf1", "rf2", "rf3", "rf4")
 THROWS = (1, 2, 3, 4)
@@ -97,19 +96,7 @@ def measure(folder):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    folder = argv[0] if argv else os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("error: give the run folder, or set SIGNOFF_DIR")
-        return 2
-    try:
-        result = measure(folder)
-    except TableError as problem:
-        print(f"error: {problem}")
-        return 2
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return print_figures(measure, sys.argv[1:] if argv is None else argv)
 
 
 if __name__ == "__main__":

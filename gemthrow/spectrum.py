@@ -10,13 +10,12 @@ throw. The last periods of a run are split into two equal windows, and the
 gain of the last window is the run's gain.
 """
 
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from gemthrow.wrdata import TableError, read_table, vector
+from gemthrow.wrdata import TableError, print_figures, read_table, vector
 
 TONE_HZ            = 1.9e9
 PERIODS_PER_WINDOW = 10
@@ -88,19 +87,7 @@ def compression(folder):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    folder = argv[0] if argv else os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("error: give the run folder, or set SIGNOFF_DIR")
-        return 2
-    try:
-        result = compression(folder)
-    except TableError as problem:
-        print(f"error: {problem}")
-        return 2
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return print_figures(compression, sys.argv[1:] if argv is None else argv)
 
 
 if __name__ == "__main__":

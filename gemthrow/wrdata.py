@@ -8,6 +8,7 @@ A real vector takes one column and a complex one takes two (real, imaginary)
 under the same name, after a single scale column.
 """
 
+import os
 from pathlib import Path
 
 import numpy as np
@@ -54,3 +55,20 @@ def vector(vectors, name, path):
         return vectors[name.lower()]
     except KeyError:
         raise TableError(f"{path}: no column {name}; it has {', '.join(vectors)}") from None
+
+
+def print_figures(measure, argv):
+    """Run measure on the bench's run folder and print its figures as
+    name = value. Returns the exit code, 2 on any unreadable table."""
+    folder = argv[0] if argv else os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("error: give the run folder, or set SIGNOFF_DIR")
+        return 2
+    try:
+        result = measure(folder)
+    except TableError as problem:
+        print(f"error: {problem}")
+        return 2
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    return 0

@@ -21,7 +21,7 @@ The table below holds every row of the specification. Figures come from `make si
 | insertion loss at 2.0 GHz, worst throw | at most 1.2 dB | 0.82 dB | 1.07 dB (ss_hot) | schematic, sparams | met on the schematic |
 | isolation ANT to an off throw at 2.0 GHz | at least 25 dB | 40.9 dB | 38.8 dB (ss_hot) | schematic, sparams | met on the schematic |
 | return loss at ANT, 0.5 to 3 GHz | at least 10 dB | 12.1 dB | 10.98 dB (ss_hot) | schematic, sparams | met on the schematic |
-| gain change at 20 dBm, 1.9 GHz, slow mode | -0.1 to 0.1 dB | COMP_TT | COMP_WORST | schematic, compression | COMP_STATUS |
+| gain change at 20 dBm, 1.9 GHz, slow mode | -0.1 to 0.1 dB | -0.023 dB | -0.038 dB (ss_hot) | schematic, compression | met on the schematic |
 | fast-mode wake-up | at most 5 us | 2.76 us | 4.05 us (ff_hot) | schematic, wakeup | met on the schematic |
 | slow-mode start-up from supply ramp | at most 25 us | 13.1 us | 15.2 us (ss_cold) | schematic, startup | met on the schematic |
 | VNEG ripple in slow mode, settled | at most 50 mV | 7.8 mV | 17.1 mV (ff_hot) | schematic, startup | met on the schematic |
@@ -54,7 +54,21 @@ Block figures that the first cut rests on are listed below. Each comes from `sig
 | off-arm body after a throw change (whole circuit) | -0.59 V | -0.56 V | sparams |
 | level shifter flip, rise and fall | 2.1 ns, 0.7 ns | | level_shifter |
 
-The path's shunt capacitance at ss_hot is 11 fF over the plan's budget of 0.55 pF, and return loss still holds there with 0.98 dB of margin. PER_FET_SHARE
+The path's shunt capacitance at ss_hot is 11 fF over the plan's budget of 0.55 pF, and return loss still holds there with 0.98 dB of margin.
+
+The compression bench also reports the stress on the core at 20 dBm, over the last 10 periods of the tone. The share is that of FET 1 (nearest ANT) in the off series arm of throw 2, and the stress figures are the worst over every core FET. These come from the same sign-off run.
+
+| figure | tt | ss_hot | ss_cold | ff_hot |
+|---|---|---|---|---|
+| share of the ANT swing, FET 1 of an off series arm | 44.6% | 46.5% | 45.7% | 42.9% |
+| largest gate-drain voltage | 2.17 V | 2.11 V | 2.10 V | 2.19 V |
+| largest gate-source voltage | 1.84 V | 1.68 V | 1.66 V | 2.03 V |
+| largest drain-source voltage | 1.70 V | 1.73 V | 1.75 V | 1.61 V |
+| least margin of an off FET below 0.4 V threshold | 0.41 V | 0.32 V | 0.29 V | 0.57 V |
+| on-arm body drift between the last two windows | 3.8 mV | 3.3 mV | 4.2 mV | 2.4 mV |
+| third harmonic at 20 dBm | -56.4 dBc | -52.0 dBc | -55.9 dBc | -57.5 dBc |
+
+The gate-drain voltage exceeds the 1.95 V range of nfet_01v8 at every corner, and the gate-source voltage at ff_hot too. This is open (doc/notes/off-stack-stress.rst). The full stack share at tt is 44.6, 22.6, 15.1 and 17.9% for FETs 1 to 4.
 
 ## 2. Blocks
 
@@ -89,12 +103,12 @@ The top-level ports are listed below.
 
 ## 3. Benches
 
-Every bench is a plain ngspice deck in benches/, run by `signoff`. The CPU times below were measured at tt with `signoff sim` on this machine, and the whole sign-off run took 10.8 minutes on 6 cores (58 CPU-minutes), compression then not yet running.
+Every bench is a plain ngspice deck in benches/, run by `signoff`. The CPU times below were measured at tt with `signoff sim` on this machine, and the whole sign-off run took 5.6 minutes on 8 cores (42 CPU-minutes).
 
 | bench | rows | CPU at tt | plan budget |
 |---|---|---|---|
 | sparams | loss, isolation, return loss | 36 s | 1.5 min |
-| compression | compression | COMP_CPU | 5 min |
+| compression | compression | 163 s | 5 min |
 | wakeup | fast wake-up, from three starting levels of VNEG | 92 s | 1 min |
 | startup | slow start-up, ripple | 180 s | 2 min |
 | idle | slow-mode current | 43 s | 1.5 min |
