@@ -58,10 +58,15 @@ schematic).
 ======== ========= ========= =========== ============== ===============
 corner   loss      isolation return loss off arm input  path shunt
 ======== ========= ========= =========== ============== ===============
-tt       0.84 dB   41.0 dB   12.2 dB     86 fF          493 fF
-ss_hot   1.10 dB   39.0 dB   11.1 dB     99 fF          552 fF
+tt       0.82 dB   40.9 dB   12.1 dB     87 fF          500 fF
+ss_hot   1.07 dB   38.8 dB   11.0 dB     100 fF         561 fF
 ======== ========= ========= =========== ============== ===============
 
-Note that the path shunt capacitance at ss_hot already equals the 0.55 pF
-budget, and loss has 0.10 dB of margin to the specification's 1.2 dB before
+These are the figures of the current circuit, whose sparams transient runs
+the whole circuit and whose body elements are diode-connected devices. The
+width sweep above was run before both changes, with kit body diodes and gates
+driven by bench sources.
+
+Note that the path shunt capacitance at ss_hot is 11 fF over the 0.55 pF
+budget, and loss has 0.13 dB of margin to the specification's 1.2 dB before
 extraction. Neither figure leaves room for a wider arm or for more ANT wiring.
