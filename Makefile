@@ -9,10 +9,13 @@ XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 ARMS       := sw_series_arm sw_shunt_arm
 NETLISTS   := $(ARMS:%=build/xschem/%.spice)
 SEQUENCER  := build/rtl/throw_sequencer.vvp
+MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CORE       := build/layout/sw_core.mag
+PYTHON_EXE ?= python3
 BENCH      ?= throws
 CORNER     ?= tt
 
-.PHONY: all netlists rtl test pytest signoff bench clean
+.PHONY: all netlists rtl layout layout-png test pytest signoff signoff-core bench clean
 
 all: signoff
 
@@ -36,17 +39,39 @@ $(SEQUENCER): rtl/throw_sequencer.sv rtl/throw_sequencer_cosim.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ -s throw_sequencer_cosim $^
 
+layout: $(CORE)
+
+$(CORE): layout/sw_core.tcl
+	@mkdir -p $(@D)
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/magic.log 2>&1 \
+	    || { tail -20 build/layout/magic.log; exit 1; }
+	@test -s $@ || { echo "magic wrote no $@"; tail -20 build/layout/magic.log; exit 1; }
+
+# The PNG is committed; its generator is layout/plot_core.py.
+layout-png: doc/plots/sw_core.png
+
+doc/plots/sw_core.png: $(CORE) layout/plot_core.py
+	@mkdir -p $(@D)
+	$(PYTHON_EXE) layout/plot_core.py build/layout/sw_core.gds $@
+
 # ----------------------------------------------------------------------------
 # Checks
 # ----------------------------------------------------------------------------
 
-test: pytest signoff
+# The strap test reads the drawn core's RC extraction, so it runs after
+# the sign-off of sw_core.
+test: signoff pytest
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists rtl
+signoff: netlists rtl layout
+	signoff run signoff/sw_core.toml
 	signoff run $(CONFIG)
+
+# Drawn core alone: DRC, LVS, extraction and its loss row
+signoff-core: netlists layout
+	signoff run signoff/sw_core.toml
 
 # One bench at one corner: make bench BENCH=sparams CORNER=ss_hot
 bench: netlists rtl

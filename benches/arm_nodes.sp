@@ -17,7 +17,7 @@ xarm ant rf g vdd 0 w b1 b2 b3 b4 sw_series_arm
 * bodies at ground, so that their junctions stay reverse biased.
 xwells 0 w b1 b2 b3 b4
 + vdd 0 0 0 0  vdd 0 0 0 0  vdd 0 0 0 0
-+ vdd 0 0 0 0  vdd 0 0 0 0  vdd 0 0 0 0  vdd 0 0 0 0 sw_wells
++ vdd 0 0 0 0 0 0  vdd 0 0 0 0 0 0  vdd 0 0 0 0 0 0  vdd 0 0 0 0 0 0 sw_wells
 
 * ----------------------------------------------------------------------------
 * Ports and supplies

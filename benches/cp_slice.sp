@@ -21,6 +21,7 @@ rclk   clk_src  clk   100
 ven    en_src   0     {vdd}
 ren    en_src   en    1k
 vfast  fast     0     0
+* BOOST is held low with FAST, and COARSE follows PUMP
 vpump  pump_src 0     {vdd}
 rpump  pump_src pump  1k
 
@@ -28,22 +29,22 @@ rpump  pump_src pump  1k
 * Copies
 * ------------------------------------------------------------------------------
 
-xclk0  clk en fast pump vdd0 0 pa0 pb0 pa0_1 pb0_1 pa0_2 pb0_2 pa0_3 pb0_3 cp_clock gap_side=1
+xclk0  clk en fast fast pump pump vdd0 0 pa0 pb0 pa0_1 pb0_1 pa0_2 pb0_2 pa0_3 pb0_3 cp_clock gap_side=1
 xsl0   vneg0 pa0 pb0 vdd0 0 cp_slice
 xcout0 vneg0 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 xrl0   vneg0 0 0 sky130_fd_pr__res_high_po w=0.35 l=505
 
-xclk1  clk en fast pump vdd1 0 pa1 pb1 pa1_1 pb1_1 pa1_2 pb1_2 pa1_3 pb1_3 cp_clock gap_side=4
+xclk1  clk en fast fast pump pump vdd1 0 pa1 pb1 pa1_1 pb1_1 pa1_2 pb1_2 pa1_3 pb1_3 cp_clock gap_side=4
 xsl1   vneg1 pa1 pb1 vdd1 0 cp_slice
 xcout1 vneg1 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 xrl1   vneg1 0 0 sky130_fd_pr__res_high_po w=0.35 l=505
 
-xclk2  clk en fast pump vdd2 0 pa2 pb2 pa2_1 pb2_1 pa2_2 pb2_2 pa2_3 pb2_3 cp_clock gap_side=8
+xclk2  clk en fast fast pump pump vdd2 0 pa2 pb2 pa2_1 pb2_1 pa2_2 pb2_2 pa2_3 pb2_3 cp_clock gap_side=8
 xsl2   vneg2 pa2 pb2 vdd2 0 cp_slice
 xcout2 vneg2 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 xrl2   vneg2 0 0 sky130_fd_pr__res_high_po w=0.35 l=505
 
-xclk3  clk en fast pump vdd3 0 pa3 pb3 pa3_1 pb3_1 pa3_2 pb3_2 pa3_3 pb3_3 cp_clock gap_side=12
+xclk3  clk en fast fast pump pump vdd3 0 pa3 pb3 pa3_1 pb3_1 pa3_2 pb3_2 pa3_3 pb3_3 cp_clock gap_side=12
 xsl3   vneg3 pa3 pb3 vdd3 0 cp_slice
 xcout3 vneg3 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 xrl3   vneg3 0 0 sky130_fd_pr__res_high_po w=0.35 l=505

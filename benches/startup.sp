@@ -30,11 +30,17 @@ rfast  fast     0     100
 
 .include ../spice/gemthrow.spice
 xdut ant rf1 rf2 rf3 rf4 vdd 0 clk en fast ctl_off ctl_off ctl_off ctl_off ctl_on ctl_on ctl_on ctl_on
-+ gemthrow
++ ctl_off gemthrow
 
-* The sequencer's reset state: every series arm off, every shunt arm on
+* The sequencer's reset state: every series arm off, every shunt arm on,
+* BOOST low
 rctloff ctl_off 0   1k
 rctlon  vdd     ctl_on 1k
+
+* The comparators resolve a few mV at the divider within a nanosecond, and
+* at the default tolerance the time step alone moved the regulated level
+* by up to 10%.
+.option reltol=1e-4
 
 .control
 set num_threads=1

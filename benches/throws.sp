@@ -7,15 +7,18 @@ Gemthrow whole circuit: throws 1 to 4 routed in turn, break before make
 * Timing and tone
 * ------------------------------------------------------------------------------
 
-* The supply is up from the operating point and EN starts the pump. Reset
-* is released with throw 1 requested as the pump drops to slow mode, and
-* each later throw change happens in slow mode. Each throw gets a short tone
-* once its gates and the rail have settled, never while the arms move.
+* The supply is up from the operating point, with the rail 15% short of its
+* level, and EN starts the pump in fast mode. Slow mode then holds the rail
+* alone for 1.3 us, and its last 0.5 us give the regulated level. Reset is
+* released with throw 1 requested, and each later throw change happens in
+* slow mode. BOOST ends about 2.2 us after a change of SEL, so changes 3 us
+* apart leave slow-mode regulation between them. Each throw gets a short
+* tone once its gates and the rail have settled, never while the arms move.
 .param t_en    = 100n
-.param t_fast  = 2.5u
-.param t_reset = 2.5u
-.param t_step  = 1.8u
-.param t_tone  = 1.5u
+.param t_fast  = 1.5u
+.param t_reset = 2.8u
+.param t_step  = 3u
+.param t_tone  = 2.4u
 .param t_edge  = 5n
 .param t_hold  = 25n
 .param t_end   = {t_reset + 4*t_step}
@@ -24,6 +27,7 @@ Gemthrow whole circuit: throws 1 to 4 routed in turn, break before make
 .param f_rf    = 1.9e9
 .param a_rf    = 0.632
 
+.csparam t_fast  = {t_fast}
 .csparam t_reset = {t_reset}
 .csparam t_step  = {t_step}
 .csparam t_tone  = {t_tone}
@@ -93,13 +97,20 @@ rrf4   rf4 vss 50
 * ------------------------------------------------------------------------------
 
 xdut ant rf1 rf2 rf3 rf4 vdd vss clk en fast ctl_s1 ctl_s2 ctl_s3 ctl_s4 ctl_h1 ctl_h2 ctl_h3 ctl_h4
-+ gemthrow
-xcontrol clk rst_n throw_en sel1 sel0 ctl_s1 ctl_s2 ctl_s3 ctl_s4 ctl_h1 ctl_h2 ctl_h3 ctl_h4 vdd vss
-+ throw_control
++ boost gemthrow
+xcontrol clk rst_n throw_en sel1 sel0 ctl_s1 ctl_s2 ctl_s3 ctl_s4 ctl_h1 ctl_h2 ctl_h3 ctl_h4 boost
++ vdd vss throw_control
+
+* The comparators resolve a few mV at the divider within a nanosecond, and
+* at the default tolerance the time step alone moved the regulated level
+* by up to 10%.
+.option reltol=1e-4
+
+.ic v(xdut.vneg)={-0.5*vdd}
 
 .control
 set num_threads=1
-save v(rf1) v(rf2) v(rf3) v(rf4) v(xdut.vneg)
+save v(vdd) v(rf1) v(rf2) v(rf3) v(rf4) v(xdut.vneg) v(boost)
 + v(xdut.xcore.xs1.g1) v(xdut.xcore.xs1.g2) v(xdut.xcore.xs1.g3) v(xdut.xcore.xs1.g4)
 + v(xdut.xcore.xs2.g1) v(xdut.xcore.xs2.g2) v(xdut.xcore.xs2.g3) v(xdut.xcore.xs2.g4)
 + v(xdut.xcore.xs3.g1) v(xdut.xcore.xs3.g2) v(xdut.xcore.xs3.g3) v(xdut.xcore.xs3.g4)
@@ -125,15 +136,30 @@ let overlap = (on1 + on2 + on3 + on4) gt 1.5
 let arms_on = on1 + on2 + on3 + on4
 
 * ------------------------------------------------------------------------------
+* Slow-mode level
+* ------------------------------------------------------------------------------
+
+* Whole CLK periods of slow mode before the reset is released
+let slow_from = t_reset - 0.6u
+let slow_to = t_reset - 0.1u
+meas tran vneg_slow avg v(xdut.vneg) from=$&slow_from to=$&slow_to
+let vneg_slow_v = vneg_slow
+
+* ------------------------------------------------------------------------------
 * Per throw: overlap during the change, tone at every throw
 * ------------------------------------------------------------------------------
 
 let v_avail = a_rf/2/sqrt(2)
+meas tran v_supply find v(vdd) at=1u
+let v_half = v_supply/2
 let routed = 0
 let worst_rejection = 1000
 let worst_overlap = 0
 let worst_vneg = -10
 let worst_gap = 1
+let worst_overshoot = -100
+let worst_recovery = 0
+let worst_boost = 0
 let losses = vector(4)
 let throw = 1
 while throw le 4
@@ -144,6 +170,23 @@ while throw le 4
   let t_check = t_tone_on - 10n
 
   meas tran overlap_s integ overlap from=$&t_change to=$&t_tone_on
+
+  * Rail from the change to the next one, past the end of BOOST: deepest
+  * point beyond the slow level (positive when deeper), and the last
+  * instant outside 2% of it
+  let t_next = t_change + t_step - 10n
+  meas tran vneg_deepest min v(xdut.vneg) from=$&t_change to=$&t_next
+  let overshoot = (vneg_deepest/vneg_slow - 1)*100
+  let outside = (abs(v(xdut.vneg) - vneg_slow) gt 0.02*abs(vneg_slow)) * (time ge t_change) * (time le t_next)
+  let recovery = vecmax(outside*time) - t_change
+  if recovery lt 0
+    let recovery = 0
+  end
+  meas tran boost_end when v(boost)=$&v_half fall=1 td=$&t_change
+  let boost_len = boost_end - t_change
+  let worst_overshoot = max(worst_overshoot, overshoot)
+  let worst_recovery = max(worst_recovery, recovery)
+  let worst_boost = max(worst_boost, boost_len)
   meas tran armcount find arms_on at=$&t_check
   meas tran vneg_now find v(xdut.vneg) at=$&t_check
   meas tran rms1 rms v(rf1) from=$&t_read to=$&t_read_end
@@ -187,7 +230,8 @@ while throw le 4
   if (loss lt 3) and (rejection ge 20) and (overlap_ns eq 0) and (armcount eq 1)
     let routed = routed + 1
   end
-  echo "throw $&throw: loss $&loss dB, rejection $&rejection dB, overlap $&overlap_ns ns, arms on $&armcount, vneg $&vneg_now V"
+  let recovery_ns = recovery*1e9
+  echo "throw $&throw: loss $&loss dB, rejection $&rejection dB, overlap $&overlap_ns ns, arms on $&armcount, vneg $&vneg_now V, overshoot $&overshoot %, recovery $&recovery_ns ns"
   let throw = throw + 1
 end
 
@@ -205,6 +249,13 @@ echo "series_overlap_ns = $&worst_overlap"
 let series_gap_ns = worst_gap*1e9
 echo "series_gap_ns = $&series_gap_ns"
 echo "vneg_at_tone_v = $&worst_vneg"
+let vneg_overshoot_pct = worst_overshoot
+let recovery_us = worst_recovery*1e6
+let boost_us = worst_boost*1e6
+echo "vneg_slow_v = $&vneg_slow_v"
+echo "vneg_overshoot_pct = $&vneg_overshoot_pct"
+echo "recovery_us = $&recovery_us"
+echo "boost_us = $&boost_us"
 .endc
 
 .end

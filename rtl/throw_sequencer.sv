@@ -3,14 +3,16 @@
 // ----------------------------------------------------------------------------
 
 module throw_sequencer #(
-    parameter int DEAD = 3
+    parameter int DEAD  = 3,
+    parameter int BOOST = 16
 ) (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       throw_en,
     input  logic [1:0] sel,
     output logic [3:0] series_on,
-    output logic [3:0] shunt_on
+    output logic [3:0] shunt_on,
+    output logic       boost
 );
 
     // ------------------------------------------------------------------------
@@ -80,6 +82,30 @@ module throw_sequencer #(
             connected <= 1'b1;
             series_on <= series_next;
             shunt_on  <= ~series_next;
+        end
+
+    // ------------------------------------------------------------------------
+    // Pump boost
+    // ------------------------------------------------------------------------
+
+    // Each arm that turns off takes its gate charge from VNEG, so the pump
+    // runs all four slices from the break until BOOST cycles after the make.
+    // The count reloads on every cycle that the arms are open.
+    localparam int BOOST_BITS = $clog2(BOOST);
+
+    logic [BOOST_BITS-1:0] boost_count;
+
+    always_ff @(posedge clk or negedge reset_n)
+        if (!reset_n) begin
+            boost       <= 1'b0;
+            boost_count <= '0;
+        end else if (!connected || request != held) begin
+            boost       <= 1'b1;
+            boost_count <= BOOST_BITS'(BOOST - 1);
+        end else if (boost_count != 0) begin
+            boost_count <= boost_count - 1'b1;
+        end else begin
+            boost <= 1'b0;
         end
 
 endmodule

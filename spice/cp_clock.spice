@@ -85,18 +85,23 @@ xpb qb qbd pb vdd vss cp_clock_nand2 wn=2 wp=2
 * ------------------------------------------------------------------------------
 
 * Slices toggle on the rising CLK edge. vneg_sense decides on the falling
-* edge, so PUMP is 50 ns old at every toggle.
-.subckt cp_clock CLK EN FAST PUMP VDD VSS PA0 PB0 PA1 PB1 PA2 PB2 PA3 PB3 gap_side=1
+* edge, so PUMP and COARSE are 50 ns old at every toggle.
+.subckt cp_clock CLK EN FAST BOOST PUMP COARSE VDD VSS PA0 PB0 PA1 PB1 PA2 PB2 PA3 PB3 gap_side=1
 
 * clock buffer
 xckin CLK clkn VDD VSS cp_clock_inv wn=0.84 wp=1.68
 xck clkn ck VDD VSS cp_clock_inv wn=1 wp=2
 xckb ck ckb VDD VSS cp_clock_inv wn=1 wp=2
 
-* slice enables
+* slice 0 on the fine decision
 xen0n EN PUMP en0b VDD VSS cp_clock_nand2
 xen0 en0b en0 VDD VSS cp_clock_inv
-xen1n EN FAST PUMP en1b VDD VSS cp_clock_nand3
+
+* slices 1 to 3 on the coarse decision, while FAST or BOOST is high
+xfastn FAST fastb VDD VSS cp_clock_inv
+xboostn BOOST boostb VDD VSS cp_clock_inv
+xfastboost fastb boostb fast_or_boost VDD VSS cp_clock_nand2 wn=0.42 wp=0.84
+xen1n EN fast_or_boost COARSE en1b VDD VSS cp_clock_nand3
 xen1 en1b en1 VDD VSS cp_clock_inv wn=0.84 wp=1.68
 
 * slice 0

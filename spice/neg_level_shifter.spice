@@ -2,6 +2,8 @@
 * neg_level_shifter.spice    Level shifter from 0/VDD to VNEG/VDD
 * ----------------------------------------------------------------------------
 
+.include junctions.spice
+
 .subckt neg_level_shifter IN OUT OUTB VDD VNEG VSS
 
 * ------------------------------------------------------------------------------
@@ -40,10 +42,14 @@ xona OUT  latch_a VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.
 xopb OUTB latch_b VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.036 nrs=0.036
 xonb OUTB latch_b VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58  ps=6.58  nrd=0.097 nrs=0.097
 
-* The latch and output NMOS share one isolated p-well at VNEG in a deep n-well
-* tied to VDD. Its junction diodes are left out on purpose: the kit's level-3
-* diodes carry microamps of spurious current in ngspice-45 transients, which
-* would swamp this block's own current into VNEG. The junction adds well under
-* 0.1 pF to a rail that carries 100 pF.
+* ------------------------------------------------------------------------------
+* Isolated p-well
+* ------------------------------------------------------------------------------
+
+* The four NMOS and a 1.5 um tap ring fill a 9 x 7 um p-well at VNEG. Its
+* deep n-well, tied to VDD, adds 3 um n-well walls and a 2 um margin on
+* every side (19 x 17 um).
+xpwell  VNEG VDD well_pw2dn area=63  perim=32
+xdnwell VSS  VDD well_ps2dn area=323 perim=72
 
 .ends neg_level_shifter

@@ -5,8 +5,9 @@
 .include junctions.spice
 
 .subckt sw_wells VSS WS1 BS1_1 BS1_2 BS1_3 BS1_4 WS2 BS2_1 BS2_2 BS2_3 BS2_4 WS3 BS3_1 BS3_2 BS3_3
-+ BS3_4 WS4 BS4_1 BS4_2 BS4_3 BS4_4 WH1 BH1_1 BH1_2 BH1_3 BH1_4 WH2 BH2_1 BH2_2 BH2_3 BH2_4 WH3
-+ BH3_1 BH3_2 BH3_3 BH3_4 WH4 BH4_1 BH4_2 BH4_3 BH4_4 wseries=520
++ BS3_4 WS4 BS4_1 BS4_2 BS4_3 BS4_4 WH1 BH1_1 BH1_2 BH1_3 BH1_4 BH1_5 BH1_6 WH2 BH2_1 BH2_2 BH2_3
++ BH2_4 BH2_5 BH2_6 WH3 BH3_1 BH3_2 BH3_3 BH3_4 BH3_5 BH3_6 WH4 BH4_1 BH4_2 BH4_3 BH4_4 BH4_5 BH4_6
++ wseries=520
 
 * ----------------------------------------------------------------------------
 * Drawn well sizes
@@ -24,11 +25,11 @@
 .param adns  = {(4*lpws + 13)*(hpws + 4)} $ 117.68 x 18.5 um, 2177.1 um2
 .param pdns  = {2*(4*lpws + 13 + hpws + 4)}  $ 272.36 um
 
-* Shunt FETs, 80 um in one row of 16 fingers
+* Shunt FETs, 80 um in one row of 16 fingers, six p-wells in one deep n-well
 .param apwh  = 82.64    $ 10.33 x 8.0 um
 .param ppwh  = 36.66
-.param adnh  = 651.84   $ 54.32 x 12.0 um
-.param pdnh  = 132.64
+.param adnh  = 899.76   $ 74.98 x 12.0 um
+.param pdnh  = 173.96
 
 * ----------------------------------------------------------------------------
 * Series arm 1
@@ -78,6 +79,8 @@ xdpwh1_1 BH1_1   WH1  well_pw2dn area={apwh} perim={ppwh}
 xdpwh1_2 BH1_2   WH1  well_pw2dn area={apwh} perim={ppwh}
 xdpwh1_3 BH1_3   WH1  well_pw2dn area={apwh} perim={ppwh}
 xdpwh1_4 BH1_4   WH1  well_pw2dn area={apwh} perim={ppwh}
+xdpwh1_5 BH1_5   WH1  well_pw2dn area={apwh} perim={ppwh}
+xdpwh1_6 BH1_6   WH1  well_pw2dn area={apwh} perim={ppwh}
 xddnh1   VSS     WH1  well_ps2dn area={adnh} perim={pdnh}
 
 * ----------------------------------------------------------------------------
@@ -88,6 +91,8 @@ xdpwh2_1 BH2_1   WH2  well_pw2dn area={apwh} perim={ppwh}
 xdpwh2_2 BH2_2   WH2  well_pw2dn area={apwh} perim={ppwh}
 xdpwh2_3 BH2_3   WH2  well_pw2dn area={apwh} perim={ppwh}
 xdpwh2_4 BH2_4   WH2  well_pw2dn area={apwh} perim={ppwh}
+xdpwh2_5 BH2_5   WH2  well_pw2dn area={apwh} perim={ppwh}
+xdpwh2_6 BH2_6   WH2  well_pw2dn area={apwh} perim={ppwh}
 xddnh2   VSS     WH2  well_ps2dn area={adnh} perim={pdnh}
 
 * ----------------------------------------------------------------------------
@@ -98,6 +103,8 @@ xdpwh3_1 BH3_1   WH3  well_pw2dn area={apwh} perim={ppwh}
 xdpwh3_2 BH3_2   WH3  well_pw2dn area={apwh} perim={ppwh}
 xdpwh3_3 BH3_3   WH3  well_pw2dn area={apwh} perim={ppwh}
 xdpwh3_4 BH3_4   WH3  well_pw2dn area={apwh} perim={ppwh}
+xdpwh3_5 BH3_5   WH3  well_pw2dn area={apwh} perim={ppwh}
+xdpwh3_6 BH3_6   WH3  well_pw2dn area={apwh} perim={ppwh}
 xddnh3   VSS     WH3  well_ps2dn area={adnh} perim={pdnh}
 
 * ----------------------------------------------------------------------------
@@ -108,6 +115,8 @@ xdpwh4_1 BH4_1   WH4  well_pw2dn area={apwh} perim={ppwh}
 xdpwh4_2 BH4_2   WH4  well_pw2dn area={apwh} perim={ppwh}
 xdpwh4_3 BH4_3   WH4  well_pw2dn area={apwh} perim={ppwh}
 xdpwh4_4 BH4_4   WH4  well_pw2dn area={apwh} perim={ppwh}
+xdpwh4_5 BH4_5   WH4  well_pw2dn area={apwh} perim={ppwh}
+xdpwh4_6 BH4_6   WH4  well_pw2dn area={apwh} perim={ppwh}
 xddnh4   VSS     WH4  well_ps2dn area={adnh} perim={pdnh}
 
 .ends sw_wells

@@ -3,7 +3,7 @@
 * ----------------------------------------------------------------------------
 
 .subckt throw_control CLK RST_N THROW_EN SEL1 SEL0 CTL_S1 CTL_S2 CTL_S3 CTL_S4 CTL_H1 CTL_H2
-+ CTL_H3 CTL_H4 VDD VSS
++ CTL_H3 CTL_H4 BOOST VDD VSS
 
 * ------------------------------------------------------------------------------
 * Inputs
@@ -20,15 +20,15 @@ ain [CLK RST_N THROW_EN SEL1 SEL0] [clk_d rst_n_d throw_en_d sel1_d sel0_d] thro
 * ------------------------------------------------------------------------------
 
 aseq [clk_d rst_n_d throw_en_d sel1_d sel0_d]
-+ [series1_d series2_d series3_d series4_d shunt1_d shunt2_d shunt3_d shunt4_d] throw_sequencer
++ [series1_d series2_d series3_d series4_d shunt1_d shunt2_d shunt3_d shunt4_d boost_d] throw_sequencer
 .model throw_sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/throw_sequencer.vvp"]
 
 * ------------------------------------------------------------------------------
 * Outputs
 * ------------------------------------------------------------------------------
 
-aout [series1_d series2_d series3_d series4_d shunt1_d shunt2_d shunt3_d shunt4_d]
-+ [CTL_S1 CTL_S2 CTL_S3 CTL_S4 CTL_H1 CTL_H2 CTL_H3 CTL_H4] throw_dac
+aout [series1_d series2_d series3_d series4_d shunt1_d shunt2_d shunt3_d shunt4_d boost_d]
++ [CTL_S1 CTL_S2 CTL_S3 CTL_S4 CTL_H1 CTL_H2 CTL_H3 CTL_H4 BOOST] throw_dac
 .model throw_dac dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=1n t_fall=1n)
 
 .ends throw_control

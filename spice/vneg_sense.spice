@@ -14,58 +14,18 @@ xpa mid a vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3
 xpb out b mid vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nrd=0.2302 nrs=0.2302
 .ends vneg_sense_nor2
 
-.subckt vneg_sense CLK EN VNEG PUMP VDD VSS
-
 * ------------------------------------------------------------------------------
-* Divider
+* Clocked comparator
 * ------------------------------------------------------------------------------
 
-* The divider is fed from EN, so that a disabled rail is pulled to VSS and
-* not towards VDD, where it would turn every off arm on.
-xenin EN enb VDD VSS vneg_sense_inv
-xentop enb top VDD VSS vneg_sense_inv wn=0.42 wp=1
-
-* Eight equal units of 300 kohm, five above the midpoint and three below, put
-* the midpoint at VSS when VNEG = -0.6 VDD. 2.4 Mohm draws 1.2 uA at 1.8 V.
-xrtop1 top top1 VSS sky130_fd_pr__res_high_po w=0.35 l=323
-xrtop2 top1 top2 VSS sky130_fd_pr__res_high_po w=0.35 l=323
-xrtop3 top2 top3 VSS sky130_fd_pr__res_high_po w=0.35 l=323
-xrtop4 top3 top4 VSS sky130_fd_pr__res_high_po w=0.35 l=323
-xrtop5 top4 mid VSS sky130_fd_pr__res_high_po w=0.35 l=323
-xrbot1 mid bot1 VSS sky130_fd_pr__res_high_po w=0.35 l=323
-xrbot2 bot1 bot2 VSS sky130_fd_pr__res_high_po w=0.35 l=323
-xrbot3 bot2 VNEG VSS sky130_fd_pr__res_high_po w=0.35 l=323
-
-* Speed-up capacitors in the same 5:3 ratio, 150 fF units. The 1.2 pF on the
-* midpoint absorbs the comparator's kickback, which is about 6 fC a decision
-* and would otherwise move the 560 kohm midpoint by tens of mV.
-xctop1 mid top sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
-xctop2 mid top sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
-xctop3 mid top sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
-xcbot1 mid VNEG sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
-xcbot2 mid VNEG sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
-xcbot3 mid VNEG sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
-xcbot4 mid VNEG sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
-xcbot5 mid VNEG sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
-
-* ------------------------------------------------------------------------------
-* Clock buffer
-* ------------------------------------------------------------------------------
-
-xckin CLK clkn VDD VSS vneg_sense_inv
-xck clkn ck VDD VSS vneg_sense_inv wn=0.84 wp=1.68
-
-* ------------------------------------------------------------------------------
-* Comparator
-* ------------------------------------------------------------------------------
-
-* PMOS-input StrongARM latch, since the midpoint sits at VSS. It resets
-* while CLK is high and decides on the falling edge. cp_clock toggles the
-* slices on the rising edge, half a period later.
+* PMOS-input StrongARM latch, since its input sits at VSS. It resets while
+* ck is high and decides on the falling edge. OUT is high while IN is above
+* VSS and holds until the next decision.
+.subckt vneg_sense_comparator ck IN OUT VDD VSS
 xtail tail ck VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
 
-* long input pair for offset; inm sees the midpoint
-xinm xdn mid tail VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+* long input pair for offset
+xinm xdn IN  tail VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
 xinp xup VSS tail VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
 
 * regeneration
@@ -80,16 +40,66 @@ xrsxup xup ck VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 xrsdn dn ck VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905
 xrsup up ck VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905
 
-* ------------------------------------------------------------------------------
-* Output latch
-* ------------------------------------------------------------------------------
-
-* up wins while the midpoint is above VSS, which asks for a pump cycle.
-* Both outputs rest low during reset, so the NOR latch holds PUMP until
-* the next decision.
+* output latch; both outputs rest low during reset, so the NOR latch holds
 xset dn qb q VDD VSS vneg_sense_nor2
 xclr up q qb VDD VSS vneg_sense_nor2
 xout q qn VDD VSS vneg_sense_inv
-xpump qn PUMP VDD VSS vneg_sense_inv wn=0.84 wp=1.68
+xdrv qn OUT VDD VSS vneg_sense_inv wn=0.84 wp=1.68
+.ends vneg_sense_comparator
+
+.subckt vneg_sense CLK EN VNEG PUMP COARSE VDD VSS
+
+* ------------------------------------------------------------------------------
+* Divider
+* ------------------------------------------------------------------------------
+
+* The divider is fed from EN, so that a disabled rail is pulled to VSS and
+* not towards VDD, where it would turn every off arm on.
+xenin EN enb VDD VSS vneg_sense_inv
+xentop enb top VDD VSS vneg_sense_inv wn=0.42 wp=1
+
+* Five 300 kohm units above the midpoint and 880 um of the same strip below
+* it put the midpoint at VSS when VNEG = -0.545 VDD (-0.88 V at 1.62 V,
+* -1.08 V at 1.98 V). The ratio sits under 0.6 so that an off FET stays
+* within 1.95 V at 20 dBm and 1.98 V, and the 1.62 V corners keep about
+* 0.4 V below threshold. The coarse tap sits 25 um below the midpoint, where
+* it crosses VSS with VNEG about 4.5% short of the regulated level.
+xrtop1 top top1 VSS sky130_fd_pr__res_high_po w=0.35 l=323
+xrtop2 top1 top2 VSS sky130_fd_pr__res_high_po w=0.35 l=323
+xrtop3 top2 top3 VSS sky130_fd_pr__res_high_po w=0.35 l=323
+xrtop4 top3 top4 VSS sky130_fd_pr__res_high_po w=0.35 l=323
+xrtop5 top4 mid VSS sky130_fd_pr__res_high_po w=0.35 l=323
+xrtap  mid tap VSS sky130_fd_pr__res_high_po w=0.35 l=25
+xrbot1 tap bot1 VSS sky130_fd_pr__res_high_po w=0.35 l=269
+xrbot2 bot1 bot2 VSS sky130_fd_pr__res_high_po w=0.35 l=293
+xrbot3 bot2 VNEG VSS sky130_fd_pr__res_high_po w=0.35 l=293
+
+* Speed-up capacitors in the inverse ratio of the resistors. The 1.2 pF on the
+* two taps absorbs the comparators' kickback, which is about 6 fC a decision
+* and would otherwise move a 560 kohm node by tens of mV. The tap resistor
+* is short, so the two taps move together on the pump's time scale.
+xctop1 mid top sky130_fd_pr__cap_mim_m3_1 w=8.1 l=8.1
+xctop2 mid top sky130_fd_pr__cap_mim_m3_1 w=8.1 l=8.1
+xctop3 mid top sky130_fd_pr__cap_mim_m3_1 w=8.1 l=8.1
+xcbot1 mid VNEG sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
+xcbot2 mid VNEG sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
+xcbot3 tap VNEG sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
+xcbot4 tap VNEG sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
+xcbot5 tap VNEG sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
+
+* ------------------------------------------------------------------------------
+* Clock buffer
+* ------------------------------------------------------------------------------
+
+xckin CLK clkn VDD VSS vneg_sense_inv
+xck clkn ck VDD VSS vneg_sense_inv wn=0.84 wp=1.68
+
+* ------------------------------------------------------------------------------
+* Decisions
+* ------------------------------------------------------------------------------
+
+* Fine decision runs slice 0, coarse decision slices 1 to 3
+xfine   ck mid PUMP   VDD VSS vneg_sense_comparator
+xcoarse ck tap COARSE VDD VSS vneg_sense_comparator
 
 .ends vneg_sense

@@ -163,6 +163,14 @@ T {W=520 from the width sweep, 5 um fingers:
 arm Ron 4 x 1.24k/520 = 9.6 ohm at ss_hot} 340 1010 0 0 0.2 0.2 {}
 T {R_ds 40.8k: holds n1..n3 at the
 ports' 0 V, 160k across an off arm} 560 930 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 200 0 0 {name=CM1 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
+N 700 170 700 150 {lab=g1}
+C {devices/lab_pin.sym} 700 150 1 0 {name=lcmt lab=g1}
+N 700 230 700 250 {lab=A}
+C {devices/lab_pin.sym} 700 250 3 0 {name=lcmb lab=A}
+T {C_dg 4x4 um MIM on FET 1, bottom plate
+on A: pulls the off gate toward the
+drain and keeps Vgd under 1.95 V} 660 1080 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 800 200 0 0 {name=RW W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
 N 800 170 800 150 {lab=VDD}
 C {devices/lab_pin.sym} 800 150 1 0 {name=lwp lab=VDD}

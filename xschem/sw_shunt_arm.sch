@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 L 4 -260 -120 760 -120 {}
-T {sw_shunt_arm.sch    Shunt switch arm, four stacked FETs} -260 -110 0 0 0.4 0.4 {}
+T {sw_shunt_arm.sch    Shunt switch arm, six stacked FETs} -260 -110 0 0 0.4 0.4 {}
 L 4 -260 -80 760 -80 {}
 C {devices/iopin.sym} -220 0 0 1 {name=p1 lab=A}
 C {devices/iopin.sym} -220 30 0 1 {name=p2 lab=B}
@@ -17,6 +17,8 @@ C {devices/iopin.sym} -220 180 0 1 {name=p7 lab=B1}
 C {devices/iopin.sym} -220 210 0 1 {name=p8 lab=B2}
 C {devices/iopin.sym} -220 240 0 1 {name=p9 lab=B3}
 C {devices/iopin.sym} -220 270 0 1 {name=p10 lab=B4}
+C {devices/iopin.sym} -220 300 0 1 {name=p11 lab=B5}
+C {devices/iopin.sym} -220 330 0 1 {name=p12 lab=B6}
 C {sky130_fd_pr/res_high_po.sym} 100 200 0 0 {name=RG1 W=0.35 L=60 model=res_high_po spiceprefix=X mult=1}
 N 100 170 100 150 {lab=G}
 C {devices/lab_pin.sym} 100 150 1 0 {name=lg1 lab=G}
@@ -134,30 +136,103 @@ N 380 800 360 800 {lab=g4}
 C {devices/lab_pin.sym} 360 800 0 0 {name=lmg4 lab=g4}
 N 420 770 420 750 {lab=n3}
 C {devices/lab_pin.sym} 420 750 1 0 {name=lmd4 lab=n3}
-N 420 830 420 850 {lab=B}
-C {devices/lab_pin.sym} 420 850 3 0 {name=lms4 lab=B}
+N 420 830 420 850 {lab=n4}
+C {devices/lab_pin.sym} 420 850 3 0 {name=lms4 lab=n4}
 N 420 800 460 800 {lab=B4}
 C {devices/lab_pin.sym} 460 800 2 0 {name=lmb4 lab=B4}
 C {sky130_fd_pr/res_high_po.sym} 600 800 0 0 {name=RD4 W=0.35 L=40 model=res_high_po spiceprefix=X mult=1}
 N 600 770 600 750 {lab=n3}
 C {devices/lab_pin.sym} 600 750 1 0 {name=lrd4 lab=n3}
-N 600 830 600 850 {lab=B}
-C {devices/lab_pin.sym} 600 850 3 0 {name=lrs4 lab=B}
+N 600 830 600 850 {lab=n4}
+C {devices/lab_pin.sym} 600 850 3 0 {name=lrs4 lab=n4}
 N 580 800 560 800 {lab=VSS}
 C {devices/lab_pin.sym} 560 800 0 0 {name=lrb4 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 100 1000 0 0 {name=RG5 W=0.35 L=60 model=res_high_po spiceprefix=X mult=1}
+N 100 970 100 950 {lab=G}
+C {devices/lab_pin.sym} 100 950 1 0 {name=lg5 lab=G}
+N 100 1030 100 1050 {lab=g5}
+C {devices/lab_pin.sym} 100 1050 3 0 {name=lgr5 lab=g5}
+N 80 1000 60 1000 {lab=VSS}
+C {devices/lab_pin.sym} 60 1000 0 0 {name=lrg5 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 250 1000 0 0 {name=MB5 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+N 270 970 270 950 {lab=B5}
+C {devices/lab_pin.sym} 270 950 1 0 {name=lbd5 lab=B5}
+N 230 1000 210 1000 {lab=B5}
+C {devices/lab_pin.sym} 210 1000 0 0 {name=lbg5 lab=B5}
+N 270 1000 290 1000 {lab=B5}
+C {devices/lab_pin.sym} 290 1000 2 0 {name=lbb5 lab=B5}
+N 270 1030 270 1050 {lab=g5}
+C {devices/lab_pin.sym} 270 1050 3 0 {name=lbs5 lab=g5}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1000 0 0 {name=M5 L=0.15 W=80 nf=16 ad=11.60 as=13.05 pd=84.64 ps=95.22 nrd=0.003625 nrs=0.003625 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+N 380 1000 360 1000 {lab=g5}
+C {devices/lab_pin.sym} 360 1000 0 0 {name=lmg5 lab=g5}
+N 420 970 420 950 {lab=n4}
+C {devices/lab_pin.sym} 420 950 1 0 {name=lmd5 lab=n4}
+N 420 1030 420 1050 {lab=n5}
+C {devices/lab_pin.sym} 420 1050 3 0 {name=lms5 lab=n5}
+N 420 1000 460 1000 {lab=B5}
+C {devices/lab_pin.sym} 460 1000 2 0 {name=lmb5 lab=B5}
+C {sky130_fd_pr/res_high_po.sym} 600 1000 0 0 {name=RD5 W=0.35 L=40 model=res_high_po spiceprefix=X mult=1}
+N 600 970 600 950 {lab=n4}
+C {devices/lab_pin.sym} 600 950 1 0 {name=lrd5 lab=n4}
+N 600 1030 600 1050 {lab=n5}
+C {devices/lab_pin.sym} 600 1050 3 0 {name=lrs5 lab=n5}
+N 580 1000 560 1000 {lab=VSS}
+C {devices/lab_pin.sym} 560 1000 0 0 {name=lrb5 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 100 1200 0 0 {name=RG6 W=0.35 L=60 model=res_high_po spiceprefix=X mult=1}
+N 100 1170 100 1150 {lab=G}
+C {devices/lab_pin.sym} 100 1150 1 0 {name=lg6 lab=G}
+N 100 1230 100 1250 {lab=g6}
+C {devices/lab_pin.sym} 100 1250 3 0 {name=lgr6 lab=g6}
+N 80 1200 60 1200 {lab=VSS}
+C {devices/lab_pin.sym} 60 1200 0 0 {name=lrg6 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 250 1200 0 0 {name=MB6 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+N 270 1170 270 1150 {lab=B6}
+C {devices/lab_pin.sym} 270 1150 1 0 {name=lbd6 lab=B6}
+N 230 1200 210 1200 {lab=B6}
+C {devices/lab_pin.sym} 210 1200 0 0 {name=lbg6 lab=B6}
+N 270 1200 290 1200 {lab=B6}
+C {devices/lab_pin.sym} 290 1200 2 0 {name=lbb6 lab=B6}
+N 270 1230 270 1250 {lab=g6}
+C {devices/lab_pin.sym} 270 1250 3 0 {name=lbs6 lab=g6}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1200 0 0 {name=M6 L=0.15 W=80 nf=16 ad=11.60 as=13.05 pd=84.64 ps=95.22 nrd=0.003625 nrs=0.003625 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+N 380 1200 360 1200 {lab=g6}
+C {devices/lab_pin.sym} 360 1200 0 0 {name=lmg6 lab=g6}
+N 420 1170 420 1150 {lab=n5}
+C {devices/lab_pin.sym} 420 1150 1 0 {name=lmd6 lab=n5}
+N 420 1230 420 1250 {lab=B}
+C {devices/lab_pin.sym} 420 1250 3 0 {name=lms6 lab=B}
+N 420 1200 460 1200 {lab=B6}
+C {devices/lab_pin.sym} 460 1200 2 0 {name=lmb6 lab=B6}
+C {sky130_fd_pr/res_high_po.sym} 600 1200 0 0 {name=RD6 W=0.35 L=40 model=res_high_po spiceprefix=X mult=1}
+N 600 1170 600 1150 {lab=n5}
+C {devices/lab_pin.sym} 600 1150 1 0 {name=lrd6 lab=n5}
+N 600 1230 600 1250 {lab=B}
+C {devices/lab_pin.sym} 600 1250 3 0 {name=lrs6 lab=B}
+N 580 1200 560 1200 {lab=VSS}
+C {devices/lab_pin.sym} 560 1200 0 0 {name=lrb6 lab=VSS}
 T {R_gate 60.7k: 10x |Z(Cgs on)| at 0.5 GHz,
-RC 7 ns with Cgg 0.12 pF} 20 930 0 0 0.2 0.2 {}
+RC 7 ns with Cgg 0.12 pF} 20 1330 0 0 0.2 0.2 {}
 T {Body to gate, diode-connected
 5 V NMOS 1/0.5: the body follows
 the gate down within the dead
 time. A 5 V device, since an on
 arm holds 2.3 V from its gate to
 the floating body. The kit's
-level-3 diode stops transients.} 200 930 0 0 0.2 0.2 {}
-T {W=80, 5 um fingers: 4 x 0.72k/80 = 36 ohm
-to ground on an off throw, 40 dB isolation} 340 1010 0 0 0.2 0.2 {}
-T {R_ds 40.8k: holds n1..n3 at the
-ports' 0 V, 160k across an off arm} 560 930 0 0 0.2 0.2 {}
+level-3 diode stops transients.} 200 1330 0 0 0.2 0.2 {}
+T {W=80, 5 um fingers: 6 x 0.72k/80 = 54 ohm
+to ground on an off throw. Six FETs
+split the off-throw swing below 1.95 V} 340 1410 0 0 0.2 0.2 {}
+T {R_ds 40.8k: holds n1..n5 at the
+ports' 0 V, 245k across an off arm} 560 1330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 200 0 0 {name=CM1 model=cap_mim_m3_1 W=3.5 L=3.5 MF=1 spiceprefix=X}
+N 700 170 700 150 {lab=g1}
+C {devices/lab_pin.sym} 700 150 1 0 {name=lcmt lab=g1}
+N 700 230 700 250 {lab=A}
+C {devices/lab_pin.sym} 700 250 3 0 {name=lcmb lab=A}
+T {C_dg 3.5x3.5 um MIM on FET 1, bottom
+plate on A: balances the off gate
+between drain and source} 660 1480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 800 200 0 0 {name=RW W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
 N 800 170 800 150 {lab=VDD}
 C {devices/lab_pin.sym} 800 150 1 0 {name=lwp lab=VDD}

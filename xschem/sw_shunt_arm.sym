@@ -7,7 +7,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-P 4 5 -60 -110 60 -110 60 110 -60 110 -60 -110 {}
+P 4 5 -60 -110 60 -110 60 190 -60 190 -60 -110 {}
 B 5 -82.5 -82.5 -77.5 -77.5 {name=A dir=inout}
 L 4 -80 -80 -60 -80 {}
 T {A} -55 -86 0 0 0.2 0.2 {}
@@ -39,4 +39,10 @@ B 5 77.5 77.5 82.5 82.5 {name=B4 dir=inout}
 L 4 60 80 80 80 {}
 T {B4} 55 74 0 1 0.2 0.2 {}
 T {@symname} 0 -135 0 0 0.25 0.25 {hcenter=true}
-T {@name} 0 115 0 0 0.25 0.25 {hcenter=true}
+B 5 77.5 117.5 82.5 122.5 {name=B5 dir=inout}
+L 4 60 120 80 120 {}
+T {B5} 55 114 0 1 0.2 0.2 {}
+B 5 77.5 157.5 82.5 162.5 {name=B6 dir=inout}
+L 4 60 160 80 160 {}
+T {B6} 55 154 0 1 0.2 0.2 {}
+T {@name} 0 195 0 0 0.25 0.25 {hcenter=true}

@@ -5,117 +5,114 @@ Compression bench windows and body levels
 --------
 
 benches/compression.sp drives the whole circuit with the pump live in slow
-mode. The rail is preset to its settled level (-0.595 VDD) and the series
-bodies to 0.47 V above it. Reset is released at 200 ns with throw 1
-requested, the sequencer connects throw 1 about 780 ns later, and its gates
-are within 1 uV of the level shifter's output when the first tone starts at
-1.5025 us. Both tones run in one transient. The first lasts 40 periods after
-a 2 ns edge, and the run is stopped at its end to write its table. The tone
-then steps to the second level over 2 ns and runs 40 more periods. The post
-reads the last 20 periods of each table as two windows of 10. Both tones
-sit between two CLK edges (1.5 us and 1.55 us).
+mode and throw 1 routed from the operating point, so no throw change
+precedes the tones. The rail is preset to -0.595 VDD and regulates alone
+for ten CLK periods, and its mean over the last five gives the slow-mode
+level. The operating point leaves every body at its leakage-settled level.
+The deck also holds one series arm alone, gate at VDD and both ends at 0 V,
+and the small tone must meet the on-arm bodies within 5 mV of that arm's
+bodies.
 
-The step is held under 1/40 of the period (13.2 ps) while a tone is on by a
-silent PWL source with a breakpoint every third of that, so the settling
-part keeps its own step. The stress figures come from the last 10 periods
-of the 20 dBm tone.
+Both tones run in one transient from 1.0025 us, 40 periods for the small
+tone and 290 periods (153 ns) for the 20 dBm tone, with a 2 ns edge before
+each. The run stops at the end of the first tone to write its table. The
+windows fall wherever the tones end, and the post reads the last 20
+periods of each table as two windows of 10. The step is held under a
+twentieth of a period from the first tone on, and under a fortieth in the
+last 20 periods of each tone, by silent pulse sources whose corners are
+breakpoints (the pulse count of ngspice ends the fine grids).
 
-2. Body levels at tt
---------------------
+The deck prints the drift per 100 ns at the end of the 20 dBm tone (worst
+off-arm gate, off-arm body and on-arm body), VNEG over the whole CLK
+periods inside the 20 dBm tone against the slow-mode level, the net
+current from the core into VNEG against one slice's capacity, the stress
+of every core FET and the share of each FET of off series arm 2. The net
+current is the sum of the DC currents through the gate resistors of the
+off arms over the last 20 periods. The slice capacity is
+2 C_fly (VDD - abs(VNEG)) x 10 MHz, with C_fly read from a flying capacitor
+of the netlist at that corner, which bounds what an ideal slice delivers.
 
-The on-arm bodies of series arm 1 float once the arm is on. The table
-below gives their levels from the exploratory runs and the bench at tt.
+2. Figures
+----------
 
-================================================  ============
-case                                              level (V)
-================================================  ============
-off state before the throw change (preset -0.60)  -0.60 to -0.64
-on, no RF, 300 ns after the throw change          -0.11 to -0.18
-20 dBm, first 10 periods                          -0.16
-20 dBm, after 800 ns (exploratory)                -0.03
-================================================  ============
+The table below gives the bench's figures at every corner (compression,
+schematic, small tone first).
 
-The turn-on step carries the off level across with an offset of about
-+0.48 V, which depends on the body's level before the change and on the
-exact gate edge. Two runs that differed only in their length reached the
-tone at -0.11 V and -0.16 V.
+==========================  =========  =========  =========  =========
+figure                      tt         ss_hot     ss_cold    ff_hot
+==========================  =========  =========  =========  =========
+comp_20dbm_db               -0.0180    -0.0350    -0.0219    -0.0186
+on-arm body, on arm alone   0.098 V    0.008 V    0.323 V    0.030 V
+on-arm body, end of tone    0.125 V    0.031 V    0.340 V    0.068 V
+drift, on-arm body          25.1 mV    21.6 mV    18.5 mV    27.7 mV
+drift, off-arm gate         4.5 mV     11.8 mV    11.3 mV    4.4 mV
+drift, off-arm body         108 mV     82 mV      97 mV      112 mV
+slow-mode VNEG              -1.081 V   -0.973 V   -0.974 V   -1.179 V
+VNEG error under RF         0.24%      0.13%      0.21%      1.11%
+core current into VNEG      0.80 uA    1.04 uA    1.31 uA    0.84 uA
+one slice's capacity        14.4 uA    14.5 uA    14.5 uA    14.1 uA
+H2 at 20 dBm                -47.3 dBc  -43.7 dBc  -44.9 dBc  -50.8 dBc
+H3 at 20 dBm                -57.1 dBc  -52.3 dBc  -55.7 dBc  -58.6 dBc
+CPU of the whole bench      219 s      215 s      219 s      202 s
+==========================  =========  =========  =========  =========
 
-A 20 dBm tone at tt does not rectify the on-arm bodies downwards. It raises
-them slowly, by about 0.15 V in 800 ns, and they had not settled at the end
-of the exploratory run. The gain moved by +0.005 dB over the same time. A
-raised preset cannot be carried to the tone, because the arm is off until
-the sequencer connects it and the body diode then discharges any preset
-above the gate plus about 0.47 V within tens of nanoseconds. The large tone
-therefore meets the bodies at their no-RF level, and their drift between
-the two windows is printed as body_drift_mv.
+Drifts are per 100 ns. The off-arm bodies have not settled at the end of
+the tone. They rectify upwards through their junctions and discharge only
+through their body diodes, and a 1 us core-only run at tt raised them by
+0.4 V while the least threshold margin moved by under 5 mV.
 
 3. Window order
 ---------------
 
-The bench runs the small tone first. With reverse = 1 the 20 dBm tone runs
-first and the small tone follows it. The table below compares both orders
-at tt.
+With reverse = 1 the 20 dBm tone runs first and the small tone follows it.
+The table below compares both orders (compression, schematic).
 
-=========================  ==============  ===============
-figure at tt               small first     20 dBm first
-=========================  ==============  ===============
-comp_20dbm_db              -0.0230         -0.0200
-gain_small_db              -0.8189         -0.8308
-gain_large_db              -0.8419         -0.8508
-gain_drift_large_db        -0.0015         -0.0013
-body_small_v               -0.176          -0.153
-body_large_v               -0.164          -0.156
-body_drift_mv              3.80            3.33
-vgd_max_v                  2.171           2.246
-vth_margin_min_v           0.412           0.361
-=========================  ==============  ===============
+===========================  ============  ============  ============  ============
+figure                       ss_hot        ss_hot        ss_cold       ss_cold
+                             small first   20 dBm first  small first   20 dBm first
+===========================  ============  ============  ============  ============
+comp_20dbm_db                -0.0350       -0.0297       -0.0219       -0.0177
+gain_small_db                -1.0515       -1.0568       -0.8028       -0.8068
+gain_large_db                -1.0865       -1.0864       -0.8247       -0.8245
+on-arm body, end of 20 dBm   0.031 V       0.034 V       0.340 V       0.344 V
+vgd_max_v                    1.856         1.853         1.830         1.828
+vth_margin_min_v             0.499         0.495         0.510         0.504
+===========================  ============  ============  ============  ============
 
-The two orders agree within 0.003 dB on comp_20dbm_db, inside the 0.01 dB
-that the design review asks for. Each gain alone moves by about 0.01 dB
-between the orders, and the small tone that follows the 20 dBm tone meets
-bodies already raised by 23 mV. The stress figures are worse when the
-20 dBm tone comes first (Vgd 2.246 V against 2.171 V), because its last
-window is then 25 ns nearer to its edge and the off stacks have not yet
-settled. The ss_hot and ss_cold runs in reversed order were not made.
+The orders agree within 0.0053 dB at ss_hot and 0.0042 dB at ss_cold,
+inside the 0.01 dB that the design review asks for. The 20 dBm gain is the
+same in both orders. The small tone that follows the 20 dBm tone meets
+bodies raised by about 20 mV, which moves its gain by 0.004 to 0.005 dB.
 
 4. Faults met in the bench
 --------------------------
 
 Second transient without a throw
-    The first version ran the two tones as two transients, with alterparam
-    and reset between them. The second transient reached its tone with
-    every arm off (gs1 and gh1 both at -1.079 V). The throw sequencer's
-    co-simulation does not restart with reset, so it never connected
-    throw 1 again. The fix is one transient, stopped at the end of the
-    first tone (stop when, then delete and resume).
+    An early version ran the two tones as two transients, with alterparam
+    and reset between them, and the second transient reached its tone with
+    every arm off, because the sequencer's co-simulation does not restart
+    with reset. Both tones now share one transient, stopped at the end of
+    the first tone (stop when, then delete and resume).
 
 Step above the limit
     With a breakpoint grid of 13.2 ps, one step reached 14.0 ps at tt, and
     with a grid of 6.6 ps one reached 13.23 ps at ss_hot. ngspice drops a
     breakpoint that falls just after another one (from CLK or the
-    co-simulation), and the step then spans two grid intervals. The grid is
-    now a third of the limit.
+    co-simulation), and the step then spans two grid intervals. Each grid
+    is now half of its limit.
 
 Timestep too small at the tone edge
     A grid of 6.6 ps starting at the tone put a tick within 1e-17 s of the
     envelope corner 2 ns later, and the run stopped with "timestep too
-    small" on vclk. The grid is now offset by half an interval from the
-    envelope corners.
+    small" on vclk. Every grid point now sits one unit (period/240) off a
+    multiple of three units, and every envelope corner on one.
+
+Timestep too small on an on-arm body
+    See compression-timestep.rst.
 
 5. Runs
 -------
 
-The table below lists the runs behind the figures above. The bench runs
-were made with signoff sim and --samples 0. The reversed run is the deck
-that signoff wrote at tt with reverse = 1, run by ngspice in a scratch
-folder and read by python3 -m gemthrow.spectrum.
-
-=======================================  ==========  ===============
-run                                      corner      transient CPU
-=======================================  ==========  ===============
-bench, small tone first                  tt          163 s
-bench, small tone first                  ss_hot      152 s
-bench, 20 dBm tone first                 tt          113 s
-exploratory, 300 periods at 20 dBm       tt          53 s
-exploratory, 1520 periods at 20 dBm      tt          176 s
-=======================================  ==========  ===============
+Every figure above comes from ``signoff sim signoff/gemthrow.toml
+compression --corner CORNER`` on the schematic, the reversed order from
+the same deck with reverse = 1. CPU is the whole command on one core here.

@@ -67,5 +67,13 @@ diodes stop the transient at the falling flip.
 4. Well junctions
 -----------------
 
-The block's p-well and deep n-well junction diodes are not in the netlist
-(see the note on kit junction diodes in transients).
+The four NMOS share a 9 x 7 um p-well at VNEG inside a 19 x 17 um deep
+n-well tied to VDD. Both junctions are in the netlist with these drawn
+areas and perimeters, through the project's junction cards
+(spice/junctions.spice), as in cp_slice. The p-well junction adds under
+0.1 pF to VNEG per level shifter, and the deep n-well junction loads VDD
+alone.
+
+With the junctions in, 8 fixed-seed mismatch samples at sf, -40 C and
+1.62 V flip in 2.45 to 2.67 ns (rise) and 1.12 to 1.19 ns (fall), and the
+static current drawn from VNEG is 2.9 nA (doc/notes/crossings.rst).

@@ -37,7 +37,8 @@ the gate-drain voltage is VNEG less about half of the top FET's swing.
 3. Fix
 ------
 
-Not made yet, and listed in signoff/pending. A shallower rail would reduce
-the gate-drain voltage but also the 0.29 V threshold margin at ss_cold. A
-fifth FET per stack, or gate-to-drain balance on the top FET alone, would
-share the swing better at some cost in loss and ANT loading.
+The shunt arms now have six FETs, and FET 1 of every arm carries a
+drain-to-gate MIM (4 x 4 um on the series arm, 3.5 x 3.5 um on the shunt
+arm). The sweep and the figures are in stack-rebalance.rst. The off FETs
+stay within 1.95 V at tt, ss_hot and ss_cold, and at ff_hot they need VNEG
+no deeper than -1.10 V.

@@ -4,14 +4,15 @@ Rail recovery after a throw change
 1. Failure
 ----------
 
-The throws bench changes the throw four times in slow mode, 1.8 us apart,
-and applies its tone 1.5 us after each change. At that instant VNEG is short
-of its settled level at every corner, by 0.17 V at ss_cold (-0.81 V against
--0.98 V). The plan budgets the recovery of a throw change at 2 us in slow
-mode. Every throw is still routed with over 37 dB of rejection.
+The first cut's throws bench changed the throw four times in slow mode,
+1.8 us apart, and applied its tone 1.5 us after each change. At that instant
+VNEG was short of its settled level at every corner, by 0.17 V at ss_cold
+(-0.81 V against -0.98 V), against a budget of 2 us for the recovery of a
+throw change in slow mode. Every throw was still routed with over 37 dB of
+rejection.
 
-The figures below come from `make signoff` on the schematic, with the
-settled level taken from the startup bench at the same corner.
+The first cut's figures below came from `make signoff` on the schematic,
+with the settled level taken from the startup bench at the same corner.
 
 ========  ==================  ===================
 corner    VNEG at the tone    VNEG settled, slow
@@ -36,6 +37,32 @@ changes.
 3. Fix
 ------
 
-Not made yet, and listed in signoff/pending. Running all four slices for a
-fixed number of cycles after each change of the control lines, or larger
-flying capacitors in slice 0, would both bring the recovery inside 2 us.
+The sequencer asserts BOOST from each break until 16 cycles after the make,
+and cp_clock lets slices 1 to 3 run while FAST or BOOST is high. They run on
+a coarse decision of their own, from a divider tap 25 kohm below the
+midpoint, which stops them with VNEG about 4.5% short of the regulated
+level (4.9% at tt and ff_hot and 4.6% at ss_cold in the vneg_sense bench,
+within its 0.3% steps). Slice 0 alone
+finishes the approach on the fine decision, so neither BOOST nor FAST can
+take VNEG past the slow-mode level by more than one slice-0 event. The
+throws bench now changes the throw 3 us apart, so slow-mode regulation is
+seen between the changes, and takes the slow-mode level from its own run.
+
+4. Results
+----------
+
+The figures below come from `signoff sim signoff/gemthrow.toml throws
+--corner CORNER` on the schematic. Overshoot is the deepest VNEG after a
+change beyond the slow-mode level, and recovery is the time from the change
+until VNEG stays within 2% of that level up to the next change, both the
+worst of the four changes. The tt run took 206 s of CPU.
+
+========  ==============  ===========  ============  =============  ==============
+corner    VNEG slow       overshoot    recovery      BOOST length   throws routed
+========  ==============  ===========  ============  =============  ==============
+tt        -1.085 V        0.47%        0.95 us       2.35 us        4
+ss_cold   -0.973 V        0.70%        1.05 us       2.35 us        4
+ff_hot    -1.194 V        0.44%        1.35 us       2.35 us        4
+========  ==============  ===========  ============  =============  ==============
+
+BOOST length is measured from the SEL edge.
