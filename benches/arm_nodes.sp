@@ -5,7 +5,7 @@ Gemthrow arm_nodes: stack and body levels of an off series arm
 
 .include ../spice/sw_wells.spice
 
-.param vneg = {-0.6*vdd}
+.param vneg = {-0.545*vdd}
 
 * ----------------------------------------------------------------------------
 * Device under test

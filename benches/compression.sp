@@ -77,8 +77,9 @@ rfine2  fine2 0 1meg
 * Presets
 * ------------------------------------------------------------------------------
 
-* Settled slow-mode rail, from the throws bench (-1.07 V at tt)
-.param vneg_settled = {-0.595*vdd}
+* Just short of the slow-mode rail, so that slice 0 takes it down to the
+* regulated level within the first microsecond
+.param vneg_settled = {-0.54*vdd}
 .ic v(xdut.vneg) = {vneg_settled}
 
 * ------------------------------------------------------------------------------
@@ -126,10 +127,11 @@ xdut ant out rf2 rf3 rf4 vdd vss clk en fast ctl_on ctl_off ctl_off ctl_off ctl_
 * On arm alone
 * ------------------------------------------------------------------------------
 
-* One series arm with its gate at VDD and both ends at 0 V, with its own
-* wells. It stays at its operating point, which is the leakage-settled body
-* level that the small tone must meet.
-xref vss vss vdd vdd vss wref bref1 bref2 bref3 bref4 sw_series_arm
+* One series arm with its gate at the on-gate level and both ends at 0 V,
+* with its own wells and gate supply. It stays at its operating point, which
+* is the leakage-settled body level that the small tone must meet.
+xrefgon vdd refgon vss gate_supply
+xref vss vss refgon vdd vss wref bref1 bref2 bref3 bref4 sw_series_arm
 xwref vss wref bref1 bref2 bref3 bref4
 + vdd 0 0 0 0  vdd 0 0 0 0  vdd 0 0 0 0
 + vdd 0 0 0 0 0 0  vdd 0 0 0 0 0 0  vdd 0 0 0 0 0 0  vdd 0 0 0 0 0 0 sw_wells
@@ -144,7 +146,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-save v(src) v(out) v(vss) v(clk) v(xdut.vneg) v(xdut.ant_core) v(xdut.gs1) v(xdut.gh1)
+save v(src) v(out) v(vss) v(clk) v(xdut.vneg) v(xdut.vgon) v(xdut.ant_core) v(xdut.gs1) v(xdut.gh1)
 + v(xdut.rf1_core) v(xdut.rf2_core) v(xdut.rf3_core) v(xdut.rf4_core)
 + v(bref1) v(bref2) v(bref3) v(bref4)
 + v(xdut.xcore.xs1.g1) v(xdut.xcore.xs1.g2) v(xdut.xcore.xs1.g3) v(xdut.xcore.xs1.g4)
@@ -256,8 +258,10 @@ end
 let gate_error_mv = gate_error*1e3
 let gs1_tone = v(xdut.gs1)[i_check]
 let gh1_tone = v(xdut.gh1)[i_check]
-if (gs1_tone lt 0.95*supply) or (gh1_tone gt -0.5) or (gate_error_mv gt 5)
-  echo "error: throw 1 not settled at the tone (gs1 $&gs1_tone V, gh1 $&gh1_tone V, gates $&gate_error_mv mV apart)"
+let vgon_tone = v(xdut.vgon)[i_check]
+echo "vgon_v = $&vgon_tone"
+if (gs1_tone lt vgon_tone - 0.01) or (gh1_tone gt -0.5) or (gate_error_mv gt 5)
+  echo "error: throw 1 not settled at the tone (gs1 $&gs1_tone V, VGON $&vgon_tone V, gh1 $&gh1_tone V, gates $&gate_error_mv mV apart)"
   let failed = failed + 1
 end
 

@@ -30,7 +30,7 @@ rprf4  rf4   0    50
 
 * Off gates at the regulated rail. Bodies sit where the whole-circuit
 * transient of the sparams bench leaves them, held through 1 Gohm.
-.param vneg     = {-0.6*vdd}
+.param vneg     = {-0.545*vdd}
 .param body_on  = -0.1
 .param body_off = {vneg + 0.5}
 

@@ -38,9 +38,9 @@ rctlon  vdd     ctl_on 1k
 * by up to 10%.
 .option reltol=1e-4
 
-* Start just below the regulated level, so that the loop takes over within
-* a microsecond instead of pumping up from 0 V
-.ic v(xdut.vneg)={-0.61*vdd}
+* Start just short of the regulated level, so that the loop takes over
+* within a microsecond instead of pumping up from 0 V
+.ic v(xdut.vneg)={-0.53*vdd}
 
 .control
 set num_threads=1

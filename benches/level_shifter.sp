@@ -9,7 +9,7 @@ vss    vss      0     0
 
 * The rail comes from a source with the pump's order of output impedance into
 * C_OUT, so a flip dips it as the real rail would.
-vrail  rail     0     {-0.6*vdd}
+vrail  rail     0     {-0.545*vdd}
 rrail  rail     vneg  5k
 cout   vneg     0     100p
 vsense vneg_ls  vneg  0
@@ -25,7 +25,7 @@ rin    in_src   in    1k
 * Device under test
 * ------------------------------------------------------------------------------
 
-xdut in out outb vdd vneg_ls vss neg_level_shifter
+xdut in out outb vdd vdd vneg_ls vss neg_level_shifter
 
 * Stand-in for one series arm's gate load: four 40 kohm gate resistors, each
 * into 0.5 pF. sw_series_arm itself stops this transient at the falling flip

@@ -9,8 +9,8 @@ Gemthrow sparams: S-parameters of the switch core, every throw
 * Throw change, whole circuit
 * ----------------------------------------------------------------------------
 
-* The rail starts at its settled level and the pump runs in slow mode from
-* t = 0, which holds the rail alone for 1 us and gives the regulated level
+* The rail starts near its settled level and the pump runs in slow mode from
+* t = 0, which holds the rail alone for 2.5 us and gives the regulated level
 * over five whole CLK periods. The whole circuit then goes from the reset
 * state (every series arm off, every shunt arm on) to throw 1, break before
 * make, with BOOST as the sequencer drives it (from the break until 16 CLK
@@ -18,16 +18,21 @@ Gemthrow sparams: S-parameters of the switch core, every throw
 * slow-mode level over the last five CLK periods, 1.2 us after BOOST, and
 * the gate and body levels at the end set the AC runs below. Fast wake-up
 * is the wakeup bench's.
-.param t_slow_from = 450n
-.param t_slow_to   = 950n
-.param t_break     = 1u
-.param t_make      = 1.3u
+.param t_slow_from = 1.95u
+.param t_slow_to   = 2.45u
+.param t_break     = 2.5u
+.param t_make      = 2.8u
 .param t_boost_end = {t_make + 1.6u}
-.param t_tran_end  = 4.2u
+.param t_tran_end  = 5.7u
 .csparam t_slow_from = {t_slow_from}
 .csparam t_slow_to   = {t_slow_to}
 .csparam t_tran_end  = {t_tran_end}
-.ic v(xdut.vneg) = {-0.595*vdd}
+.ic v(xdut.vneg) = {-0.545*vdd}
+
+* The comparators resolve a few mV at the divider within a nanosecond, and
+* at the default tolerance the time step alone moves the regulated level
+* by several percent.
+.option reltol=1e-4
 
 xdut tant trf1 trf2 trf3 trf4 vdd 0 clk ten tfast tcs1 tcs_off tcs_off tcs_off tch1 tch_on tch_on tch_on
 + tboost gemthrow
@@ -80,7 +85,7 @@ vprf4  erf4  0 dc 0 ac 0
 rprf4  erf4  rf4  50
 
 * Gate levels, set from the transient
-.param vneg = {-0.6*vdd}
+.param vneg = {-0.545*vdd}
 vgs1 gs1 0 {vneg}
 vgs2 gs2 0 {vneg}
 vgs3 gs3 0 {vneg}

@@ -110,7 +110,7 @@ xcontrol clk rst_n throw_en sel1 sel0 ctl_s1 ctl_s2 ctl_s3 ctl_s4 ctl_h1 ctl_h2 
 
 .control
 set num_threads=1
-save v(vdd) v(rf1) v(rf2) v(rf3) v(rf4) v(xdut.vneg) v(boost)
+save v(vdd) v(rf1) v(rf2) v(rf3) v(rf4) v(xdut.vneg) v(xdut.vgon) v(boost)
 + v(xdut.xcore.xs1.g1) v(xdut.xcore.xs1.g2) v(xdut.xcore.xs1.g3) v(xdut.xcore.xs1.g4)
 + v(xdut.xcore.xs2.g1) v(xdut.xcore.xs2.g2) v(xdut.xcore.xs2.g3) v(xdut.xcore.xs2.g4)
 + v(xdut.xcore.xs3.g1) v(xdut.xcore.xs3.g2) v(xdut.xcore.xs3.g3) v(xdut.xcore.xs3.g4)
@@ -160,6 +160,8 @@ let worst_gap = 1
 let worst_overshoot = -100
 let worst_recovery = 0
 let worst_boost = 0
+let worst_gon_droop = 0
+let worst_gon_recovery = 0
 let losses = vector(4)
 let throw = 1
 while throw le 4
@@ -182,6 +184,20 @@ while throw le 4
   if recovery lt 0
     let recovery = 0
   end
+
+  * On-gate supply: droop below its level at the change, and the last
+  * instant more than 1% from that level
+  meas tran vgon_before find v(xdut.vgon) at=$&t_change
+  meas tran vgon_lowest min v(xdut.vgon) from=$&t_change to=$&t_next
+  let gon_droop = vgon_before - vgon_lowest
+  let gon_outside = (abs(v(xdut.vgon) - vgon_before) gt 0.01*vgon_before) * (time ge t_change) * (time le t_next)
+  let gon_recovery = vecmax(gon_outside*time) - t_change
+  if gon_recovery lt 0
+    let gon_recovery = 0
+  end
+  let worst_gon_droop = max(worst_gon_droop, gon_droop)
+  let worst_gon_recovery = max(worst_gon_recovery, gon_recovery)
+
   meas tran boost_end when v(boost)=$&v_half fall=1 td=$&t_change
   let boost_len = boost_end - t_change
   let worst_overshoot = max(worst_overshoot, overshoot)
@@ -256,6 +272,10 @@ echo "vneg_slow_v = $&vneg_slow_v"
 echo "vneg_overshoot_pct = $&vneg_overshoot_pct"
 echo "recovery_us = $&recovery_us"
 echo "boost_us = $&boost_us"
+let vgon_droop_v = worst_gon_droop
+let vgon_recovery_us = worst_gon_recovery*1e6
+echo "vgon_droop_v = $&vgon_droop_v"
+echo "vgon_recovery_us = $&vgon_recovery_us"
 .endc
 
 .end

@@ -66,7 +66,7 @@ setplot const
 let slow = vector(19)
 alterparam t_en = 1n
 alterparam fast_on = 0
-alterparam vshort = 0.59
+alterparam vshort = 0.53
 reset
 tran 1n 3.5u
 let index = 0

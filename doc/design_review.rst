@@ -31,7 +31,7 @@ work and has not run.
        perimeter, and the project's extraction swaps the overlap capacitance for them.
      - sparams at ss_hot on the schematic, the raw extraction and the project's
        extraction, return loss within 1 dB.
-     - Later (no layout yet).
+     - Run in part. The core is drawn (layout/sw_core.tcl) and Magic's extraction holds 51 to 53 fF of p-well to deep n-well overlap per series p-well and 256 fF of deep n-well to substrate per series arm (doc/notes/core-layout.rst). core_loss leaves sw_wells out so that the junctions are counted once. The sparams comparison of schematic, raw extraction and the project's extraction has not run, because the project's extraction is not built (listed open).
    * - DR-2
      - Each off series arm loads ANT with its whole ladder, not only its top
        junction. The path then carries 0.77 pF and return loss at 3 GHz falls to
@@ -42,7 +42,7 @@ work and has not run.
        bootstrapped at RF.
      - width_sweep at ss_hot over 300 to 540 um with the tie, sparams printing
        each off arm's input capacitance.
-     - Run in part. width_sweep at ss_hot chose 520 um (doc/notes/series-width.rst), and sparams prints 87 fF (tt) and 100 fF (ss_hot) per off arm, 561 fF on the path at ss_hot. The case with the tie removed has not run.
+     - Run in part. width_sweep at ss_hot chose 520 um (doc/notes/series-width.rst), and sparams prints 102 fF per off arm and 564 fF on the path at ss_hot. With every series arm's tie shorted to VDD (the planted fault well_tie_shorted) sparams at ss_hot gave 128 fF per off arm, 857 fF on the path, 7.99 dB return loss and 1.35 dB loss, so the fault run catches it. The well-to-substrate swing at 20 dBm reaches 0.0 V at tt and is listed open.
    * - DR-3
      - Stacked nfet_01v8 on-resistance with source and drain resistance is near
        1.05 kohm um at ss_hot, so a 480 um arm is 8.7 ohm and the path loses
@@ -58,7 +58,7 @@ work and has not run.
      - Well bootstrap, body levels taken from a transient after a throw change,
        body drift under 5 mV between the compression windows.
      - compression at ss_hot and ss_cold in both window orders, within 0.01 dB.
-     - Run at tt in both orders, which agree within 0.003 dB (doc/notes/compression-windows.rst). A 20 dBm tone raises the on-arm bodies by about 0.15 V in 800 ns rather than rectifying them down, so there is no rectified level to start from. Drift between the windows is 3.8 mV at tt. The ss_hot and ss_cold runs in reversed order have not been made.
+     - Run outside CI at tt, ss_hot and ss_cold in both orders (doc/notes/compression-windows.rst). The orders agree within 0.0053 dB at ss_hot and 0.0042 dB at ss_cold. The small tone now starts from the leakage-settled body level of an operating point of the on arm alone.
    * - DR-5
      - The inner nodes of an off stack have no DC path and sit near VNEG + 0.2 V,
        so the top FET turns on at the positive peaks of a 20 dBm tone.
@@ -84,7 +84,7 @@ work and has not run.
        against a settled VNEG. Shifters sized at sf, -40 C, 1.62 V with twice the
        needed current.
      - level_shifter at sf, -40 C, 1.62 V, 8 samples, settled VNEG.
-     - Run outside CI. level_shifter at sf, -40 C, 1.62 V with 8 samples flips in 2.45 to 2.65 ns, with a stand-in arm load (doc/notes/neg-level-shifter.rst). The throws row at ss_cold routes every throw in all 8 samples.
+     - Run outside CI. level_shifter at sf, -40 C, 1.62 V, VNEG settled at -0.97 V, 8 samples, with the block's well junctions: rising flip 2.45 to 2.67 ns, falling flip 1.12 to 1.19 ns, 5.31 pC drawn from VNEG a falling flip (doc/notes/crossings.rst). The throws row at ss_cold routes every throw in all 8 samples.
    * - DR-8
      - A stopped slice with both bottom plates low discharges VNEG, and reversion
        in the non-overlap gap costs charge and current.
@@ -93,7 +93,7 @@ work and has not run.
        reversion, throw-change recovery is budgeted.
      - cp_slice at tt and ss_cold over gaps of 0, 2, 5 and 10 ns, and the whole
        circuit with FAST, EN and throw steps at ss_cold and ff_hot.
-     - Run in part. cp_slice at tt, ss_cold and ff_hot over the four gaps. The whole-circuit FAST and EN steps have not run. After the four throw changes of throws in slow mode, VNEG is 0.17 V short of its settled level at ss_cold, so recovery misses the plan's 2 us (listed open).
+     - Run. cp_slice at tt, ss_cold and ff_hot over the four gaps. mode_changes at ss_cold and ff_hot (FAST 1-0-1, EN 1-0-1, four throw changes in slow mode) lifts VNEG by 5.1 to 6.7% at a throw change and recovers within 1.25 us, with at most 0.33% beyond the slow-mode level (doc/notes/mode-changes.rst). throws now judges overshoot and recovery as project rows.
    * - DR-9
      - The body-to-well capacitance unbalances an off stack, and balancing
        capacitors would raise the load on ANT.
@@ -152,3 +152,105 @@ outcome.
        gates have discharged.
      - Fixed in the sequencer, which waits the full dead time after every reset release (8th CLK edge) and restarts on any reset pulse. The short-pulse case belongs to the logic bench, which is not built yet.
      - throws bench, logic bench (later)
+
+3. Review of the first cut and of the revised plan
+==================================================
+
+The first cut was read as a design review, and the revised plan was then
+read against its figures. Each finding below names the run that covers it.
+Unless a figure says otherwise it comes from the schematic with the rail
+regulated at 0.545 VDD, from the sign-off run named in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 24 18 12
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - FC-1
+     - At 20 dBm FET 1 of an off stack saw 2.10 to 2.19 V gate to drain, beyond
+       the 1.95 V range of nfet_01v8.
+     - blocks reliability
+     - Six-FET shunt stacks, a drain-gate MIM on FET 1 of every arm (4 x 4 um
+       series, 3.5 x 3.5 um shunt), the rail at 0.545 VDD and the on-gate
+       level clamped at high supply.
+     - compression at every corner with the project rows core_vgs_20dbm,
+       core_vgd_20dbm, core_vds_20dbm and off_fet_margin_20dbm.
+     - Run at every corner. At ff_hot the on gates sat at VDD and the on FETs
+       read 2.03 V gate to source and 2.06 V gate to drain, so the level
+       shifters now take their high level from gate_supply (1.84 V at ff_hot,
+       doc/notes/gate-supply.rst), and compression at ff_hot gives 1.89 V and
+       1.92 V. H2 and H3 at tt went from -45.6 and -56.4 dBc to -47.3 and
+       -57.1 dBc (doc/notes/stack-rebalance.rst).
+   * - FC-2
+     - sparams took its AC levels with VNEG 4 to 16% short of the slow-mode level.
+     - breaks a requirement
+     - BOOST after each throw change, and a settled-rail check in sparams and compression.
+     - Project rows sparams_rail and compression_rail (at most 2%), throw_change_recovery.
+     - Run at every corner in the sign-off run.
+   * - FC-3
+     - Fast mode settled 7% beyond the slow-mode level at ff_hot, and wakeup
+       judged the gates against the fast level.
+     - blocks a row once judged right
+     - Two-threshold regulation, and wakeup judged against a slow-mode run in the same deck.
+     - wakeup from 0, -0.4 and -0.8 V.
+     - Run. Before the ratio change fast mode ended 0.61 to 0.99% beyond the
+       slow level at tt, ss_cold and ff_hot. Most of the 7% was an artefact of
+       the time step (doc/notes/comparator-time-step.rst).
+   * - FC-4
+     - The 20 dBm tone lasted 21 ns, and a longer run stopped with 'timestep too small'.
+     - likely miss
+     - Tones of 40 and 290 periods, step bounded at a twentieth and a fortieth
+       of a period, reltol 1e-4, drift, rail and VNEG-load figures printed.
+     - compression drift rows and its printed VNEG load against one slice.
+     - Run. The stop was numerical (doc/notes/compression-timestep.rst). The off
+       bodies still drift by 82 to 122 mV per 100 ns at the end of the tone,
+       held only against 150 mV.
+   * - FC-5
+     - neg_level_shifter left its well junctions out.
+     - margin risk
+     - Project junction cards with drawn areas.
+     - startup and wakeup rerun.
+     - Run at every corner in the sign-off run.
+   * - RP-1
+     - BOOST by fixed count drives VNEG toward the fast level after every throw change.
+     - blocks a row
+     - The coarse decision gates slices 1 to 3, and throw changes are spaced 3 us apart.
+     - Project rows throw_change_overshoot (at most 5%) and throw_change_recovery (at most 2 us).
+     - Run at every corner. Over mismatch one of three ff_hot samples run
+       overshot by 5.22% at the earlier 0.6 VDD ratio (listed open,
+       doc/notes/rail-level-mismatch.rst).
+   * - RP-2
+     - A shallower rail alone cannot meet both stress and margin limits.
+     - blocks a row if chosen
+     - Stress fixed in the stacks by six-FET shunts and drain-gate MIMs, and the
+       rail lowered to 0.545 VDD only after that.
+     - Sweep at tt, ss_cold, ss_hot and ff_hot (doc/notes/stack-rebalance.rst).
+     - Run on a core-only deck with ideal gate rails.
+   * - RP-3
+     - A longer tone and a flat extraction multiply the compression CPU.
+     - blocks the compression row in CI
+     - Coarse step until the last 20 periods, and the project's own extraction
+       with merged fingers if the flat one runs over.
+     - CPU per bench in the README.
+     - Run in part. compression takes 202 to 228 CPU-s per corner alone on the
+       schematic. sparams on the flat extraction took 905 CPU-s at tt, so the
+       merged-finger extraction is needed and is not built (listed open).
+   * - RP-4
+     - A 2 mV window rule passes a draining rail and fails on ordinary pump events.
+     - likely miss
+     - Drift per 100 ns, VNEG as a mean over whole CLK periods, net VNEG load against one slice.
+     - compression prints and project rows.
+     - Run at every corner.
+   * - RP-5
+     - A strap file written from the script's intent cannot see a strap reduced to one via.
+     - likely miss
+     - sw_core's loss row on Magic's RC extraction, and the strap file held to it within 10%.
+     - Planted fault single_via_band in signoff/sw_core.toml, and tests/test_core_straps.py.
+     - Run. The fault reads 1.34 to 1.53 dB against 1.2 dB at every corner,
+       and the strap file gives 3.14 ohm against 3.28 ohm extracted. The
+       whole-circuit benches do not see the straps yet (listed open).

@@ -9,6 +9,7 @@
 .include cp_clock.spice
 .include vneg_sense.spice
 .include neg_level_shifter.spice
+.include gate_supply.spice
 
 .subckt gemthrow ANT RF1 RF2 RF3 RF4 VDD VSS CLK EN FAST CTL_S1 CTL_S2 CTL_S3 CTL_S4 CTL_H1 CTL_H2
 + CTL_H3 CTL_H4 BOOST
@@ -33,14 +34,17 @@ xwells VSS ws1 bs1_1 bs1_2 bs1_3 bs1_4 ws2 bs2_1 bs2_2 bs2_3 bs2_4 ws3 bs3_1 bs3
 * Arm drivers
 * ------------------------------------------------------------------------------
 
-xlss1 CTL_S1 gs1 gsb1 VDD vneg VSS neg_level_shifter
-xlss2 CTL_S2 gs2 gsb2 VDD vneg VSS neg_level_shifter
-xlss3 CTL_S3 gs3 gsb3 VDD vneg VSS neg_level_shifter
-xlss4 CTL_S4 gs4 gsb4 VDD vneg VSS neg_level_shifter
-xlsh1 CTL_H1 gh1 ghb1 VDD vneg VSS neg_level_shifter
-xlsh2 CTL_H2 gh2 ghb2 VDD vneg VSS neg_level_shifter
-xlsh3 CTL_H3 gh3 ghb3 VDD vneg VSS neg_level_shifter
-xlsh4 CTL_H4 gh4 ghb4 VDD vneg VSS neg_level_shifter
+xlss1 CTL_S1 gs1 gsb1 VDD vgon vneg VSS neg_level_shifter
+xlss2 CTL_S2 gs2 gsb2 VDD vgon vneg VSS neg_level_shifter
+xlss3 CTL_S3 gs3 gsb3 VDD vgon vneg VSS neg_level_shifter
+xlss4 CTL_S4 gs4 gsb4 VDD vgon vneg VSS neg_level_shifter
+xlsh1 CTL_H1 gh1 ghb1 VDD vgon vneg VSS neg_level_shifter
+xlsh2 CTL_H2 gh2 ghb2 VDD vgon vneg VSS neg_level_shifter
+xlsh3 CTL_H3 gh3 ghb3 VDD vgon vneg VSS neg_level_shifter
+xlsh4 CTL_H4 gh4 ghb4 VDD vgon vneg VSS neg_level_shifter
+
+* On-gate level, held below VDD at high supply for the on FETs' gate range
+xgon VDD vgon VSS gate_supply
 
 * ------------------------------------------------------------------------------
 * Negative rail

@@ -4,7 +4,7 @@
 
 .include junctions.spice
 
-.subckt neg_level_shifter IN OUT OUTB VDD VNEG VSS
+.subckt neg_level_shifter IN OUT OUTB VDD VGON VNEG VSS
 
 * ------------------------------------------------------------------------------
 * Input inverters, 1.8 V
@@ -36,10 +36,12 @@ xlnb latch_b latch_a VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2   ad=0.12
 
 * Under 1 kohm at sf, -40 C against the arm's 10 kohm of gate resistors, so the
 * arm gates settle on their own RC. OUTB is buffered alike to keep the latch
-* nodes equally loaded.
-xopa OUT  latch_a VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.036 nrs=0.036
+* nodes equally loaded. The pull-ups take their source from VGON, which sits
+* up to 0.14 V below VDD at 1.98 V, so the latch's VDD high level holds them
+* off. Their n-well stays on VDD.
+xopa OUT  latch_a VGON VDD  sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.036 nrs=0.036
 xona OUT  latch_a VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58  ps=6.58  nrd=0.097 nrs=0.097
-xopb OUTB latch_b VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.036 nrs=0.036
+xopb OUTB latch_b VGON VDD  sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.036 nrs=0.036
 xonb OUTB latch_b VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58  ps=6.58  nrd=0.097 nrs=0.097
 
 * ------------------------------------------------------------------------------

@@ -21,7 +21,7 @@ tone adds the drop across the FET's own on-resistance, about 0.05 to
 3. Fix
 ------
 
-Not made, because the fix lies outside the arms. The on-gate level must
-stay at or below about 1.87 V at 1.98 V supply, for example from a
-high-side rail of the level shifters that is clamped below VDD. Until
-then the core_vgs_20dbm and core_vgd_20dbm rows fail at ff_hot.
+The level shifters' output pull-ups now take their high level from
+gate_supply, a res_high_po feed from VDD with a clamp of two diode-connected
+pfet_g5v0d10v5 devices, which holds the on-gate level near 1.84 V at ff_hot
+and within 6 mV of VDD at 1.62 V (doc/notes/gate-supply.rst).

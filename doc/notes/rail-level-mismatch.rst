@@ -1,6 +1,10 @@
 Regulated rail level over mismatch
 ==================================
 
+The runs in this note were made with the divider at 0.6 VDD, before it was
+set to 0.545 VDD (stack-rebalance.rst, section 5), and have not been
+repeated since.
+
 1. Failure
 ----------
 

@@ -18,9 +18,10 @@ sw_shunt_arm     3.5 x 3.5 um (24 fF at tt)      6 x 80 um, was 4 x 80 um
 ===============  ==============================  ========================
 
 The rail must also be flatter at high supply. At ff_hot the off FET 1 of a
-series arm reaches 1.99 V gate to drain with the present slow-mode level
-(-1.18 V), and it stays within 1.95 V with VNEG no deeper than -1.10 V
-(-1.07 V gives 1.88 V), while the threshold margin at ff_hot is 0.8 V.
+series arm reached 1.99 V gate to drain with the slow-mode level of the
+0.6 VDD divider (-1.18 V), and it stays within 1.95 V with VNEG no deeper
+than -1.10 V (-1.07 V gives 1.88 V), while the threshold margin at ff_hot
+is 0.8 V. The divider was therefore set to 0.545 VDD (section 5).
 
 2. Why six FETs alone were not enough
 -------------------------------------
@@ -112,3 +113,14 @@ earlier ss_hot run of the same sizes (10.83 dB return loss) fell to
 loss is above the 1.09 dB design target because the on-arm bodies now meet
 the AC runs at -0.43 V, the level that a throw change from a settled rail
 leaves, where the earlier bench took -0.15 V from an unsettled rail.
+
+5. Rail ratio
+-------------
+
+The vneg_sense divider now puts the midpoint at VSS when VNEG is 0.545 VDD.
+The vneg_sense bench gives a fine trip of -1.085 V at ff_hot (0.548 VDD),
+and the wakeup bench's slow-mode runs settle at 0.547 to 0.548 VDD at every
+corner (schematic). With it, compression at ff_hot gives 1.91 V gate to
+drain on the off series FET 1 and a margin of 0.75 V, and ss_hot keeps a
+margin of 0.47 V against the 0.2 V row. The ff_hot figures of section 4
+were made before this change.
