@@ -88,9 +88,9 @@ module throw_sequencer #(
     // Pump boost
     // ------------------------------------------------------------------------
 
-    // Each arm that turns off takes its gate charge from VNEG, so the pump
-    // runs all four slices from the break until BOOST cycles after the make.
-    // The count reloads on every cycle that the arms are open.
+    // Each arm that turns off takes its gate charge from VNEG, so BOOST lets
+    // the coarse decision run slices 1 to 3 from the break until BOOST cycles
+    // after the make. The count reloads on every cycle that the arms are open.
     localparam int BOOST_BITS = $clog2(BOOST);
 
     logic [BOOST_BITS-1:0] boost_count;
