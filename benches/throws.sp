@@ -7,7 +7,7 @@ Gemthrow whole circuit: throws 1 to 4 routed in turn, break before make
 * Timing and tone
 * ------------------------------------------------------------------------------
 
-* The supply is up from the operating point, with the rail 15% short of its
+* The supply is up from the operating point, with the rail about 9% short of its
 * level, and EN starts the pump in fast mode. Slow mode then holds the rail
 * alone for 1.3 us, and its last 0.5 us give the regulated level. Reset is
 * released with throw 1 requested, and each later throw change happens in
