@@ -76,4 +76,5 @@ alone.
 
 With the junctions in, 8 fixed-seed mismatch samples at sf, -40 C and
 1.62 V flip in 2.45 to 2.67 ns (rise) and 1.12 to 1.19 ns (fall), and the
-static current drawn from VNEG is 2.9 nA (doc/notes/crossings.rst).
+static current drawn from VNEG is 2.9 nA (level_shifter bench at that
+crossing, schematic, doc/notes/crossings.rst).

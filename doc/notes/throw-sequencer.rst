@@ -14,8 +14,8 @@ is only connected once its request has been still for the whole dead time.
 THROW_EN low leaves every series arm off and every shunt arm on.
 
 BOOST is asserted on the break edge and stays high while the arms are open
-and for 16 edges after the make, so the pump runs all four slices while
-the two arms that turn off take their gate charge from VNEG. A throw change
+and for 16 edges after the make, so the coarse decision can run slices 1
+to 3 while the two arms that turn off take their gate charge from VNEG. A throw change
 moves about 12 pC, and four slices restore about 2.6 pC a cycle at 1.62 V,
 so the coarse part of the recovery needs about five cycles. The count of
 16 leaves three times that, and the coarse decision stops slices 1 to 3
@@ -51,8 +51,8 @@ RST_N falls                             at once         (stays off)       at onc
 ======================================  ==============  ================  ================
 
 At 10 MHz the break-to-make time is exactly 300 ns and a throw change takes
-from 500 to 600 ns from the SEL edge. BOOST falls 2.1 to 2.2 us after the
-SEL edge.
+from 500 to 600 ns from the SEL edge. BOOST falls on the 22nd CLK edge after
+the SEL edge, 2.1 to 2.2 us at 10 MHz as the table gives.
 
 4. Co-simulation
 ----------------
