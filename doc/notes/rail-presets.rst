@@ -15,7 +15,7 @@ slow-mode level, wakeup read 6 us (no settling) at ss_cold with fast mode
 
 Each of these decks preset VNEG at -0.59 to -0.61 VDD, just deeper than the
 old level. Against the new level that start was 8 to 12% too deep, and
-only the divider's 1.4 uA bleeds a rail that is too deep, at about 14 mV a
+only the divider's current of about 1 uA bleeds a rail that is too deep, at about 10 mV a
 microsecond into 100 pF. The slow-mode reference runs therefore never
 reached regulation, and in idle the pump never ran. sparams also ran at the
 default tolerance, which moved its regulated level by several percent.
