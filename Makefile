@@ -11,11 +11,12 @@ NETLISTS   := $(ARMS:%=build/xschem/%.spice)
 SEQUENCER  := build/rtl/throw_sequencer.vvp
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CORE       := build/layout/sw_core.mag
+EXTRACTED  := build/extracted/sw_core.spice
 PYTHON_EXE ?= python3
 BENCH      ?= throws
 CORNER     ?= tt
 
-.PHONY: all netlists rtl layout layout-png test pytest signoff signoff-core bench clean
+.PHONY: all netlists rtl layout extracted layout-png test pytest signoff signoff-core bench clean
 
 all: signoff
 
@@ -47,6 +48,18 @@ $(CORE): layout/sw_core.tcl
 	    || { tail -20 build/layout/magic.log; exit 1; }
 	@test -s $@ || { echo "magic wrote no $@"; tail -20 build/layout/magic.log; exit 1; }
 
+# Merged-finger netlist of the drawn core for the whole-circuit benches, with
+# the well overlap capacitance left to the diodes of sw_wells
+extracted: $(EXTRACTED)
+
+$(EXTRACTED): $(CORE) layout/extract_core.tcl layout/merge_fingers.py spice/sw_core.spice
+	@mkdir -p $(@D) build/layout/extract
+	rm -f build/layout/extract/sw_core_rc.spice build/layout/extract/sw_core_c.spice
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract_core.tcl > build/layout/extract/magic.log 2>&1 \
+	    || { tail -20 build/layout/extract/magic.log; exit 1; }
+	$(PYTHON) layout/merge_fingers.py build/layout/extract/sw_core_rc.spice \
+	    build/layout/extract/sw_core_c.spice spice/sw_core.spice $@ --no-well-overlap
+
 # The PNG is committed; its generator is layout/plot_core.py.
 layout-png: doc/plots/sw_core.png
 
@@ -65,7 +78,7 @@ test: signoff pytest
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists rtl layout
+signoff: netlists rtl layout extracted
 	signoff run signoff/sw_core.toml
 	signoff run $(CONFIG)
 
@@ -74,7 +87,7 @@ signoff-core: netlists layout
 	signoff run signoff/sw_core.toml
 
 # One bench at one corner: make bench BENCH=sparams CORNER=ss_hot
-bench: netlists rtl
+bench: netlists rtl layout extracted
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 clean:
