@@ -15,7 +15,7 @@ PYTHON_EXE ?= python3
 BENCH      ?= throws
 CORNER     ?= tt
 
-.PHONY: all netlists rtl layout layout-png test pytest signoff signoff-core bench clean
+.PHONY: all netlists rtl layout layout-png test pytest sequencer signoff signoff-core bench clean
 
 all: signoff
 
@@ -64,6 +64,10 @@ test: signoff pytest
 
 pytest:
 	$(PYTHON) -m pytest -q tests
+
+# Sequencer logic bench and reset test, in Icarus
+sequencer:
+	benches/sequencer.sh
 
 signoff: netlists rtl layout
 	signoff run signoff/sw_core.toml
