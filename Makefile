@@ -16,7 +16,7 @@ PYTHON_EXE ?= python3
 BENCH      ?= throws
 CORNER     ?= tt
 
-.PHONY: all netlists rtl layout extracted layout-png test pytest signoff signoff-core bench clean
+.PHONY: all netlists rtl layout extracted layout-png test pytest sequencer signoff signoff-core bench clean
 
 all: signoff
 
@@ -77,6 +77,10 @@ test: signoff pytest
 
 pytest:
 	$(PYTHON) -m pytest -q tests
+
+# Sequencer logic bench and reset test, in Icarus
+sequencer:
+	benches/sequencer.sh
 
 signoff: netlists rtl layout extracted
 	signoff run signoff/sw_core.toml
