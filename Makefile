@@ -15,7 +15,7 @@ PYTHON_EXE ?= python3
 BENCH      ?= throws
 CORNER     ?= tt
 
-.PHONY: all netlists rtl layout layout-png test pytest signoff signoff-core bench clean
+.PHONY: all netlists rtl layout layout-png flow test pytest signoff signoff-core bench clean
 
 all: signoff
 
@@ -53,6 +53,10 @@ layout-png: doc/plots/sw_core.png
 doc/plots/sw_core.png: $(CORE) layout/plot_core.py
 	@mkdir -p $(@D)
 	$(PYTHON_EXE) layout/plot_core.py build/layout/sw_core.gds $@
+
+# Sequencer through the stock ORFS flow, into build/flow
+flow:
+	bash flow/run.sh
 
 # ----------------------------------------------------------------------------
 # Checks
