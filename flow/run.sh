@@ -61,6 +61,11 @@ report() {
         openroad -no_init -threads "$cores" -exit "$root/flow/report.tcl" > "$work/signoff/$1.log" 2>&1 \
         || { tail -20 "$work/signoff/$1.log" >&2; fail "the $1 report failed; see $work/signoff/$1.log"; }
     test -f "$work/signoff/$1.txt" || fail "the $1 report wrote nothing"
+
+    # A port or cell that the SDC names and the design lacks is only a warning.
+    if grep -E '^\[(WARNING|ERROR)' "$work/signoff/$1.log" >&2; then
+        fail "the $1 report warned; see $work/signoff/$1.log"
+    fi
 }
 
 mkdir -p "$work/signoff"
