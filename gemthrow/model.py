@@ -1,0 +1,796 @@
+# ----------------------------------------------------------------------------
+# model.py    Model of the SP4T switch and its negative rail
+# ----------------------------------------------------------------------------
+
+"""Closed-form model of Gemthrow, fed by small decks at one corner.
+
+Every input is a figure that a deck prints at the corner that signoff sets:
+arm on-resistances and capacitances through the ports of sw_core, the
+slice's output current at two rail levels, the divider of vneg_sense and the
+C_OUT plates of the top. The decks are written and run by run_bench(), and
+the equations below take their figures only.
+"""
+
+import math
+import os
+import re
+import subprocess
+import sys
+from dataclasses import dataclass, fields
+from pathlib import Path
+
+import numpy as np
+
+
+class ModelError(ValueError):
+    """A missing, garbled or unphysical input of the model."""
+
+
+Z0       = 50.0
+G0       = 1 / Z0
+F_LOSS   = 2.0e9
+F_TONE   = 1.9e9
+F_FIT    = 1.0e9
+BAND     = (0.5e9, 3.0e9)
+V_TH     = 0.4
+SLICES   = 4
+OFF_ARMS = 3
+
+
+def need(value, name, positive=False):
+    """A finite number, and above zero where asked."""
+    try:
+        number = float(value)
+    except (TypeError, ValueError):
+        raise ModelError(f"{name}: {value!r} is not a number") from None
+    if not math.isfinite(number):
+        raise ModelError(f"{name}: {value!r} is not finite")
+    if positive and number <= 0:
+        raise ModelError(f"{name}: {number:g} must be above zero")
+    return number
+
+
+def db(ratio):
+    return 20 * math.log10(abs(ratio))
+
+
+def dbm(amplitude, ohms=Z0):
+    """Power in dBm of a sine of this peak amplitude across a resistor."""
+    return 10 * math.log10(abs(amplitude) ** 2 / (2 * ohms) / 1e-3)
+
+
+# ----------------------------------------------------------------------------
+# Lumped elements
+# ----------------------------------------------------------------------------
+
+@dataclass
+class Shunt:
+    """A capacitance with its conductance, from one admittance at one frequency.
+
+    The conductance is taken as flat with frequency. Off arms lose their power
+    in gate and drain-source resistors far above the reactance of the FET
+    capacitances, and a series-loss reading overstated the 2 GHz loss by
+    0.13 dB.
+    """
+
+    siemens: float
+    farads: float
+
+    @classmethod
+    def from_admittance(cls, admittance, hertz, name):
+        need(admittance.real, name)
+        if admittance.imag <= 0:
+            raise ModelError(f"{name}: {admittance:.4g} S at {hertz / 1e9:g} GHz is not capacitive")
+        if admittance.real < 0:
+            raise ModelError(f"{name}: {admittance:.4g} S at {hertz / 1e9:g} GHz has a negative conductance")
+        return cls(admittance.real, admittance.imag / (2 * math.pi * hertz))
+
+    def admittance(self, hertz):
+        return self.siemens + 2j * math.pi * hertz * self.farads
+
+
+# ----------------------------------------------------------------------------
+# Switch, small signal
+# ----------------------------------------------------------------------------
+
+@dataclass
+class Switch:
+    """Arm figures of the core with throw 1 on.
+
+    on_series and on_shunt are on-resistances. off_series is an off series
+    arm seen from ANT with its throw held at ground, and through its part
+    that reaches the throw. on_ant is the on series arm's own capacitance to
+    ground at ANT, and throw is all that loads the on throw (its off shunt
+    arm and the on arm's far end). off_throw is the capacitance of an off
+    throw beside its on shunt arm.
+    """
+
+    on_series: float
+    on_shunt: float
+    off_series: Shunt
+    through: float
+    on_ant: Shunt
+    throw: Shunt
+    off_throw: float
+
+    def __post_init__(self):
+        need(self.on_series, "on_series", positive=True)
+        need(self.on_shunt, "on_shunt", positive=True)
+        need(self.through, "through", positive=True)
+        need(self.off_throw, "off_throw")
+        for name in ("off_series", "on_ant", "throw"):
+            element = getattr(self, name)
+            if not isinstance(element, Shunt):
+                raise ModelError(f"{name}: {element!r} is no Shunt")
+            need(element.siemens, f"{name}.siemens")
+            need(element.farads, f"{name}.farads")
+
+
+def switch_ports(switch, hertz):
+    """(S21 to the on throw, S31 to an off throw, S11 at ANT) at one frequency.
+
+    An off arm is its capacitance to ground plus a through capacitance into
+    its throw, which its on shunt arm and port hold near ground. The on arm
+    is its on-resistance between the ANT and throw capacitances.
+    """
+    omega = 2 * math.pi * need(hertz, "hertz", positive=True)
+    through = 1j * omega * switch.through
+    off_throw = 1 / switch.on_shunt + 1j * omega * switch.off_throw + G0
+    off_arm = switch.off_series.admittance(hertz) - through + through * off_throw / (through + off_throw)
+
+    ant = switch.on_ant.admittance(hertz) + OFF_ARMS * off_arm
+    throw = switch.throw.admittance(hertz) + G0
+    path = switch.on_series + 1 / throw
+    total = ant + 1 / path
+
+    v_ant = G0 / (G0 + total)
+    v_throw = v_ant / (throw * path)
+    v_off = v_ant * through / (through + off_throw)
+    return 2 * v_throw, 2 * v_off, 2 * v_ant - 1
+
+
+def switch_figures(switch, hertz=F_LOSS, band=BAND, points=26):
+    s21, s31, _ = switch_ports(switch, hertz)
+    sweep = np.linspace(band[0], band[1], points)
+    worst_return = min(-db(switch_ports(switch, f)[2]) for f in sweep)
+    return {"il_db": -db(s21), "iso_db": -db(s31), "rl_db": worst_return}
+
+
+def ant_gain(switch, hertz=F_TONE):
+    """V(ANT) over the EMF behind the source's 50 ohm."""
+    _, _, s11 = switch_ports(switch, hertz)
+    return (1 + s11) / 2
+
+
+# ----------------------------------------------------------------------------
+# Off stack, large signal
+# ----------------------------------------------------------------------------
+
+def stack_shares(nodes):
+    """Share of the stack's swing on each FET, from its node voltages, ends included."""
+    nodes = [complex(node) for node in nodes]
+    if len(nodes) < 3:
+        raise ModelError("a stack needs two FETs or more")
+    swing = abs(nodes[0] - nodes[-1])
+    if swing == 0:
+        raise ModelError("the stack has no swing")
+    return [abs(nodes[k] - nodes[k + 1]) / swing for k in range(len(nodes) - 1)]
+
+
+def gate_swings(nodes, gates):
+    """Peak gate voltage of each FET to its lower terminal, per volt of swing at
+    the stack's top. Over a cycle g - min(d, s) = max(g - d, g - s), whose peak
+    is the larger of the two amplitudes."""
+    nodes = [complex(node) for node in nodes]
+    if len(gates) != len(nodes) - 1:
+        raise ModelError(f"{len(gates)} gates for a stack of {len(nodes) - 1} FETs")
+    top = abs(nodes[0])
+    if top == 0:
+        raise ModelError("the stack's top does not swing")
+    return [max(abs(complex(gate) - nodes[k]), abs(complex(gate) - nodes[k + 1])) / top for k, gate in enumerate(gates)]
+
+
+def off_margins(swings, top_peak, gate_level, threshold=V_TH):
+    """Margin of each off FET below threshold at the trough, with its gate at
+    the rail and its drain and source at 0 V at rest."""
+    return [threshold - gate_level - swing * top_peak for swing in swings]
+
+
+def onset_power_dbm(stacks, gate_level, threshold=V_TH):
+    """Available input power at which the first off FET reaches threshold.
+
+    stacks holds, for each off stack, its gate swings per volt at its top and
+    its top's voltage per volt of EMF. This is the model's P0.1dB: past it the
+    off stack conducts on every trough and the loss rises within a fraction
+    of a dB.
+    """
+    margin = need(threshold - gate_level, "margin at rest", positive=True)
+    emf_peak = min(margin / (need(swing, "gate swing", positive=True) * abs(top))
+                   for swings, top in stacks for swing in swings)
+    return dbm(emf_peak / 2)
+
+
+def harmonics_dbc(switch, capacitance, ant_peak, arms=OFF_ARMS, hertz=F_TONE):
+    """(H2, H3) at the on throw from the off arms' C(V) = C0 + C1 V + C2 V^2.
+
+    The nonlinear charge C1 V^2 / 2 + C2 V^3 / 3 of a tone of peak A holds
+    C1 A^2 / 4 at 2f and C2 A^3 / 12 at 3f. Its current flows into the ANT
+    node, and the on path takes it to the load as it takes the tone.
+    """
+    _, slope, curvature = capacitance
+    fundamental = ant_peak * abs(through_ratio(switch, hertz))
+    result = []
+    for order, charge in ((2, slope * ant_peak ** 2 / 4), (3, curvature * ant_peak ** 3 / 12)):
+        current = arms * order * 2 * math.pi * hertz * abs(charge)
+        harmonic = current * abs(ant_impedance(switch, order * hertz)) * abs(through_ratio(switch, order * hertz))
+        result.append(db(harmonic / fundamental) if harmonic > 0 else -math.inf)
+    return tuple(result)
+
+
+def ant_impedance(switch, hertz):
+    _, _, s11 = switch_ports(switch, hertz)
+    return Z0 * (1 + s11) / 2
+
+
+def through_ratio(switch, hertz):
+    """V(on throw) over V(ANT)."""
+    s21, _, s11 = switch_ports(switch, hertz)
+    return s21 / (1 + s11)
+
+
+def capacitance_curve(minus, middle, plus, step):
+    """(C0, C1, C2) of C(V) from three capacitances at -step, 0 and +step."""
+    for name, value in (("minus", minus), ("middle", middle), ("plus", plus)):
+        need(value, name, positive=True)
+    need(step, "step", positive=True)
+    return middle, (plus - minus) / (2 * step), (plus + minus - 2 * middle) / (2 * step ** 2)
+
+
+# ----------------------------------------------------------------------------
+# Negative rail
+# ----------------------------------------------------------------------------
+
+@dataclass
+class Pump:
+    """One slice's average output current at two held rail levels, and its load.
+
+    A slice is a source of open-circuit level open_v behind r_out, so its
+    current into a held rail is linear in the rail level.
+    """
+
+    low_v: float
+    low_a: float
+    high_v: float
+    high_a: float
+    clock_hz: float
+    c_out: float
+    c_gates: float
+    divider_ohm: float
+    supply_v: float
+    level_v: float
+    coarse_v: float
+
+    def __post_init__(self):
+        for field in fields(self):
+            need(getattr(self, field.name), field.name)
+        for name in ("clock_hz", "c_out", "divider_ohm", "supply_v"):
+            need(getattr(self, name), name, positive=True)
+        need(self.c_gates, "c_gates")
+        if self.level_v >= 0 or self.coarse_v >= 0:
+            raise ModelError(f"the rail levels {self.level_v:g} and {self.coarse_v:g} V must be negative")
+        if self.high_v == self.low_v or self.low_a <= self.high_a:
+            raise ModelError("the slice must sink less current at the deeper level")
+        if self.high_a <= 0:
+            raise ModelError(f"the slice sinks {self.high_a:g} A at {self.high_v:g} V, so it cannot hold the rail")
+
+    @property
+    def r_out(self):
+        return (self.low_v - self.high_v) / (self.low_a - self.high_a)
+
+    @property
+    def open_v(self):
+        return self.low_v - self.low_a * self.r_out
+
+    @property
+    def c_load(self):
+        return self.c_out + self.c_gates
+
+    def sink(self, volts, slices=1):
+        """Current that the running slices draw from the rail at this level."""
+        return slices * (volts - self.open_v) / self.r_out
+
+    def final_v(self, slices):
+        """Level that the running slices would reach against the divider alone."""
+        pump = slices / self.r_out
+        divider = 1 / self.divider_ohm
+        return (pump * self.open_v + divider * self.supply_v) / (pump + divider)
+
+    def time_constant(self, slices):
+        return self.c_load / (slices / self.r_out + 1 / self.divider_ohm)
+
+    def time_between(self, start, end, slices):
+        """Time for the rail to go from start to end with slices running."""
+        final = self.final_v(slices)
+        ratio = (start - final) / (end - final)
+        if ratio <= 1:
+            raise ModelError(f"{slices} slices never take the rail from {start:.3f} to {end:.3f} V (final {final:.3f} V)")
+        return self.time_constant(slices) * math.log(ratio)
+
+    def wakeup(self, band=0.05):
+        """EN to within the band of the level, fast mode, from 0 V.
+
+        Slices 1 to 3 stop at the coarse level and slice 0 finishes.
+        """
+        target = self.level_v * (1 - band)
+        coarse = min(self.coarse_v, 0.0)
+        if coarse <= target:
+            return self.time_between(0.0, target, SLICES)
+        return self.time_between(0.0, coarse, SLICES) + self.time_between(coarse, target, 1)
+
+    def recovery(self, charge, band=0.02):
+        """A throw change that dumps this charge, until within the band, with BOOST."""
+        start = self.level_v + need(charge, "charge", positive=True) / self.c_load
+        target = self.level_v * (1 - band)
+        if start <= target:
+            return 0.0
+        if start <= self.coarse_v:
+            return self.time_between(start, target, 1)
+        if self.coarse_v <= target:
+            return self.time_between(start, target, SLICES)
+        return self.time_between(start, self.coarse_v, SLICES) + self.time_between(self.coarse_v, target, 1)
+
+    @property
+    def event_charge(self):
+        """Charge of one slice-0 event at the regulated level."""
+        return self.sink(self.level_v) / self.clock_hz
+
+    @property
+    def ripple_v(self):
+        """Slow-mode step of the rail at each event, the peak-to-peak ripple."""
+        return self.event_charge / self.c_load
+
+    @property
+    def load_a(self):
+        return (self.supply_v - self.level_v) / self.divider_ohm
+
+    @property
+    def event_hz(self):
+        """Rate of slow-mode events, which is the spur's offset from the carrier."""
+        return min(self.load_a / self.event_charge, self.clock_hz)
+
+
+def spur_dbm(pump, coupling):
+    """Ripple spur at ANT: the sawtooth's fundamental (p-p / pi) on the off
+    gates, times V(ANT) / V(off gates) at the event rate."""
+    return dbm(pump.ripple_v / math.pi * abs(coupling))
+
+
+# ----------------------------------------------------------------------------
+# ngspice runs
+# ----------------------------------------------------------------------------
+
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+TROUBLE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector|"
+                     r"failed!|\bmeasure\b.*\bfailed|singular matrix|unable to open|undefined parameter|"
+                     r"could not find|unknown subckt", re.I)
+
+
+def read_log(text, wanted, name="deck"):
+    """The deck's printed figures; every one that is wanted must be there."""
+    if trouble := [line.strip() for line in text.splitlines() if TROUBLE.search(line)]:
+        raise ModelError(f"{name}: ngspice reported: {trouble[0]}")
+    values = {}
+    for line in text.splitlines():
+        if match := FIGURE.match(line):
+            try:
+                values[match[1].lower()] = float(match[2])
+            except ValueError:
+                continue
+    missing = [key for key in wanted if key not in values]
+    if missing:
+        raise ModelError(f"{name}: no figure {', '.join(missing)}")
+    for key in wanted:
+        need(values[key], f"{name}: {key}")
+    return values
+
+
+def netlist_files(core):
+    """The corner's netlist, and the core's schematic where the netlist holds no sw_core."""
+    header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        raise ModelError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the corner's header and netlist")
+    if not Path(netlist).is_file():
+        raise ModelError(f"{netlist}: no such netlist")
+    if re.search(r"(?im)^\.subckt\s+sw_core\s", Path(netlist).read_text(errors="replace")):
+        return header, [netlist]
+    if not Path(core).is_file():
+        raise ModelError(f"{core}: no such core schematic, and the netlist holds no sw_core")
+    return header, [netlist, str(Path(core).resolve())]
+
+
+def run_deck(folder, name, title, body, wanted, core):
+    header, netlists = netlist_files(core)
+    deck = Path(folder) / f"model_{name}.sp"
+    log = deck.with_suffix(".log")
+    # ngspice loses track of a parameter that is defined twice, as the arms'
+    # wfet is when sw_core and the arms both bring them, unless spare
+    # parameters follow the netlist.
+    spares = " ".join(f"model_spare{n}=0" for n in range(100))
+    includes = "".join(f'.include "{path}"\n' for path in [header, *netlists])
+    deck.write_text(f"Gemthrow model: {title}\n{includes}{body}\n.param {spares}\n.end\n")
+    with log.open("w") as out:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    if done.returncode:
+        raise ModelError(f"{deck.name}: ngspice exited with {done.returncode}; see {log}")
+    return read_log(text, wanted, deck.name)
+
+
+def figure_lines(pairs):
+    """let and echo lines that print each (name, expression)."""
+    lines = []
+    for name, expression in pairs:
+        lines += [f"let {name} = {expression}", f'echo "{name} = $&{name}"']
+    return "\n".join(lines)
+
+
+def complex_lines(name, expression):
+    return figure_lines([(f"{name}_re", f"real({expression})"), (f"{name}_im", f"imag({expression})")])
+
+
+def complex_of(values, name):
+    return complex(values[f"{name}_re"], values[f"{name}_im"])
+
+
+def complex_names(*names):
+    return [f"{name}_{part}" for name in names for part in ("re", "im")]
+
+
+# ----------------------------------------------------------------------------
+# Divider deck
+# ----------------------------------------------------------------------------
+
+def sense_deck(supply):
+    body = f"""
+xsense clk en vneg pump coarse vdd 0 vneg_sense
+vvdd vdd 0 {supply}
+ven  en  0 {supply}
+vclk clk 0 0
+vneg vneg 0 0
+
+.control
+set num_threads=1
+save v(xsense.mid) v(xsense.tap) i(vneg)
+dc vneg 0 {-1.2 * supply:.4f} -0.002
+meas dc level when v(xsense.mid)=0
+meas dc coarse when v(xsense.tap)=0
+meas dc divider find i(vneg) when v(xsense.mid)=0
+{figure_lines([("level_v", "level"), ("coarse_v", "coarse"), ("divider_ohm", f"({supply} - level)/divider")])}
+.endc
+"""
+    return body, ["level_v", "coarse_v", "divider_ohm"]
+
+
+# ----------------------------------------------------------------------------
+# Pump deck
+# ----------------------------------------------------------------------------
+
+C_OUT_LINE = re.compile(r"^x\S+\s+vneg\s+vss\s+sky130_fd_pr__cap_mim_m3_1\s+w=(\S+)\s+l=(\S+)\s*$", re.I | re.M)
+
+
+def c_out_plates(top):
+    """(w, l) of each C_OUT plate of the top netlist, in um."""
+    plates = [(need(w, "C_OUT w", True), need(l, "C_OUT l", True)) for w, l in C_OUT_LINE.findall(Path(top).read_text())]
+    if not plates:
+        raise ModelError(f"{top}: no cap_mim_m3_1 from vneg to VSS")
+    return plates
+
+
+def pump_deck(supply, level, plates):
+    """One slice on every CLK cycle, the rail held first at 0 V and then at the
+    level, and the C_OUT plates alone on a second node."""
+    period = 100e-9
+    body = f"""
+vvdd   vdd      0    {supply}
+vclk   clk_src  0    pulse(0 {supply} 50n 1n 1n 49n 100n)
+rclk   clk_src  clk  100
+ven    en_src   0    {supply}
+ren    en_src   en   1k
+vpump  pump_src 0    {supply}
+rpump  pump_src pump 1k
+rfast  fast     0    1k
+xclock clk en fast fast pump pump vdd 0 pa0 pb0 pa1 pb1 pa2 pb2 pa3 pb3 cp_clock
+xslice vneg pa0 pb0 vdd 0 cp_slice
+vneg   vneg     0    pwl(0 0 1.5u 0 1.52u {level:.5f})
+
+vcout  cout 0 dc 0 ac 1
+{chr(10).join(f"xcout{k} cout 0 sky130_fd_pr__cap_mim_m3_1 w={w:g} l={l:g}" for k, (w, l) in enumerate(plates))}
+
+.control
+set num_threads=1
+save i(vneg) i(vcout) i(vvdd)
+tran 1n 3.05u
+meas tran low_i avg i(vneg) from=0.45u to=1.45u
+meas tran high_i avg i(vneg) from=2.05u to=3.05u
+meas tran supply_i avg i(vvdd) from=2.05u to=3.05u
+{figure_lines([("low_a", "low_i"), ("high_a", "high_i"), ("slice_supply_a", "-supply_i")])}
+ac lin 1 1e6 1e6
+{figure_lines([("c_out", "-imag(i(vcout))/(2*pi*1e6)")])}
+.endc
+"""
+    return body, ["low_a", "high_a", "slice_supply_a", "c_out"], 1 / period
+
+
+# ----------------------------------------------------------------------------
+# Core deck
+# ----------------------------------------------------------------------------
+
+SERIES_BODIES = 4
+SHUNT_BODIES  = 6
+THROWS        = (1, 2, 3, 4)
+CHANGE_WINDOW = 1.2e-6
+
+
+def core_bodies():
+    series = [f"bs{t}_{k}" for t in THROWS for k in range(1, SERIES_BODIES + 1)]
+    shunt = [f"bh{t}_{k}" for t in THROWS for k in range(1, SHUNT_BODIES + 1)]
+    return series + shunt
+
+
+def core_wells():
+    nodes = []
+    for t in THROWS:
+        nodes += [f"ws{t}"] + [f"bs{t}_{k}" for k in range(1, SERIES_BODIES + 1)]
+    for t in THROWS:
+        nodes += [f"wh{t}"] + [f"bh{t}_{k}" for k in range(1, SHUNT_BODIES + 1)]
+    return nodes
+
+
+def core_deck(supply, level, spur_hz, step):
+    """sw_core and its wells with 50 ohm ports, throw 1 on.
+
+    Bodies float at their leakage-settled level in throw 1's state. For the
+    all-off state the bodies settle again and are then held through 1 Mohm, so
+    that the DC steps of C(V) move the arm and not its bodies.
+    """
+    ports = ["ant", "rf1", "rf2", "rf3", "rf4"]
+    gates = {f"gs{t}": (supply if t == 1 else level) for t in THROWS} | {f"gh{t}": (level if t == 1 else supply) for t in THROWS}
+    bodies = core_bodies()
+
+    lines = ["xcore ant rf1 rf2 rf3 rf4 gs1 gs2 gs3 gs4 gh1 gh2 gh3 gh4 vdd 0 " + " ".join(core_wells()) + " sw_core",
+             "xwells 0 " + " ".join(core_wells()) + " sw_wells",
+             f"vsup vdd 0 {supply}"]
+    for port in ports:
+        lines += [f"vp{port} e{port} 0 dc 0 ac 0", f"rp{port} e{port} {port} 50"]
+    for gate, volts in gates.items():
+        if gate in ("gs1", "gh2"):
+            lines.append(f"v{gate} {gate} 0 dc {volts:.5f} ac 0 pwl(0 {volts:.5f} 10n {volts:.5f} 11n {level:.5f})")
+        else:
+            lines.append(f"v{gate} {gate} 0 dc {volts:.5f} ac 0")
+    for body in bodies:
+        lines += [f"vh{body} h{body} 0 0", f"rh{body} h{body} {body} 1e15"]
+
+    control = ["set num_threads=1", "op"]
+
+    # Throw 1 on, transistors
+    control += ["alter vpant acmag = 1", "ac lin 26 0.5e9 3e9",
+                figure_lines([("tr_il_db", "-db(2*v(rf1))[15]"), ("tr_iso_db", "-db(2*v(rf2))[15]"),
+                              ("tr_rl_db", "vecmin(-db(2*v(ant) - 1))")]),
+                "alter vpant acmag = 0"]
+
+    # Off gates to ANT, for the spur
+    control += [f"alter v{gate} acmag = 1" for gate in ("gs2", "gs3", "gs4", "gh1")]
+    control += [f"ac lin 1 {spur_hz:.6g} {spur_hz:.6g}", complex_lines("coupling", "v(ant)")]
+    control += [f"alter v{gate} acmag = 0" for gate in ("gs2", "gs3", "gs4", "gh1")]
+
+    # Port admittances, ports held by the sources
+    control += [f"alter rp{port} = 1e-3" for port in ports]
+    for driven in ("ant", "rf1", "rf2"):
+        control += [f"alter vp{driven} acmag = 1", f"ac lin 1 {F_FIT:g} {F_FIT:g}"]
+        control += [complex_lines(f"y_{port}_{driven}", f"-i(vp{port})/v({driven})") for port in ports[:3]]
+        control += [f"alter vp{driven} acmag = 0"]
+
+    # On-resistances from a 10 mV step
+    control += [f"alter vp{port} dc = 0.01" for port in ("ant", "rf2", "rf3", "rf4")]
+    control += ["op", figure_lines([("on_series", "0.01/i(vprf1)"), ("on_shunt", "-0.01/i(vprf2)")])]
+    control += [f"alter vp{port} dc = 0" for port in ("ant", "rf2", "rf3", "rf4")]
+    control += [f"alter rp{port} = 50" for port in ports]
+
+    # Throw change, charge from the two gates that fall to the rail
+    window = f"{CHANGE_WINDOW * 1e9:.0f}n"
+    control += [f"tran 1n {window}",
+                f"meas tran q_series integ i(vgs1) from=0 to={window}",
+                f"meas tran q_shunt integ i(vgh2) from=0 to={window}",
+                f"meas tran tail_series find i(vgs1) at={CHANGE_WINDOW * 1e9 - 1:.0f}n",
+                figure_lines([("q_change", "q_series + q_shunt"), ("c_gate_series", f"q_series/{supply - level:.5f}"),
+                              ("tail_a", "abs(tail_series)")])]
+
+    # Every series arm off, bodies settled again and held
+    control += [f"alter vgs1 dc = {level:.5f}", "op"]
+    control += [f"let hold = v({body})\nalter vh{body} dc = $&hold\nalter rh{body} = 1e6" for body in bodies]
+    control += [f"alter rp{port} = 1e-3" for port in ports]
+    for name, offset in (("minus", -step), ("middle", 0.0), ("plus", step)):
+        control += [f"alter vpant dc = {offset:.4f}", "alter vpant acmag = 1", f"ac lin 1 {F_FIT:g} {F_FIT:g}"]
+        control += [complex_lines(f"off_{name}", "-i(vpant)/v(ant)/4")]
+        if name == "middle":
+            control += [complex_lines("thru", "i(vprf2)/v(ant)")]
+    control += ["alter vpant dc = 0", "alter vpant acmag = 0"]
+
+    body = "\n".join(lines) + "\n\n.control\n" + "\n".join(control) + "\n.endc\n"
+    wanted = ["tr_il_db", "tr_iso_db", "tr_rl_db", "on_series", "on_shunt", "q_change", "c_gate_series", "tail_a"]
+    wanted += complex_names("coupling", "off_minus", "off_middle", "off_plus", "thru")
+    wanted += complex_names(*(f"y_{port}_{driven}" for port in ports[:3] for driven in ("ant", "rf1", "rf2")))
+    return body, wanted
+
+
+# ----------------------------------------------------------------------------
+# Stack deck
+# ----------------------------------------------------------------------------
+
+def stack_deck(supply, level):
+    """An off series arm with its throw held by an on shunt arm, and an off
+    shunt arm, each driven at its top at 1.9 GHz.
+
+    The share lies inside the arms, so this deck reads the arm cells' own
+    nets n1.. and g1.. and not the core's.
+    """
+    series_nodes = [f"v(xoff.n{k})" for k in range(1, SERIES_BODIES)] + ["v(thr)"]
+    series_gates = [f"v(xoff.g{k})" for k in range(1, SERIES_BODIES + 1)]
+    shunt_nodes = [f"v(xshunt.n{k})" for k in range(1, SHUNT_BODIES)]
+    shunt_gates = [f"v(xshunt.g{k})" for k in range(1, SHUNT_BODIES + 1)]
+    idle_series = "  vdd 0 0 0 0" * 3
+    idle_shunt = "  vdd 0 0 0 0 0 0" * 2
+    body = f"""
+vsup   vdd  0 {supply}
+vgoff  goff 0 {level:.5f}
+vgon   gon  0 {supply}
+vtop   top  0 dc 0 ac 1
+xoff   top  thr goff vdd 0 ws b1 b2 b3 b4 sw_series_arm
+xhold  thr  0   gon  vdd 0 wh c1 c2 c3 c4 c5 c6 sw_shunt_arm
+rthr   thr  0   50
+vtops  tops 0 dc 0 ac 1
+xshunt tops 0   goff vdd 0 wx d1 d2 d3 d4 d5 d6 sw_shunt_arm
+xwells 0 ws b1 b2 b3 b4{idle_series} wh c1 c2 c3 c4 c5 c6  wx d1 d2 d3 d4 d5 d6{idle_shunt} sw_wells
+
+.control
+set num_threads=1
+op
+ac lin 1 {F_TONE:g} {F_TONE:g}
+{chr(10).join(complex_lines(f"series_n{k}", node) for k, node in enumerate(series_nodes, 1))}
+{chr(10).join(complex_lines(f"series_g{k}", gate) for k, gate in enumerate(series_gates, 1))}
+{chr(10).join(complex_lines(f"shunt_n{k}", node) for k, node in enumerate(shunt_nodes, 1))}
+{chr(10).join(complex_lines(f"shunt_g{k}", gate) for k, gate in enumerate(shunt_gates, 1))}
+.endc
+"""
+    wanted = complex_names(*(f"series_n{k}" for k in range(1, len(series_nodes) + 1)),
+                           *(f"series_g{k}" for k in range(1, SERIES_BODIES + 1)),
+                           *(f"shunt_n{k}" for k in range(1, len(shunt_nodes) + 1)),
+                           *(f"shunt_g{k}" for k in range(1, SHUNT_BODIES + 1)))
+    return body, wanted
+
+
+def stack_from(values, arm, fets, grounded):
+    """(nodes, gates) of one stack, its top at 1 V."""
+    nodes = [1.0] + [complex_of(values, f"{arm}_n{k}") for k in range(1, fets if grounded else fets + 1)]
+    if grounded:
+        nodes.append(0.0)
+    return nodes, [complex_of(values, f"{arm}_g{k}") for k in range(1, fets + 1)]
+
+
+def switch_from(values):
+    """The model's arm figures from the core deck's admittances at F_FIT."""
+    omega = 2 * math.pi * F_FIT
+    off_series = complex_of(values, "off_middle")
+    through = complex_of(values, "thru")
+    y11, y21 = complex_of(values, "y_ant_ant"), complex_of(values, "y_rf1_ant")
+    y22 = complex_of(values, "y_rf1_rf1")
+    y_off = complex_of(values, "y_rf2_rf2")
+    on_ant = y11 + y21 - OFF_ARMS * off_series
+    return Switch(
+        on_series=values["on_series"],
+        on_shunt=values["on_shunt"],
+        off_series=Shunt.from_admittance(off_series, F_FIT, "off_series"),
+        through=through.imag / omega,
+        on_ant=Shunt.from_admittance(on_ant, F_FIT, "on_ant"),
+        throw=Shunt.from_admittance(y22 + y21, F_FIT, "throw"),
+        off_throw=(y_off - through).imag / omega,
+    )
+
+
+# ----------------------------------------------------------------------------
+# Bench
+# ----------------------------------------------------------------------------
+
+def run_bench(folder, supply, top, core):
+    figures = {}
+
+    body, wanted = sense_deck(supply)
+    sense = run_deck(folder, "sense", "divider of vneg_sense", body, wanted, core)
+
+    body, wanted, clock = pump_deck(supply, sense["level_v"], c_out_plates(top))
+    slice_run = run_deck(folder, "pump", "one slice into a held rail", body, wanted, core)
+
+    # The spur falls at the event rate, which the pump sets before the core runs.
+    rough = Pump(0.0, -slice_run["low_a"], sense["level_v"], -slice_run["high_a"], clock, slice_run["c_out"],
+                 0.0, sense["divider_ohm"], supply, sense["level_v"], sense["coarse_v"])
+    step = 0.2
+    body, wanted = core_deck(supply, sense["level_v"], rough.event_hz, step)
+    ports = run_deck(folder, "core", "sw_core with throw 1 on", body, wanted, core)
+    if ports["tail_a"] * CHANGE_WINDOW > 0.02 * abs(ports["q_change"]):
+        raise ModelError(f"the gate current is still {ports['tail_a']:.3g} A at the end of the throw change")
+
+    switch = switch_from(ports)
+    pump = Pump(0.0, -slice_run["low_a"], sense["level_v"], -slice_run["high_a"], clock, slice_run["c_out"],
+                SLICES * ports["c_gate_series"], sense["divider_ohm"], supply, sense["level_v"], sense["coarse_v"])
+
+    # RF path
+    model = switch_figures(switch)
+    figures["il_error_db"] = abs(model["il_db"] - ports["tr_il_db"])
+    figures["il_2g0_db"] = model["il_db"]
+    figures["il_2g0_transistor_db"] = ports["tr_il_db"]
+    figures["iso_2g0_db"] = model["iso_db"]
+    figures["iso_2g0_transistor_db"] = ports["tr_iso_db"]
+    figures["rl_ant_db"] = model["rl_db"]
+    figures["rl_ant_transistor_db"] = ports["tr_rl_db"]
+    figures["ron_series_ohm"] = switch.on_series
+    figures["ron_shunt_ohm"] = switch.on_shunt
+    figures["c_off_series_ff"] = switch.off_series.farads * 1e15
+    figures["c_through_ff"] = switch.through * 1e15
+    figures["c_on_ant_ff"] = switch.on_ant.farads * 1e15
+    figures["c_throw_ff"] = switch.throw.farads * 1e15
+
+    # Off stacks at 20 dBm: the off series arms carry ANT, and the off shunt
+    # arm carries the on throw.
+    body, wanted = stack_deck(supply, sense["level_v"])
+    stack = run_deck(folder, "stack", "off stacks at 1.9 GHz", body, wanted, core)
+    series_nodes, series_gates = stack_from(stack, "series", SERIES_BODIES, grounded=False)
+    shunt_nodes, shunt_gates = stack_from(stack, "shunt", SHUNT_BODIES, grounded=True)
+    s21, _, s11 = switch_ports(switch, F_TONE)
+    stacks = [(gate_swings(series_nodes, series_gates), (1 + s11) / 2),
+              (gate_swings(shunt_nodes, shunt_gates), s21 / 2)]
+    emf_peak = 2 * math.sqrt(2 * Z0 * 0.1)
+    margins = [margin for swings, top in stacks for margin in off_margins(swings, emf_peak * abs(top), sense["level_v"])]
+    for k, share in enumerate(stack_shares(series_nodes), 1):
+        figures[f"share_fet{k}_pct"] = share * 100
+    figures["margin_20dbm_v"] = min(margins)
+    figures["p01db_dbm"] = onset_power_dbm(stacks, sense["level_v"])
+    curve = capacitance_curve(*(Shunt.from_admittance(complex_of(ports, f"off_{name}"), F_FIT, name).farads
+                                for name in ("minus", "middle", "plus")), step)
+    ant_peak = emf_peak * abs(ant_gain(switch))
+    figures["h2_20dbm_dbc"], figures["h3_20dbm_dbc"] = harmonics_dbc(switch, curve, ant_peak)
+
+    # Rail
+    figures["slice_r_out_kohm"] = pump.r_out / 1e3
+    figures["slice_open_v"] = pump.open_v
+    figures["c_out_pf"] = pump.c_out * 1e12
+    figures["c_load_pf"] = pump.c_load * 1e12
+    figures["vneg_level_v"] = pump.level_v
+    figures["wake_fast_us"] = pump.wakeup() * 1e6
+    figures["throw_charge_pc"] = ports["q_change"] * 1e12
+    figures["recovery_us"] = pump.recovery(ports["q_change"]) * 1e6
+    figures["ripple_mv"] = pump.ripple_v * 1e3
+    figures["event_khz"] = pump.event_hz / 1e3
+    figures["spur_dbm"] = spur_dbm(pump, complex_of(ports, "coupling"))
+    return figures
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    folder = os.environ.get("SIGNOFF_DIR")
+    top = argv[0] if argv else "spice/gemthrow.spice"
+    core = argv[1] if len(argv) > 1 else "spice/sw_core.spice"
+    try:
+        if not folder:
+            raise ModelError("SIGNOFF_DIR is not set")
+        supply = need(os.environ.get("SIGNOFF_VDD"), "SIGNOFF_VDD", positive=True)
+        figures = run_bench(Path(folder), supply, top, core)
+    except ModelError as problem:
+        print(f"error: {problem}")
+        return 2
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
