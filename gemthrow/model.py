@@ -765,13 +765,19 @@ def run_bench(folder, supply, top, core):
     figures["c_out_pf"] = pump.c_out * 1e12
     figures["c_load_pf"] = pump.c_load * 1e12
     figures["vneg_level_v"] = pump.level_v
-    figures["wake_fast_us"] = pump.wakeup() * 1e6
+    figures["fast_final_v"] = pump.final_v(SLICES)
+    figures["slow_final_v"] = pump.final_v(1)
     figures["throw_charge_pc"] = ports["q_change"] * 1e12
-    figures["recovery_us"] = pump.recovery(ports["q_change"]) * 1e6
+    notes = []
+    for name, settle in (("wake_fast_us", pump.wakeup), ("recovery_us", lambda: pump.recovery(ports["q_change"]))):
+        try:
+            figures[name] = settle() * 1e6
+        except ModelError as problem:
+            notes.append(f"{name} is not given: {problem}")
     figures["ripple_mv"] = pump.ripple_v * 1e3
     figures["event_khz"] = pump.event_hz / 1e3
     figures["spur_dbm"] = spur_dbm(pump, complex_of(ports, "coupling"))
-    return figures
+    return figures, notes
 
 
 def main(argv=None):
@@ -783,10 +789,12 @@ def main(argv=None):
         if not folder:
             raise ModelError("SIGNOFF_DIR is not set")
         supply = need(os.environ.get("SIGNOFF_VDD"), "SIGNOFF_VDD", positive=True)
-        figures = run_bench(Path(folder), supply, top, core)
+        figures, notes = run_bench(Path(folder), supply, top, core)
     except ModelError as problem:
         print(f"error: {problem}")
         return 2
+    for note in notes:
+        print(f"note: {note}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -1,0 +1,236 @@
+# ----------------------------------------------------------------------------
+# test_model.py    Known-answer tests of the switch and rail model
+# ----------------------------------------------------------------------------
+
+import math
+from pathlib import Path
+
+import pytest
+
+from gemthrow import model
+from gemthrow.model import ModelError, Pump, Shunt, Switch
+
+CASES = Path(__file__).parent / "cases" / "model"
+
+
+def resistor_switch(ohms, shunt_farads=0.0):
+    """An on arm that is a resistor, with an optional capacitor at ANT and
+    off arms too small to matter."""
+    return Switch(on_series=ohms, on_shunt=1e6, off_series=Shunt(0.0, 0.0), through=1e-21,
+                  on_ant=Shunt(0.0, shunt_farads), throw=Shunt(0.0, 0.0), off_throw=0.0)
+
+
+def pump(r_out=100e3, open_v=-2.0, level=-1.0, coarse=-0.955, divider=1e15, c_out=100e-12):
+    low, high = -open_v / r_out, (level - open_v) / r_out
+    return Pump(low_v=0.0, low_a=low, high_v=level, high_a=high, clock_hz=10e6, c_out=c_out,
+                c_gates=0.0, divider_ohm=divider, supply_v=1.8, level_v=level, coarse_v=coarse)
+
+
+# ----------------------------------------------------------------------------
+# Switch
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("ohms", [10.0, 20.0])
+def test_resistor_arm_has_its_pad_loss(ohms):
+    figures = model.switch_figures(resistor_switch(ohms))
+    assert figures["il_db"] == pytest.approx(20 * math.log10(1 + ohms / 100), abs=1e-4)
+    assert figures["rl_db"] == pytest.approx(-20 * math.log10(ohms / (ohms + 100)), abs=1e-3)
+    assert figures["iso_db"] > 100
+
+
+def test_capacitor_at_ant_loses_as_a_shunt():
+    farads, hertz = 1e-12, 2e9
+    s21, _, s11 = model.switch_ports(resistor_switch(1e-9, farads), hertz)
+    shunt = 1j * 2 * math.pi * hertz * farads * 50
+    assert abs(s21) == pytest.approx(abs(2 / (2 + shunt)), rel=1e-6)
+    assert s11 == pytest.approx(-shunt / (2 + shunt), rel=1e-6)
+
+
+def test_shunt_from_admittance():
+    element = Shunt.from_admittance(2e-5 + 1j * 2 * math.pi * 1e9 * 80e-15, 1e9, "arm")
+    assert element.siemens == pytest.approx(2e-5)
+    assert element.farads == pytest.approx(80e-15)
+    assert element.admittance(2e9).imag == pytest.approx(2 * math.pi * 2e9 * 80e-15)
+    with pytest.raises(ModelError):
+        Shunt.from_admittance(1e-5 - 1e-4j, 1e9, "inductive")
+    with pytest.raises(ModelError):
+        Shunt.from_admittance(-1e-5 + 1e-4j, 1e9, "active")
+
+
+def test_switch_refuses_missing_inputs():
+    with pytest.raises(ModelError):
+        Switch(on_series=float("nan"), on_shunt=60.0, off_series=Shunt(0, 1e-13), through=3e-14,
+               on_ant=Shunt(0, 1e-13), throw=Shunt(0, 1e-13), off_throw=0.0)
+    with pytest.raises(ModelError):
+        Switch(on_series=-7.0, on_shunt=60.0, off_series=Shunt(0, 1e-13), through=3e-14,
+               on_ant=Shunt(0, 1e-13), throw=Shunt(0, 1e-13), off_throw=0.0)
+    with pytest.raises(ModelError):
+        Switch(on_series=7.0, on_shunt=60.0, off_series=1e-13, through=3e-14,
+               on_ant=Shunt(0, 1e-13), throw=Shunt(0, 1e-13), off_throw=0.0)
+
+
+# ----------------------------------------------------------------------------
+# Off stack
+# ----------------------------------------------------------------------------
+
+def divider_nodes(farads):
+    """Node voltages of a series capacitor stack, 1 V at the top, 0 V at the bottom."""
+    inverse = [1 / c for c in farads]
+    nodes, volts = [1.0], 1.0
+    for part in inverse:
+        volts -= part / sum(inverse)
+        nodes.append(volts)
+    return nodes
+
+
+@pytest.mark.parametrize("farads, shares", [
+    ((1.0, 2.0, 3.0, 6.0), (0.5, 0.25, 1 / 6, 1 / 12)),
+    ((6.0, 3.0, 2.0, 1.0), (1 / 12, 1 / 6, 0.25, 0.5)),
+])
+def test_capacitive_divider_share(farads, shares):
+    assert model.stack_shares(divider_nodes(farads)) == pytest.approx(shares, abs=1e-9)
+
+
+def test_midpoint_gates_swing_by_half_their_share():
+    nodes = divider_nodes((1.0, 2.0, 3.0, 6.0))
+    gates = [(nodes[k] + nodes[k + 1]) / 2 for k in range(4)]
+    assert model.gate_swings(nodes, gates) == pytest.approx((0.25, 0.125, 1 / 12, 1 / 24), abs=1e-9)
+
+
+def test_margin_and_onset_power():
+    swings, top = (0.25, 0.125), 0.5
+    # 1 V at rest, 0.25 V of gate swing per volt at the top
+    assert model.off_margins(swings, 2.0, -0.6) == pytest.approx((0.5, 0.75))
+    # The first FET reaches threshold at an EMF of 1 / (0.25 x 0.5) = 8 V
+    assert model.onset_power_dbm([(swings, top)], -0.6) == pytest.approx(10 * math.log10(4 ** 2 / 100 / 1e-3), abs=1e-6)
+    # The worse of two stacks sets it
+    assert model.onset_power_dbm([(swings, top), ((0.5,), top)], -0.6) == pytest.approx(10 * math.log10(2 ** 2 / 100 / 1e-3), abs=1e-6)
+
+
+def test_gate_above_threshold_has_no_onset():
+    with pytest.raises(ModelError):
+        model.onset_power_dbm([((0.25,), 0.5)], 0.6)
+
+
+def test_stack_refuses_garbled_nodes():
+    with pytest.raises(ModelError):
+        model.stack_shares([1.0, 1.0])
+    with pytest.raises(ModelError):
+        model.stack_shares([0.5, 0.2, 0.5])
+    with pytest.raises(ModelError):
+        model.gate_swings([1.0, 0.5, 0.0], [0.7])
+
+
+def test_capacitance_curve_and_harmonic_slopes():
+    c0, c1, c2 = 90e-15, -7e-15, 2e-15
+    curve = model.capacitance_curve(*(c0 + c1 * v + c2 * v * v for v in (-0.2, 0.0, 0.2)), 0.2)
+    assert curve == pytest.approx((c0, c1, c2), rel=1e-9)
+
+    # H2 grows by 6 dB and H3 by 12 dB against the tone for twice the swing
+    switch = resistor_switch(7.0, 300e-15)
+    h2, h3 = model.harmonics_dbc(switch, curve, 1.5)
+    h2_double, h3_double = model.harmonics_dbc(switch, curve, 3.0)
+    assert h2_double - h2 == pytest.approx(20 * math.log10(2), abs=1e-6)
+    assert h3_double - h3 == pytest.approx(20 * math.log10(4), abs=1e-6)
+    with pytest.raises(ModelError):
+        model.capacitance_curve(90e-15, float("nan"), 88e-15, 0.2)
+
+
+# ----------------------------------------------------------------------------
+# Negative rail
+# ----------------------------------------------------------------------------
+
+def cycles_to(rail, start, target, slices):
+    """Cycle by cycle, each running slice taking its charge at the level reached."""
+    volts, time = start, 0.0
+    while volts > target:
+        volts -= slices * rail.sink(volts) / rail.clock_hz / rail.c_load
+        time += 1 / rail.clock_hz
+    return time
+
+
+def test_pump_of_known_charge_per_cycle():
+    rail = pump()
+    assert rail.r_out == pytest.approx(100e3)
+    assert rail.open_v == pytest.approx(-2.0)
+    assert rail.event_charge == pytest.approx(1e-12)
+    assert rail.ripple_v == pytest.approx(10e-3)
+
+
+def test_wakeup_has_its_settling_time():
+    rail = pump()
+    # tau = C R / 4 = 2.5 us, from 0 V to 0.95 V of the 2 V open level
+    expected = 2.5e-6 * math.log(2.0 / 1.05)
+    assert rail.wakeup() == pytest.approx(expected, rel=1e-9)
+    assert rail.wakeup() == pytest.approx(cycles_to(rail, 0.0, -0.95, 4), abs=1.5e-7)
+    assert pump(r_out=200e3).wakeup() == pytest.approx(2 * expected, rel=1e-9)
+
+
+def test_recovery_runs_four_slices_to_the_coarse_level_then_one():
+    rail = pump()
+    expected = 2.5e-6 * math.log(1.12 / 1.045) + 10e-6 * math.log(1.045 / 1.02)
+    assert rail.recovery(12e-12) == pytest.approx(expected, rel=1e-9)
+    by_cycles = cycles_to(rail, -0.88, -0.955, 4) + cycles_to(rail, -0.955, -0.98, 1)
+    assert rail.recovery(12e-12) == pytest.approx(by_cycles, abs=2e-7)
+    assert rail.recovery(1e-12) == 0.0
+
+
+def test_spur_from_event_rate_and_coupling():
+    rail = pump(divider=2.8e6)
+    assert rail.load_a == pytest.approx(1e-6)
+    assert rail.event_hz == pytest.approx(1e6)
+    amplitude = rail.ripple_v / math.pi * 1e-3
+    assert model.spur_dbm(rail, 1e-3j) == pytest.approx(10 * math.log10(amplitude ** 2 / 100 / 1e-3), abs=1e-9)
+
+
+@pytest.mark.parametrize("change", [
+    {"low_a": 5e-6, "high_a": 10e-6},
+    {"high_a": -1e-6},
+    {"level_v": 1.0},
+    {"c_out": float("nan")},
+    {"divider_ohm": 0.0},
+])
+def test_pump_refuses_garbled_inputs(change):
+    settings = {"low_v": 0.0, "low_a": 20e-6, "high_v": -1.0, "high_a": 10e-6, "clock_hz": 10e6, "c_out": 1e-10,
+                "c_gates": 0.0, "divider_ohm": 1e7, "supply_v": 1.8, "level_v": -1.0, "coarse_v": -0.955}
+    with pytest.raises(ModelError):
+        Pump(**(settings | change))
+
+
+def test_rail_that_never_gets_there():
+    with pytest.raises(ModelError):
+        pump(divider=10e3).wakeup()
+
+
+# ----------------------------------------------------------------------------
+# ngspice logs
+# ----------------------------------------------------------------------------
+
+WANTED = ["level_v", "coarse_v", "divider_ohm"]
+
+
+def test_log_figures():
+    values = model.read_log((CASES / "good.log").read_text(), WANTED)
+    assert values["level_v"] == pytest.approx(-0.979645)
+    assert values["divider_ohm"] == pytest.approx(2.49522e6)
+
+
+@pytest.mark.parametrize("case", ["failed_measure.log", "garbled.log", "nan.log"])
+def test_bad_logs_fail(case):
+    with pytest.raises(ModelError):
+        model.read_log((CASES / case).read_text(), WANTED)
+
+
+def test_missing_figure_fails():
+    with pytest.raises(ModelError):
+        model.read_log((CASES / "good.log").read_text(), WANTED + ["ripple_v"])
+
+
+def test_bench_needs_the_corner_netlist(monkeypatch, tmp_path):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    with pytest.raises(ModelError):
+        model.netlist_files(tmp_path / "sw_core.spice")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    assert model.main(["spice/gemthrow.spice", str(tmp_path / "sw_core.spice")]) == 2
