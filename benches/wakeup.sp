@@ -55,7 +55,7 @@ set num_threads=1
 save v(xdut.vneg) v(xdut.gs1) v(xdut.gs2) v(xdut.gs3) v(xdut.gs4)
 + v(xdut.gh1) v(xdut.gh2) v(xdut.gh3) v(xdut.gh4)
 + v(xdut.xcore.xs1.g1) v(xdut.xcore.xs2.g1) v(xdut.xcore.xs3.g1) v(xdut.xcore.xs4.g1)
-+ v(xdut.xcore.xh1.g1) v(xdut.xcore.xh2.g1) v(xdut.xcore.xh3.g1) v(xdut.xcore.xh4.g1)
++ v(xdut.xcore.xh1.g1) v(xdut.xcore.xh2.g1) v(xdut.xcore.xh3.g1) v(xdut.xcore.xh4.g1) i(vdd)
 
 * ------------------------------------------------------------------------------
 * Slow-mode levels
@@ -106,6 +106,10 @@ foreach start 0 -0.4 -0.8
   * deepest VNEG beyond the slow-mode level, in percent
   meas tran vneg_deepest min v(xdut.vneg) from=0.5u to=6.5u
   meas tran vneg_end avg v(xdut.vneg) from=5.5u to=6.5u
+
+  * supply current once awake, fast mode still on
+  meas tran idd_fast avg i(vdd) from=5.5u to=6.5u
+  let idd_fast_ua = -idd_fast*1e6
   let over = (vneg_deepest/const.slow[0] - 1)*100
   if over gt const.slow[18]
     let const.slow[18] = over
@@ -119,6 +123,7 @@ foreach start 0 -0.4 -0.8
   echo "wake_us = $&wake"
   echo "vneg_fast_v = $&vneg_fast_v"
   echo "fast_overshoot_pct = $&over"
+  echo "idd_fast_ua = $&idd_fast_ua"
 end
 
 let wake_fast_us = const.slow[17]

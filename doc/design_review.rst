@@ -31,7 +31,7 @@ work and has not run.
        perimeter, and the project's extraction swaps the overlap capacitance for them.
      - sparams at ss_hot on the schematic, the raw extraction and the project's
        extraction, return loss within 1 dB.
-     - Run in part. The core is drawn (layout/sw_core.tcl) and Magic's extraction holds 51 to 53 fF of p-well to deep n-well overlap per series p-well and 256 fF of deep n-well to substrate per series arm (doc/notes/core-layout.rst). core_loss leaves sw_wells out so that the junctions are counted once. The sparams comparison of schematic, raw extraction and the project's extraction has not run, because the project's extraction is not built (listed open).
+     - Run. Magic's extraction holds 2567 fF of p-well to deep n-well and deep n-well to substrate overlap capacitance in all. sparams at ss_hot with that capacitance and sw_wells together gave 7.07 dB return loss, against 10.83 dB on the schematic with the diodes alone, so the project's merged-finger extraction drops the overlap capacitance and keeps the diodes. It then gives 8.28 dB, and the remaining 2.5 dB is the drawn core's own capacitance (doc/notes/extracted-core.rst, return loss listed open).
    * - DR-2
      - Each off series arm loads ANT with its whole ladder, not only its top
        junction. The path then carries 0.77 pF and return loss at 3 GHz falls to
@@ -42,7 +42,7 @@ work and has not run.
        bootstrapped at RF.
      - width_sweep at ss_hot over 300 to 540 um with the tie, sparams printing
        each off arm's input capacitance.
-     - Run in part. width_sweep at ss_hot chose 520 um (doc/notes/series-width.rst), and sparams prints 102 fF per off arm and 564 fF on the path at ss_hot. With every series arm's tie shorted to VDD (the planted fault well_tie_shorted) sparams at ss_hot gave 128 fF per off arm, 857 fF on the path, 7.99 dB return loss and 1.35 dB loss, so the fault run catches it. The well-to-substrate swing at 20 dBm reaches 0.0 V at tt and is listed open.
+     - Run in part. width_sweep at ss_hot chose 520 um (doc/notes/series-width.rst), and sparams prints 102 fF per off arm and 564 fF on the path at ss_hot. With every series arm's tie shorted to VDD (the planted fault well_tie_shorted) sparams at ss_hot gave 128 fF per off arm, 857 fF on the path, 7.99 dB return loss and 1.35 dB loss, on the schematic core. Since the core is drawn that fault reaches only the schematic arm, and return loss already fails on the drawn core, so it is listed as not caught. The well-to-substrate swing at 20 dBm reaches 0.0 V at tt and is listed open.
    * - DR-3
      - Stacked nfet_01v8 on-resistance with source and drain resistance is near
        1.05 kohm um at ss_hot, so a 480 um arm is 8.7 ohm and the path loses
@@ -139,9 +139,8 @@ outcome.
    * - R2-2
      - Extraction without wire resistance lets the loss row pass while the drawn
        core loses 0.3 dB more.
-     - Not built yet. The drawn core must be extracted with resistance along the
-       RF path, and sparams and compression must fail without it.
-     - listed in the open items
+     - Handled. The whole-circuit benches simulate the merged-finger extraction, which carries the resistance of every net that carries RF current, and the drawn core's loss of 1.46 dB at ss_hot fails the loss row (listed open). The sw_core configuration's loss row on the RC extraction catches the planted fault single_via_band.
+     - sparams, core_loss
    * - R2-3
      - One fast-mode cycle of four slices can move VNEG past the 5% band, and
        the load alone brings it back too slowly.
@@ -150,8 +149,8 @@ outcome.
    * - R2-4
      - A short reset while SEL moves can connect the new throw before the old
        gates have discharged.
-     - Fixed in the sequencer, which waits the full dead time after every reset release (8th CLK edge) and restarts on any reset pulse. The short-pulse case belongs to the logic bench, which is not built yet.
-     - throws bench, logic bench (later)
+     - Fixed in the sequencer, which waits the full dead time after every reset release (8th CLK edge) and restarts on any reset pulse. The logic bench drives short reset pulses (30 ns between edges, 50 ns across an edge and 1 ns in the dead time) while SEL moves with THROW_EN high, and finds no error.
+     - throws bench, sequencer bench
 
 3. Review of the first cut and of the revised plan
 ==================================================
@@ -237,9 +236,12 @@ regulated at 0.545 VDD, from the sign-off run named in the README.
      - Coarse step until the last 20 periods, and the project's own extraction
        with merged fingers if the flat one runs over.
      - CPU per bench in the README.
-     - Run in part. compression takes 202 to 228 CPU-s per corner alone on the
-       schematic. sparams on the flat extraction took 905 CPU-s at tt, so the
-       merged-finger extraction is needed and is not built (listed open).
+     - Run. sparams on the flat extraction took 905 CPU-s at tt, so the
+       whole-circuit benches simulate the project's merged-finger extraction
+       (40 FETs, 424 resistors, 926 capacitors, signoff's extracted key). On
+       it idle took 93 CPU-s at tt against 71 s on the schematic
+       (doc/notes/extracted-core.rst). CPU per bench under CI's load is in
+       the README.
    * - RP-4
      - A 2 mV window rule passes a draining rail and fails on ordinary pump events.
      - likely miss
@@ -253,4 +255,7 @@ regulated at 0.545 VDD, from the sign-off run named in the README.
      - Planted fault single_via_band in signoff/sw_core.toml, and tests/test_core_straps.py.
      - Run. The fault reads 1.34 to 1.53 dB against 1.2 dB at every corner,
        and the strap file gives 3.14 ohm against 3.28 ohm extracted. The
-       whole-circuit benches do not see the straps yet (listed open).
+       whole-circuit benches now see the drawn resistance through the
+       merged-finger extraction, which reduces Magic's RC extraction exactly
+       onto each FET's terminals (3.26 ohm ANT to RF1 with the series
+       channels shorted).
