@@ -7,8 +7,14 @@
 Every port is a 50 ohm termination, and the driven one has an EMF of 1 V
 behind its resistor, so column j of the S-matrix is 2 V / E less the unit
 vector of port j.
+
+Each throw state is also written as a 5-port Touchstone file. Under signoff
+they go to build/touchstone/gemthrow_<corner>_throw<n>.s5p in the project,
+and otherwise into the run folder, or the folder that --touchstone names.
 """
 
+import argparse
+import os
 import sys
 from pathlib import Path
 
@@ -18,6 +24,7 @@ import skrf
 from gemthrow.wrdata import TableError, print_figures, read_table, vector
 
 PORTS  = ("ant", "rf1", "rf2", "rf3", "rf4")
+NAMES  = ("ANT", "RF1", "RF2", "RF3", "RF4")
 THROWS = (1, 2, 3, 4)
 Z0     = 50.0
 EMF    = 1.0
@@ -44,8 +51,10 @@ def state_network(folder, throw):
         columns.append(2.0 * volts / EMF - incident)
 
     s = np.stack(columns, axis=2)
-    return skrf.Network(frequency=skrf.Frequency.from_f(frequency, unit="hz"), s=s, z0=Z0,
-                        name=f"throw {throw} on")
+    network = skrf.Network(frequency=skrf.Frequency.from_f(frequency, unit="hz"), s=s, z0=Z0,
+                           name=f"throw {throw} on")
+    network.port_names = list(NAMES)
+    return network
 
 
 def index_at(network, hertz):
@@ -91,12 +100,71 @@ def figures(networks):
     return result
 
 
+def networks_of(folder):
+    return {throw: state_network(folder, throw) for throw in THROWS}
+
+
 def measure(folder):
-    return figures({throw: state_network(folder, throw) for throw in THROWS})
+    return figures(networks_of(folder))
+
+
+# ----------------------------------------------------------------------------
+# Touchstone export
+# ----------------------------------------------------------------------------
+
+def touchstone_name(throw, corner=None):
+    return f"gemthrow_{corner}_throw{throw}.s5p" if corner else f"gemthrow_throw{throw}.s5p"
+
+
+def write_touchstone(networks, folder, corner=None, source=None):
+    """One .s5p per throw state, S as real and imaginary parts, 50 ohm.
+    Returns the paths written."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    paths = []
+    for throw, network in networks.items():
+        lines = [f"Gemthrow SP4T, throw {throw} on, ports {' '.join(NAMES)}"]
+        if corner:
+            lines.append(f"corner {corner}")
+        if source:
+            lines.append(f"from {source}")
+        network.comments = "\n".join(lines)
+        path = folder / touchstone_name(throw, corner)
+        network.write_touchstone(path.stem, dir=folder, form="ri")
+        if not path.is_file():
+            raise TableError(f"{path}: scikit-rf wrote no file")
+        paths.append(path)
+    return paths
 
 
 def main(argv=None):
-    return print_figures(measure, sys.argv[1:] if argv is None else argv)
+    parser = argparse.ArgumentParser(prog="python3 -m gemthrow.sparams")
+    parser.add_argument("folder", nargs="?", help="run folder, $SIGNOFF_DIR by default")
+    parser.add_argument("--touchstone", help="folder for the .s5p files")
+    parser.add_argument("--corner", help="corner in the file names, $SIGNOFF_CORNER by default")
+    args = parser.parse_args(sys.argv[1:] if argv is None else argv)
+
+    folder = args.folder or os.environ.get("SIGNOFF_DIR")
+    corner = args.corner or os.environ.get("SIGNOFF_CORNER")
+    if not folder:
+        print("error: give the run folder, or set SIGNOFF_DIR")
+        return 2
+
+    # Under signoff the post starts in the project's root.
+    if args.touchstone:
+        target = Path(args.touchstone)
+    elif os.environ.get("SIGNOFF_CORNER"):
+        target = Path("build/touchstone")
+    else:
+        target = Path(folder)
+
+    def measure_and_write(run):
+        networks = networks_of(run)
+        result = figures(networks)
+        write_touchstone(networks, target, corner, source=Path(run).resolve())
+        return result
+
+    return print_figures(measure_and_write, [folder])
 
 
 if __name__ == "__main__":

@@ -7,6 +7,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+import skrf
 
 from gemthrow import sparams
 from gemthrow.wrdata import TableError
@@ -125,3 +126,57 @@ def test_no_folder_fails(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert sparams.main([]) == 2
     assert "error:" in capsys.readouterr().out
+
+
+# ----------------------------------------------------------------------------
+# Touchstone export
+# ----------------------------------------------------------------------------
+
+def test_touchstone_reads_back(tmp_path):
+    networks = sparams.networks_of(CASES / "pad_forward")
+    paths = sparams.write_touchstone(networks, tmp_path, corner="tt")
+    assert [path.name for path in paths] == [f"gemthrow_tt_throw{throw}.s5p" for throw in (1, 2, 3, 4)]
+    for throw, path in zip((1, 2, 3, 4), paths):
+        back = skrf.Network(str(path))
+        assert back.nports == 5
+        assert np.allclose(back.z0, 50.0)
+        assert np.allclose(back.f, networks[throw].f, rtol=1e-12)
+        assert np.allclose(back.s, networks[throw].s, rtol=1e-9, atol=1e-12)
+
+
+def test_touchstone_holds_the_pad_loss(tmp_path):
+    sparams.write_touchstone(sparams.networks_of(CASES / "pad_forward"), tmp_path)
+    at = closed_form("pad_forward", 2.0e9)
+    for throw in (1, 2, 3, 4):
+        back = skrf.Network(str(tmp_path / f"gemthrow_throw{throw}.s5p"))
+        point = np.flatnonzero(np.isclose(back.f, 2.0e9))[0]
+        losses = -back.s_db[point, 1:, 0]
+        assert losses == pytest.approx(at[throw][0], abs=0.005)
+        assert -back.s_db[point, 0, 0] == pytest.approx(at[throw][1], abs=0.005)
+
+
+def test_post_writes_into_the_project_under_signoff(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setenv("SIGNOFF_CORNER", "ss_hot")
+    monkeypatch.setenv("SIGNOFF_DIR", str(CASES / "pad_forward"))
+    assert sparams.main([]) == 0
+    assert "il_2g0_db = " in capsys.readouterr().out
+    written = sorted(path.name for path in (tmp_path / "build" / "touchstone").iterdir())
+    assert written == [f"gemthrow_ss_hot_throw{throw}.s5p" for throw in (1, 2, 3, 4)]
+
+
+def test_post_writes_beside_its_input_without_a_corner(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    folder = copy_case(tmp_path)
+    assert sparams.main([str(folder)]) == 0
+    assert sorted(path.name for path in folder.glob("*.s5p")) == [f"gemthrow_throw{throw}.s5p" for throw in (1, 2, 3, 4)]
+
+
+def test_missing_input_writes_no_touchstone(tmp_path, monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    folder = copy_case(tmp_path)
+    (folder / "sp_on4_driverf4.txt").unlink()
+    target = tmp_path / "touchstone"
+    assert sparams.main([str(folder), "--touchstone", str(target), "--corner", "tt"]) == 2
+    assert "sp_on4_driverf4" in capsys.readouterr().out
+    assert not target.exists()
