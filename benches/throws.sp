@@ -110,6 +110,8 @@ xcontrol clk rst_n throw_en sel1 sel0 ctl_s1 ctl_s2 ctl_s3 ctl_s4 ctl_h1 ctl_h2 
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 save v(vdd) v(rf1) v(rf2) v(rf3) v(rf4) v(xdut.vneg) v(xdut.vgon) v(boost)
 + v(xdut.xcore.xs1.g1) v(xdut.xcore.xs1.g2) v(xdut.xcore.xs1.g3) v(xdut.xcore.xs1.g4)
 + v(xdut.xcore.xs2.g1) v(xdut.xcore.xs2.g2) v(xdut.xcore.xs2.g3) v(xdut.xcore.xs2.g4)
@@ -276,6 +278,10 @@ let vgon_droop_v = worst_gon_droop
 let vgon_recovery_us = worst_gon_recovery*1e6
 echo "vgon_droop_v = $&vgon_droop_v"
 echo "vgon_recovery_us = $&vgon_recovery_us"
+
+* VNEG and BOOST for the datasheet plot, on the 0.5 ns grid
+linearize v(xdut.vneg) v(boost)
+wrdata throws_vneg.txt v(xdut.vneg) v(boost)
 .endc
 
 .end

@@ -52,7 +52,9 @@ rctlon  vdd     ctl_on 1k
 
 .control
 set num_threads=1
-save v(xdut.vneg) v(xdut.gs1) v(xdut.gs2) v(xdut.gs3) v(xdut.gs4)
+set wr_singlescale
+set wr_vecnames
+save v(en) v(xdut.vneg) v(xdut.gs1) v(xdut.gs2) v(xdut.gs3) v(xdut.gs4)
 + v(xdut.gh1) v(xdut.gh2) v(xdut.gh3) v(xdut.gh4)
 + v(xdut.xcore.xs1.g1) v(xdut.xcore.xs2.g1) v(xdut.xcore.xs3.g1) v(xdut.xcore.xs4.g1)
 + v(xdut.xcore.xh1.g1) v(xdut.xcore.xh2.g1) v(xdut.xcore.xh3.g1) v(xdut.xcore.xh4.g1)
@@ -119,6 +121,12 @@ foreach start 0 -0.4 -0.8
   echo "wake_us = $&wake"
   echo "vneg_fast_v = $&vneg_fast_v"
   echo "fast_overshoot_pct = $&over"
+
+  * VNEG for the datasheet plot, on the 1 ns grid
+  set tranplot = $curplot
+  linearize v(xdut.vneg) v(en)
+  wrdata wake_vneg_{$start}.txt v(xdut.vneg) v(en)
+  setplot $tranplot
 end
 
 let wake_fast_us = const.slow[17]
