@@ -15,8 +15,10 @@ EXTRACTED  := build/extracted/sw_core.spice
 PYTHON_EXE ?= python3
 BENCH      ?= throws
 CORNER     ?= tt
+RUNS       ?= build/signoff/gemthrow
+CORNERS    ?=
 
-.PHONY: all netlists rtl layout extracted layout-png flow test pytest sequencer signoff signoff-core bench clean
+.PHONY: all netlists rtl layout extracted layout-png plots flow test pytest sequencer signoff signoff-core bench clean
 
 all: signoff
 
@@ -66,6 +68,12 @@ layout-png: doc/plots/sw_core.png
 doc/plots/sw_core.png: $(CORE) layout/plot_core.py
 	@mkdir -p $(@D)
 	$(PYTHON_EXE) layout/plot_core.py build/layout/sw_core.gds $@
+
+# Datasheet plots from a finished sign-off run. The PNGs are committed;
+# their generator is doc/plots/make_plots.py.
+# make plots RUNS="build/signoff/gemthrow" CORNERS=tt
+plots:
+	$(PYTHON) doc/plots/make_plots.py --runs $(RUNS) $(if $(CORNERS),--corners $(CORNERS))
 
 # Sequencer through the stock ORFS flow, into build/flow
 flow:
