@@ -77,3 +77,12 @@ def test_missing_wakeup_table_fails(tmp_path, capsys):
     assert make_plots.main(["--runs", str(tmp_path / "run"), "--corners", "tt", "--only", "wakeup",
                             "--out", str(tmp_path / "plots")]) == 2
     assert "wake_vneg_0.txt" in capsys.readouterr().err
+
+
+def test_model_without_its_core_log_fails(tmp_path, capsys):
+    folder = tmp_path / "run" / "spec" / "model" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text("p01db_dbm = 24.4\n")
+    assert make_plots.main(["--runs", str(tmp_path / "run"), "--corners", "tt", "--only", "gain",
+                            "--out", str(tmp_path / "plots")]) == 2
+    assert "model_core.log" in capsys.readouterr().err
