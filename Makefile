@@ -71,9 +71,10 @@ doc/plots/sw_core.png: $(CORE) layout/plot_core.py
 
 # Datasheet plots from a finished sign-off run. The PNGs are committed;
 # their generator is doc/plots/make_plots.py.
-# make plots RUNS="build/signoff/gemthrow" CORNERS=tt
+# make plots RUNS="build/signoff/gemthrow" CORNERS=tt NAME="..."
 plots:
-	$(PYTHON) doc/plots/make_plots.py --runs $(RUNS) $(if $(CORNERS),--corners $(CORNERS))
+	$(PYTHON) doc/plots/make_plots.py --runs $(RUNS) $(if $(CORNERS),--corners $(CORNERS)) \
+	    $(if $(NAME),--name "$(NAME)")
 
 # Sequencer through the stock ORFS flow, into build/flow
 flow:

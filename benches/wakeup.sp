@@ -109,14 +109,18 @@ foreach start 0 -0.4 -0.8
   meas tran vneg_deepest min v(xdut.vneg) from=0.5u to=6.5u
   meas tran vneg_end avg v(xdut.vneg) from=5.5u to=6.5u
 
-  * supply current once awake, fast mode still on
-  meas tran idd_fast avg i(vdd) from=5.5u to=6.5u
-  let idd_fast_ua = -idd_fast*1e6
   let over = (vneg_deepest/const.slow[0] - 1)*100
   if over gt const.slow[18]
     let const.slow[18] = over
   end
   let wake = (last - 0.5u)*1e6
+
+  * supply current while waking, and once awake with fast mode still on
+  let wake_end = min(last + 10n, 6.5u)
+  meas tran idd_wake avg i(vdd) from=0.5u to=$&wake_end
+  meas tran idd_fast avg i(vdd) from=5.5u to=6.5u
+  let idd_wake_ua = -idd_wake*1e6
+  let idd_fast_ua = -idd_fast*1e6
   if wake gt const.slow[17]
     let const.slow[17] = wake
   end
@@ -125,6 +129,7 @@ foreach start 0 -0.4 -0.8
   echo "wake_us = $&wake"
   echo "vneg_fast_v = $&vneg_fast_v"
   echo "fast_overshoot_pct = $&over"
+  echo "idd_wake_ua = $&idd_wake_ua"
   echo "idd_fast_ua = $&idd_fast_ua"
 
   * VNEG for the datasheet plot, on the 1 ns grid
