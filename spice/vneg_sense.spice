@@ -22,23 +22,27 @@ xpb out b mid vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3
 * ck is high and decides on the falling edge. OUT is high while IN is above
 * VSS and holds until the next decision.
 .subckt vneg_sense_comparator ck IN OUT VDD VSS
-xtail tail ck VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+* The tail is as wide as the pair, so a decision at ss_cold still resolves
+* within about 10 ns of the edge against the larger latch nodes.
+xtail tail ck VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625
 
-* long input pair for offset
-xinm xdn IN  tail VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
-xinp xup VSS tail VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+* input pair of 8 um2 each for offset
+xinm xdn IN  tail VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625
+xinp xup VSS tail VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625
 
-* regeneration
-xlpdn dn up xdn VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
-xlpup up dn xup VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
-xlndn dn up VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58
-xlnup up dn VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58
+* Regeneration at 0.5 um length. The pair has little gain before the latch
+* fires, so these devices' own offset reaches the input almost unreduced.
+xlpdn dn up xdn VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+xlpup up dn xup VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+xlndn dn up VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xlnup up dn VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
 
-* reset
-xrsxdn xdn ck VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905
-xrsxup xup ck VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905
-xrsdn dn ck VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905
-xrsup up ck VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905
+* Reset at 0.5 um length. The two sides are released at slightly different
+* times when these devices' thresholds differ, which acts as an input offset.
+xrsxdn xdn ck VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xrsxup xup ck VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xrsdn dn ck VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xrsup up ck VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
 
 * output latch; both outputs rest low during reset, so the NOR latch holds
 xset dn qb q VDD VSS vneg_sense_nor2
@@ -58,29 +62,31 @@ xdrv qn OUT VDD VSS vneg_sense_inv wn=0.84 wp=1.68
 xenin EN enb VDD VSS vneg_sense_inv
 xentop enb top VDD VSS vneg_sense_inv wn=0.42 wp=1
 
-* Five 300 kohm units above the midpoint and 880 um of the same strip below
-* it put the midpoint at VSS when VNEG = -0.545 VDD (-0.88 V at 1.62 V,
-* -1.08 V at 1.98 V). The ratio sits under 0.6 so that an off FET stays
-* within 1.95 V at 20 dBm and 1.98 V, and the 1.62 V corners keep about
-* 0.4 V below threshold. The coarse tap sits 25 um below the midpoint, where
-* it crosses VSS with VNEG about 4.5% short of the regulated level.
+* Five 300 kohm units above the midpoint and 855 um of the same strip below
+* it set the fine trip at VNEG = -0.545 to -0.549 VDD (-0.88 V at 1.62 V,
+* -1.09 V at 1.98 V). The strip alone would put the midpoint at VSS at
+* -0.53 VDD, and the comparators' kickback moves the trip 1.2% of VDD at the
+* midpoint deeper. The ratio sits under 0.6 so that an off FET stays within
+* 1.95 V at 20 dBm and 1.98 V, and the 1.62 V corners keep about 0.4 V below
+* threshold. The coarse tap sits 15 um below the midpoint, where the coarse
+* decision stops 4.3% (ss_cold) to 6.0% (ff_hot) short of the fine one.
 xrtop1 top top1 VSS sky130_fd_pr__res_high_po w=0.35 l=323
 xrtop2 top1 top2 VSS sky130_fd_pr__res_high_po w=0.35 l=323
 xrtop3 top2 top3 VSS sky130_fd_pr__res_high_po w=0.35 l=323
 xrtop4 top3 top4 VSS sky130_fd_pr__res_high_po w=0.35 l=323
 xrtop5 top4 mid VSS sky130_fd_pr__res_high_po w=0.35 l=323
-xrtap  mid tap VSS sky130_fd_pr__res_high_po w=0.35 l=25
-xrbot1 tap bot1 VSS sky130_fd_pr__res_high_po w=0.35 l=269
+xrtap  mid tap VSS sky130_fd_pr__res_high_po w=0.35 l=15
+xrbot1 tap bot1 VSS sky130_fd_pr__res_high_po w=0.35 l=254
 xrbot2 bot1 bot2 VSS sky130_fd_pr__res_high_po w=0.35 l=293
 xrbot3 bot2 VNEG VSS sky130_fd_pr__res_high_po w=0.35 l=293
 
-* Speed-up capacitors in the inverse ratio of the resistors. The 1.2 pF on the
-* two taps absorbs the comparators' kickback, which is about 6 fC a decision
-* and would otherwise move a 560 kohm node by tens of mV. The tap resistor
+* Speed-up capacitors in the inverse ratio of the resistors. The 1.1 pF on the
+* two taps absorbs most of the comparators' kickback, which would otherwise
+* move a 560 kohm node by a few hundred mV. The tap resistor
 * is short, so the two taps move together on the pump's time scale.
-xctop1 mid top sky130_fd_pr__cap_mim_m3_1 w=8.1 l=8.1
-xctop2 mid top sky130_fd_pr__cap_mim_m3_1 w=8.1 l=8.1
-xctop3 mid top sky130_fd_pr__cap_mim_m3_1 w=8.1 l=8.1
+xctop1 mid top sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xctop2 mid top sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xctop3 mid top sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 xcbot1 mid VNEG sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
 xcbot2 mid VNEG sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
 xcbot3 tap VNEG sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
