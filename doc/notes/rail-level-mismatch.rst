@@ -1,55 +1,89 @@
 Regulated rail level over mismatch
 ==================================
 
-The runs in this note were made with the divider at 0.6 VDD, before it was
-set to 0.545 VDD (stack-rebalance.rst, section 5), and have not been
-repeated since.
-
 1. Failure
 ----------
 
-The slow-mode level of VNEG moves with the comparators' offsets by more
-than the two-threshold scheme allows for. The startup bench was run with 8
-fixed-seed mismatch samples (`signoff sim signoff/gemthrow.toml startup
---corner CORNER --samples 8`, schematic). The spread is given in the table
-below.
+The comparators' offsets move the fine and coarse trip levels of VNEG by
+more than the two-threshold scheme allows for. At the earlier 0.6 VDD
+ratio the first ff_hot sample of the throws bench over fixed-seed mismatch
+overshot the slow-mode level by 5.22% and recovered in 2.99 us, against
+5% and 2 us. At the present 0.545 VDD ratio the vneg_sense bench gives
+the spread below over 8 fixed-seed samples (schematic, `signoff sim
+signoff/gemthrow.toml vneg_sense --corner CORNER --samples 8`, runs
+before_vs_tt, before_vs_ss_cold and before_vs_ff_hot).
 
-========  ============  =====================  ==========  ===============  ================
-corner    nominal       samples                sigma       start-up (us)    ripple (mV)
-========  ============  =====================  ==========  ===============  ================
-ss_cold   -0.976 V      -0.974 to -1.018 V     15.3 mV     15.05 to 15.96   6.7 to 9.4
-ff_hot    -1.193 V      -1.153 to -1.232 V     24 mV       12.15 to 13.56   8.0 to 12.5
-========  ============  =====================  ==========  ===============  ================
+========  =================  ===========  ====================  ===============
+corner    fine trip, mean    fine sigma   coarse short, range   coarse sigma
+========  =================  ===========  ====================  ===============
+tt        -1.000 V           23.7 mV      -0.29 to 9.50%        3.47%
+ss_cold   -0.896 V           23.2 mV      -0.59 to 8.96%        3.38%
+ff_hot    -1.107 V           29.4 mV      0.00 to 12.03%        4.15%
+========  =================  ===========  ====================  ===============
 
-Start-up and ripple stay well inside their rows in every sample. The level
-itself spans 6.6% of its nominal value at ff_hot.
+A negative coarse short puts the coarse trip beyond the fine one, so FAST
+and BOOST run slices 1 to 3 past the slow-mode level. The bench's old
+ramp, which started at -0.52 VDD, missed the coarse trip of 2 of the 8
+ff_hot samples, and it now starts at -0.44 VDD.
 
 2. Cause
 --------
 
-A sigma of 24 mV on VNEG is 15 mV at the divider midpoint. The input pair
-(2/0.5 um) gives only part of it, and the small regeneration devices
-(1/0.15 um PMOS, 0.5/0.15 um NMOS) add their own offset almost unreduced,
-because the pair has little gain before the latch fires. The coarse
-comparator has an offset of its own, so the distance between the coarse and
-fine thresholds, 4.6 to 4.9% nominally, varies with a sigma of about 2.5%.
-One four-slice event is about 3%, so in some parts the coarse decision can
-run slices 1 to 3 up to or past the fine threshold, and FAST or BOOST can
-then overshoot the slow-mode level.
+A sigma of 24 mV on VNEG is 8 mV at the midpoint, whose gain from VNEG is
+0.353. The kit's mismatch model for nfet_01v8 and pfet_01v8 is a threshold
+shift alone, 3.4 and 5.9 mV um over the root of the gate area. The 2/0.5 um
+input pair gives 8 mV between its two devices, and the 0.5/0.15 um latch
+NMOS and 0.42/0.15 um reset NMOS give 18 and 19 mV, which the pair's small
+gain before regeneration passes on to the input in part.
 
-The throws bench over fixed-seed mismatch shows it. At ss_cold the first
-five samples gave overshoots of 0.58 to 0.73% and recoveries of 1.05 us.
-At ff_hot the first three samples gave overshoots of 5.22, 1.17 and 1.31%
-and recoveries of 2.99, 0.85 and 1.65 us. The first of them settled at
--1.158 V in slow mode, and BOOST took VNEG 5.22% beyond that level, so both
-project rows on throw changes fail in that sample. The remaining samples
-were not run.
+The reset devices matter because the two sides are released at slightly
+different times when their thresholds differ. Enlarging the pair to 4/1 um
+and the latch to 0.5 um length alone left the tt spread at 26.9 mV (run
+after1_vs_tt), while reset devices of 1/0.5 um then brought it to 17.4 mV
+(run expA_tt).
 
 3. Fix
 ------
 
-Not made yet. The comparators need about four times the offset-setting
-area (a 4/1 um input pair and 0.5 um regeneration devices) or a preamplifier
-ahead of the latch, which would bring the sigma under 1% of the level. The
-startup and throws benches should then be rerun over mismatch at ss_cold and
-ff_hot, printing the overshoot of each sample.
+The comparator now has an 8/1 um input pair, 2/0.5 um latch PMOS, 1/0.5 um
+latch NMOS and reset devices, and an 8/0.15 um tail to keep the decision
+fast. The larger pair kicks the divider taps harder, and with the old
+divider it moved the fine trip from 0.548 to 0.563 VDD (run expE_nom). The
+strip below the midpoint is therefore 855 um (was 880 um) and the coarse
+tap 15 um (was 25 um), and the speed-up capacitors above the midpoint are
+8 x 8 um to keep their ratio. A reference input on a copy of the taps'
+capacitance (runs expC and expD) did not move the trip level and was not
+kept. At nominal the fine trip is at 0.545 (ss_cold), 0.548 (tt) and
+0.548 VDD (ff_hot), as before, and the coarse trip 4.3, 5.2 and 6.0% short
+of it (run expF_nom).
+
+The same 8 samples after the change are listed below (runs after_vs_tt,
+after_vs_ss_cold and after_vs_ff_hot). The decision time is taken from
+the falling CLK edge to the comparator output at the last decision that
+asked for a pump cycle, where the input is within a few mV of the trip.
+
+========  =================  ===========  ====================  ===============  ===============
+corner    fine trip, mean    fine sigma   coarse short, range   coarse sigma     decision time
+========  =================  ===========  ====================  ===============  ===============
+tt        -0.993 V           18.2 mV      1.17 to 8.12%         2.52%            2.3 to 3.1 ns
+ss_cold   -0.887 V           13.1 mV      1.17 to 6.79%         2.01%            9.6 to 38.6 ns
+ff_hot    -1.093 V           22.8 mV      1.47 to 9.24%         2.77%            1.4 to 1.7 ns
+========  =================  ===========  ====================  ===============  ===============
+
+Every sample now keeps the coarse trip short of the fine one, but the fine
+sigma stays at 1.5 to 2.1% of the level, not under 1%, and the distance
+between the two trips can fall to 1.2%. The project row
+rail_coarse_margin_mismatch asks for at least 2% over 8 samples at ss_cold
+and ff_hot, and stays open. Part of the remaining offset does not follow
+the input pair's area, and it has not been traced. A further step would
+take both decisions from one comparator on alternate cycles, so that its
+offset cancels in the distance between them, or place a preamplifier ahead
+of the latch.
+
+The slowest decision at ss_cold, 38.6 ns, is within the 50 ns after which
+cp_clock samples it.
+
+4. Whole circuit
+----------------
+
+WHOLE_CIRCUIT

@@ -109,7 +109,7 @@ Every bench is a plain ngspice deck in benches/, run by `signoff`. The clean-clo
 | throws | function at tt, every corner, 8 mismatch samples at ss_cold; throw-change overshoot and recovery | 12 | 2803 s | 250 s |
 | core_loss | loss of the drawn core alone (signoff/sw_core.toml) | 4 | 200 s for the spec check | |
 
-The fault checks took 97 s (gemthrow) and 194 s (sw_core) in the same run. The block benches fet_ron, arm_nodes, width_sweep, cp_slice, level_shifter, vneg_sense and mode_changes are run by hand with `make bench BENCH=name CORNER=corner`.
+The fault checks took 97 s (gemthrow) and 194 s (sw_core) in the same run. The row rail_coarse_margin_mismatch, added after that run, adds 16 runs of vneg_sense (8 samples at ss_cold and at ff_hot) of about 10 CPU-s each when run alone, so about 3 CPU-minutes, not yet measured under CI's load. The block benches fet_ron, arm_nodes, width_sweep, cp_slice, level_shifter, vneg_sense, gate_supply and mode_changes are run by hand with `make bench BENCH=name CORNER=corner`.
 
 ## 5. Blocks
 
@@ -124,7 +124,7 @@ Each block is one file. The arms are xschem leaf cells, netlisted at build time,
 | wires | spice/wires.spice | estimated pad-to-core wire loads, outside the drawn core |
 | cp_slice | spice/cp_slice.spice | cross-coupled negative pump slice, two 1 pF cap_mim_m3_1 flying capacitors and their drivers |
 | cp_clock | spice/cp_clock.spice | CLK buffer, per-slice toggle that freezes a stopped slice in its phase, non-overlapping plate drive; slices 1 to 3 run on COARSE while FAST or BOOST is high |
-| vneg_sense | spice/vneg_sense.spice | res_high_po divider from an EN-fed VDD to VNEG (midpoint at VSS when VNEG = -0.545 VDD), fine and coarse clocked comparators |
+| vneg_sense | spice/vneg_sense.spice | res_high_po divider from an EN-fed VDD to VNEG (fine trip at VNEG = -0.545 to -0.549 VDD), fine and coarse StrongARM comparators with an 8/1 um input pair |
 | gate_supply | spice/gate_supply.spice | res_high_po feed from VDD, two-PMOS clamp and 20 pF of decoupling, the high level of the level shifters' outputs |
 | neg_level_shifter | spice/neg_level_shifter.spice | input buffer, cross-coupled g5v0d10v5 latch from VDD to VNEG, output inverters from VGON to VNEG |
 | gemthrow | spice/gemthrow.spice | top: core, wells, wires, 4 slices, 100 pF C_OUT, clock, sense, gate supply, 8 level shifters |
