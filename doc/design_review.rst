@@ -222,8 +222,12 @@ regulated at 0.545 VDD, from the sign-off run named in the README.
      - The coarse decision gates slices 1 to 3, and throw changes are spaced 3 us apart.
      - Project rows throw_change_overshoot (at most 5%) and throw_change_recovery (at most 2 us).
      - Run at every corner. Over mismatch one of three ff_hot samples run
-       overshot by 5.22% at the earlier 0.6 VDD ratio (listed open,
-       doc/notes/rail-level-mismatch.rst).
+       overshot by 5.22% at the earlier 0.6 VDD ratio. The comparators were
+       then enlarged, and the row rail_coarse_margin_mismatch judges the
+       distance between the coarse and fine trips over 8 samples on the
+       vneg_sense bench. It is still open (1.17% against 2%), and throws has
+       not been rerun over mismatch at ff_hot
+       (doc/notes/rail-level-mismatch.rst).
    * - RP-2
      - A shallower rail alone cannot meet both stress and margin limits.
      - blocks a row if chosen
