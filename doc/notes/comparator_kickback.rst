@@ -31,3 +31,16 @@ Run
 
 vneg_sense alone with VNEG ramped from -1.00 to -1.16 V in 3 us, schematic,
 tt, then the rail deck of rail_disabled_level.rst.
+
+Larger input pair
+-----------------
+
+The 8/1 um input pair of rail-level-mismatch.rst has eight times the gate
+area of the 2/0.5 um pair, and the kick grew with it. Over the two CLK
+periods before the fine trip, vneg_sense alone at tt (schematic, VNEG
+ramped) swings the midpoint by 100 mV peak to peak, against 20 mV with the
+old comparator. The kick moved the fine trip from 0.548 to 0.563 VDD with
+the old divider, so the strip below the midpoint was shortened to put the
+clocked trip back at 0.545 to 0.549 VDD. The divider's DC crossing now sits
+at about 0.530 VDD, and every figure that takes the rail level from the
+divider alone reads it about 3% shallow.

@@ -86,4 +86,24 @@ cp_clock samples it.
 4. Whole circuit
 ----------------
 
-WHOLE_CIRCUIT
+The startup bench was run with the new comparator and 8 fixed-seed samples
+(`signoff sim signoff/gemthrow.toml startup --corner CORNER --samples 8`,
+schematic, runs after_startup_ss_cold and after_startup_ff_hot). Its
+slow-mode level is listed below, beside the earlier run at 0.6 VDD with
+the old comparator.
+
+========  ==========  =====================  ==========  ===============  ============  ====================
+corner    nominal     samples                sigma       start-up (us)    ripple (mV)   earlier sigma (0.6)
+========  ==========  =====================  ==========  ===============  ============  ====================
+ss_cold   -0.882 V    -0.896 to -0.875 V     6.8 mV      13.45 to 13.86   7.2 to 7.9    15.3 mV
+ff_hot    -1.081 V    -1.099 to -1.072 V     8.4 mV      10.97 to 11.45   8.8 to 14.5   24 mV
+========  ==========  =====================  ==========  ===============  ============  ====================
+
+On the whole circuit the level now has a sigma of 0.77% of its value at
+both corners, and start-up and ripple stay well inside their rows. The
+spread is half or less of that of the fine trip on the vneg_sense bench, and
+the reason for the difference has not been traced. The idle bench gives
+8.91 uA of slow-mode supply current at tt (run after_idle_tt, was 5.7 uA).
+The throws bench has not been rerun over mismatch, so the throw-change
+overshoot and recovery of each sample are not known for the new
+comparator.
