@@ -33,7 +33,7 @@ A sigma of 24 mV on VNEG is 8 mV at the midpoint, whose gain from VNEG is
 0.353. The kit's mismatch model for nfet_01v8 and pfet_01v8 is a threshold
 shift alone, 3.4 and 5.9 mV um over the root of the gate area. The 2/0.5 um
 input pair gives 8 mV between its two devices, and the 0.5/0.15 um latch
-NMOS and 0.42/0.15 um reset NMOS give 18 and 19 mV, which the pair's small
+NMOS and 0.42/0.15 um reset NMOS give 17 and 19 mV, which the pair's small
 gain before regeneration passes on to the input in part.
 
 The reset devices matter because the two sides are released at slightly
