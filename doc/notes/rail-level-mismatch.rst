@@ -33,7 +33,7 @@ A sigma of 24 mV on VNEG is 8 mV at the midpoint, whose gain from VNEG is
 0.353. The kit's mismatch model for nfet_01v8 and pfet_01v8 is a threshold
 shift alone, 3.4 and 5.9 mV um over the root of the gate area. The 2/0.5 um
 input pair gives 8 mV between its two devices, and the 0.5/0.15 um latch
-NMOS and 0.42/0.15 um reset NMOS give 18 and 19 mV, which the pair's small
+NMOS and 0.42/0.15 um reset NMOS give 17 and 19 mV, which the pair's small
 gain before regeneration passes on to the input in part.
 
 The reset devices matter because the two sides are released at slightly
@@ -86,4 +86,24 @@ cp_clock samples it.
 4. Whole circuit
 ----------------
 
-WHOLE_CIRCUIT
+The startup bench was run with the new comparator and 8 fixed-seed samples
+(`signoff sim signoff/gemthrow.toml startup --corner CORNER --samples 8`,
+schematic, runs after_startup_ss_cold and after_startup_ff_hot). Its
+slow-mode level is listed below, beside the earlier run at 0.6 VDD with
+the old comparator.
+
+========  ==========  =====================  ==========  ===============  ============  ====================
+corner    nominal     samples                sigma       start-up (us)    ripple (mV)   earlier sigma (0.6)
+========  ==========  =====================  ==========  ===============  ============  ====================
+ss_cold   -0.882 V    -0.896 to -0.875 V     6.8 mV      13.45 to 13.86   7.2 to 7.9    15.3 mV
+ff_hot    -1.081 V    -1.099 to -1.072 V     8.4 mV      10.97 to 11.45   8.8 to 14.5   24 mV
+========  ==========  =====================  ==========  ===============  ============  ====================
+
+On the whole circuit the level now has a sigma of 0.77% of its value at
+both corners, and start-up and ripple stay well inside their rows. The
+spread is half or less of that of the fine trip on the vneg_sense bench, and
+the reason for the difference has not been traced. The idle bench gives
+8.91 uA of slow-mode supply current at tt (run after_idle_tt, was 5.7 uA).
+The throws bench has not been rerun over mismatch, so the throw-change
+overshoot and recovery of each sample are not known for the new
+comparator.
