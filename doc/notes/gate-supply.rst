@@ -101,3 +101,31 @@ the supply. At 1.98 V an operating point of gate_supply alone gives
 1.953 V at tt and 27 C, and 1.909 V at ss and 85 C. Neither is a sign-off
 corner. With the ripple seen at ff_hot the on FETs would reach about
 2.03 V and 1.99 V there at 20 dBm.
+
+6. Clamp widened for the drawn core
+-----------------------------------
+
+With the drawn core in the whole-circuit benches, the on FETs of the
+series arm of throw 1 reached 1.956 V gate to drain at ff_hot (compression,
+clean-clone CI run of 56ec00d, merged-finger extraction), against
+1.922 V on the schematic core. The extracted couplings to the on gates let
+them follow the channel less closely. Both clamp PMOS are now 240/1 um
+(were 80/1 um). The runs below were made on the extraction with
+``signoff sim signoff/gemthrow.toml BENCH --corner CORNER``.
+
+=========================  ================  ================
+figure                     80 um clamp       240 um clamp
+=========================  ================  ================
+VGON at ff_hot             1.844 V           1.763 V
+core_vgd_20dbm, ff_hot     1.956 V           1.890 V
+core_vgs_20dbm, ff_hot     1.907 V           1.826 V
+comp_20dbm_db, ff_hot      -0.022 dB         -0.024 dB
+VGON at tt                 1.795 V           1.785 V
+VGON at ss_hot             1.614 V           1.604 V
+insertion loss, tt         1.190 dB          1.192 dB
+insertion loss, ss_hot     1.458 dB          1.463 dB
+slow-mode current, tt      8.91 uA           9.70 uA
+=========================  ================  ================
+
+The 80 um column comes from the CI run named above, the other from runs
+of the same benches on the changed clamp.
