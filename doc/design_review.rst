@@ -75,7 +75,7 @@ work and has not run.
        FET's largest terminal voltages and each off FET's least margin.
      - compression at ff_hot and ss_hot with the stress figures, startup at
        every corner with VNEG and its ripple.
-     - Run in part. startup at every corner settles VNEG at -0.98 to -1.22 V with 7 to 17 mV of ripple. compression prints the stress figures at every corner, and the top FET of an off stack sees 2.10 to 2.19 V gate to drain, beyond 1.95 V (doc/notes/off-stack-stress.rst, listed open).
+     - Run. With the rail at 0.545 VDD startup settles VNEG at -0.88 to -1.08 V with 7.5 to 8.7 mV of ripple, and compression on the drawn core gives at most 1.84 V gate to source, 1.89 V gate to drain and 1.46 V drain to source at any corner, with at least 0.49 V of off-FET margin (983b464). Before the stacks were rebalanced the top FET of an off stack saw 2.10 to 2.19 V gate to drain (doc/notes/off-stack-stress.rst).
    * - DR-7
      - The wake-up bench flipped no level shifter, because the latches were set
        while VNEG was 0 V. Contention is worst at sf, -40 C and 1.62 V.
@@ -101,7 +101,7 @@ work and has not run.
      - No balancing capacitors. The design is judged by the stress and margin
        figures of DR-6.
      - compression at ss_hot with every FET's drain-source and gate-drain voltage.
-     - Run at every corner. FET 1 of an off series arm takes 42.9 to 46.5% of the swing, and the gate-drain stress is listed open under DR-6.
+     - Run at every corner. On the drawn core FET 1 of an off series arm takes 37.5 to 40.5% of the swing (983b464, 42.9 to 46.5% on the schematic core before the rebalance), and every core FET stays within 1.95 V (DR-6).
    * - DR-10
      - A dead time of two cycles (200 ns) is shorter than four gate time constants
        plus the shifter delay (about 250 ns).
@@ -115,7 +115,7 @@ work and has not run.
      - Bodies start at their rectified level so that short windows suffice, and
        each bench's CPU time is recorded.
      - CPU time per bench in the README.
-     - Run. CPU times per bench at tt are in the README.
+     - Run. The wall time of each bench under CI's load is in the README, and the clean-clone CI run of 983b464 took 35 minutes.
 
 2. Second review
 ================
@@ -158,7 +158,9 @@ outcome.
 The first cut was read as a design review, and the revised plan was then
 read against its figures. Each finding below names the run that covers it.
 Unless a figure says otherwise it comes from the schematic with the rail
-regulated at 0.545 VDD, from the sign-off run named in the README.
+regulated at 0.545 VDD, from the clean-clone CI run of cc913c2. Figures on
+the drawn core come from the clean-clone CI run of 983b464, with sw_core
+from its merged-finger extraction.
 
 .. list-table::
    :header-rows: 1
@@ -184,7 +186,10 @@ regulated at 0.545 VDD, from the sign-off run named in the README.
        shifters now take their high level from gate_supply (1.84 V at ff_hot,
        doc/notes/gate-supply.rst), and compression at ff_hot gives 1.89 V and
        1.92 V. H2 and H3 at tt went from -45.6 and -56.4 dBc to -47.3 and
-       -57.1 dBc (doc/notes/stack-rebalance.rst).
+       -57.1 dBc (doc/notes/stack-rebalance.rst). On the drawn core the on
+       FETs reached 1.956 V gate to drain at ff_hot, so the clamp devices
+       are now 240 um, and every core FET stays within 1.89 V at every
+       corner (983b464).
    * - FC-2
      - sparams took its AC levels with VNEG 4 to 16% short of the slow-mode level.
      - breaks a requirement

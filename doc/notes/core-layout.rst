@@ -88,8 +88,5 @@ The flat extraction holds 2088 MOSFETs (2048 nfet_01v8 fingers and 40 body
 diodes) and 88 resistors, and the RC extraction has about 43000 resistors.
 The sparams bench at tt took 905 s of CPU with the capacitance-only
 extraction (36 s on the schematic) and 3.5 GB of memory, and with RC it was
-stopped after 630 s. The whole-circuit benches therefore still simulate the
-schematic core. They need a merged-finger extraction (signoff's ``extracted``
-key) to come within their CPU budgets, with the strap resistances of
-``build/layout/sw_core_straps.spice`` added along the RF path. Neither is in
-place yet, and both are listed open in signoff/pending.
+stopped after 630 s. The whole-circuit benches therefore simulate a
+merged-finger netlist of the RC extraction (doc/notes/extracted-core.rst).

@@ -1,0 +1,308 @@
+==================
+Gemthrow datasheet
+==================
+
+SP4T antenna switch with negative-rail controller, SKY130
+
+1. Description
+==============
+
+Gemthrow connects an antenna pin (ANT) to one of four throws (RF1 to RF4)
+for a sub-3 GHz transceiver. Each throw has a series arm of four nfet_01v8
+devices between ANT and the throw and a shunt arm of six from the throw to
+ground. Every FET sits in its own isolated p-well inside a deep n-well that
+is tied to VDD through a res_high_po, so the well is bootstrapped at RF. A
+diode-connected device from each body to its gate replaces the body
+resistor. The body follows the gate, and one level shifter drives a whole
+arm. FET 1 of every arm carries a small MIM from drain to gate, which keeps
+an off stack within the 1.95 V range of nfet_01v8 at 20 dBm.
+
+Off gates sit at VNEG, which a four-slice cross-coupled charge pump holds at
+0.545 VDD below ground. A fine comparator runs slice 0 in slow mode, and a
+coarse comparator adds slices 1 to 3 while VNEG is more than about 4% short
+and FAST or BOOST is high. On gates sit at VGON, a clamped supply that stays
+near 1.84 V at 1.98 V. A break-before-make sequencer, clocked by the 10 MHz
+CLK, turns the old series arm off, waits three cycles, and then connects the
+new throw, and it asserts BOOST from each break until 16 cycles after the
+make.
+
+The block diagram is shown below.
+
+.. code-block:: text
+
+   CLK --+--> throw_sequencer --CTL[7:0], BOOST--+
+         |                                        v
+         +--> cp_clock --PA/PB x4--> cp_slice x4 --> VNEG (C_OUT) --> neg_level_shifter x8 --> gates
+   EN, FAST, BOOST --^                   |                              ^
+                     +-- PUMP, COARSE <- vneg_sense          gate_supply (VGON)
+   ANT --+-- series arm -- RF1 -- shunt arm -- VSS      sw_core: 4 series and 4 shunt arms, drawn
+         +-- ... RF2, RF3, RF4
+
+2. Ports
+========
+
+The ports of the gemthrow top cell are listed below.
+
+============================  =========  ==============  ==============================================
+port                          direction  level           function
+============================  =========  ==============  ==============================================
+ANT                           RF         0 V dc          antenna, 50 ohm
+RF1 to RF4                    RF         0 V dc          throws, 50 ohm
+VDD, VSS                      supply     1.62 to 1.98 V  single supply and ground
+CLK                           in         CMOS            10 MHz clock of the pump, comparators and sequencer
+EN                            in         CMOS            enables the pump; low leaves VNEG at VSS
+FAST                          in         CMOS            1 lets slices 1 to 3 run on the coarse decision
+CTL_S1 to CTL_S4              in         CMOS            series arm controls, from the sequencer
+CTL_H1 to CTL_H4              in         CMOS            shunt arm controls, from the sequencer
+BOOST                         in         CMOS            from the sequencer, slices 1 to 3 after a throw change
+============================  =========  ==============  ==============================================
+
+The sequencer (rtl/throw_sequencer.sv) is delivered as logic beside the
+analog top. Its ports are listed below.
+
+==========  =========  ==================================================
+port        direction  function
+==========  =========  ==================================================
+clk         in         CLK
+rst_n       in         asynchronous reset, low gives every series arm off
+throw_en    in         1 connects the throw that sel names
+sel[1:0]    in         throw 1 to 4
+series_on   out        CTL_S1 to CTL_S4
+shunt_on    out        CTL_H1 to CTL_H4
+boost       out        BOOST
+==========  =========  ==================================================
+
+3. Operating conditions
+=======================
+
+The conditions under which the characteristics hold are listed below.
+
+==========================  ==========================================
+parameter                   value
+==========================  ==========================================
+supply VDD                  1.62 to 1.98 V
+temperature                 -40 to 85 C
+CLK                         10 MHz, CMOS levels
+RF ports                    50 ohm, 0 V dc
+input power                 up to 20 dBm at ANT
+throw change                with no RF applied
+==========================  ==========================================
+
+The sign-off corners are given below. Each slow and fast corner carries
+the kit's matching resistor and capacitor corner.
+
+=========  =======  ======  =======  ==============
+corner     process  VDD     temp     res and cap
+=========  =======  ======  =======  ==============
+tt         tt       1.80 V  27 C     typical
+ss_hot     ss       1.62 V  85 C     high
+ss_cold    ss       1.62 V  -40 C    high
+ff_hot     ff       1.98 V  85 C     low
+=========  =======  ======  =======  ==============
+
+4. Electrical characteristics
+=============================
+
+Every figure in this section comes from ``signoff run
+signoff/gemthrow.toml`` in the clean-clone CI run of commit 983b464 unless
+it says otherwise. The switch core is simulated from the merged-finger
+extraction of its layout, and every other analog block from its
+schematic, with the sequencer co-simulated. Figures marked model come from
+the model bench of the same run.
+
+4.1 At the typical corner
+-------------------------
+
+The characteristics at tt (1.80 V, 27 C) are listed below.
+
+==============================================  ===========  ==============  =========
+parameter                                       value        limit           source
+==============================================  ===========  ==============  =========
+insertion loss at 2.0 GHz, worst throw          1.192 dB     at most 1.2     extracted
+isolation to an off throw at 2.0 GHz            33.2 dB      at least 25     extracted
+return loss at ANT, 0.5 to 3 GHz                9.09 dB      at least 10     extracted
+gain change at 20 dBm, 1.9 GHz                  -0.019 dB    within 0.1      extracted
+input P0.1dB at 1.9 GHz                         24.3 dBm     at least 24     model
+H2 and H3 at 20 dBm, 1.9 GHz                    -48.6, -57.3 dBc             extracted
+fast-mode wake-up                               2.46 us      at most 5       extracted
+slow-mode start-up from supply ramp             11.6 us      at most 25      extracted
+VNEG in slow mode                               -0.99 V                      extracted
+VNEG ripple in slow mode                        8.7 mV       at most 50      extracted
+slow-mode supply current                        9.7 uA       at most 60      extracted
+==============================================  ===========  ==============  =========
+
+Return loss misses its limit at tt, and loss meets it with 0.008 dB to
+spare.
+
+4.2 Over corners
+----------------
+
+The table below gives the same parameters at every sign-off corner.
+
+=====================================  ==========  ==========  ==========  ==========  ===========
+parameter                              tt          ss_hot      ss_cold     ff_hot      limit
+=====================================  ==========  ==========  ==========  ==========  ===========
+insertion loss at 2.0 GHz              1.192 dB    1.463 dB    1.235 dB    1.257 dB    at most 1.2
+isolation at 2.0 GHz                   33.2 dB     31.8 dB     32.8 dB     32.9 dB     at least 25
+return loss, 0.5 to 3 GHz              9.09 dB     8.28 dB     8.44 dB     9.72 dB     at least 10
+shunt capacitance on the path          727 fF      796 fF      802 fF      653 fF
+gain change at 20 dBm                  -0.019 dB   -0.039 dB   -0.022 dB   -0.024 dB   within 0.1
+input P0.1dB (model)                   24.3 dBm    23.3 dBm    23.5 dBm    25.2 dBm    at least 24
+fast-mode wake-up                      2.46 us     2.45 us     2.95 us     2.36 us     at most 5
+slow-mode start-up                     11.6 us     11.3 us     13.7 us     11.2 us     at most 25
+VNEG in slow mode                      -0.99 V     -0.89 V     -0.88 V     -1.08 V
+VNEG ripple                            8.7 mV      7.5 mV      7.9 mV      8.7 mV      at most 50
+on-gate level VGON                     1.785 V     1.604 V     1.620 V     1.763 V
+throws routed                          4           4           4           4           4
+=====================================  ==========  ==========  ==========  ==========  ===========
+
+Loss misses 1.2 dB at ss_hot, ss_cold and ff_hot, and return loss misses
+10 dB at every corner. On the schematic core the same rows read 0.85 to
+1.10 dB and 10.83 to 12.07 dB (clean-clone CI run of cc913c2). The drawn
+core adds the licon contact resistance of its fingers and about 220 fF at
+ANT, and a trade of the series width on the extraction did not meet both
+rows. Every throw is routed at every corner and in all 8 mismatch samples
+at ss_cold.
+
+5. Voltage share in an off stack
+================================
+
+The table below gives each FET's share of the ANT swing in the off series
+arm of throw 2 at 20 dBm and 1.9 GHz, FET 1 nearest ANT, over the last 10
+periods of the tone (compression bench, extracted core), with the largest
+terminal voltages of any core FET against the 1.95 V range of nfet_01v8.
+
+===========================  ==========  ==========  ==========  ==========
+figure                       tt          ss_hot      ss_cold     ff_hot
+===========================  ==========  ==========  ==========  ==========
+FET 1                        39.1%       40.5%       40.1%       37.5%
+FET 2                        23.9%       23.6%       23.7%       24.2%
+FET 3                        17.8%       17.0%       17.2%       18.6%
+FET 4                        19.3%       18.9%       19.0%       19.8%
+largest Vgs                  1.84 V      1.67 V      1.67 V      1.83 V
+largest Vgd                  1.89 V      1.72 V      1.71 V      1.89 V
+largest Vds                  1.44 V      1.42 V      1.46 V      1.39 V
+least off-FET margin         0.57 V      0.51 V      0.49 V      0.67 V
+===========================  ==========  ==========  ==========  ==========
+
+The margin is the least distance of an off FET's gate-source voltage below
+a 0.4 V threshold at the trough of the tone. The model's share, from a
+standalone schematic arm, puts 42 to 46% on FET 1.
+
+6. Supply current
+=================
+
+The supply current in each mode is listed below, with no RF applied. The
+slow-mode figure at tt is the mean over whole regulation cycles (idle
+bench). The wake-up figure is the mean from EN to the instant every gate is
+within 5% of its level, from VNEG at 0 V, and the fast-mode figure the mean
+once awake with FAST still high (wakeup bench).
+
+===========================  ==========  ==========  ==========  ==========
+mode                         tt          ss_hot      ss_cold     ff_hot
+===========================  ==========  ==========  ==========  ==========
+slow mode, settled           9.7 uA
+fast mode, while waking      59.9 uA     59.8 uA     48.4 uA     87.7 uA
+fast mode, awake             9.4 uA      7.4 uA      5.7 uA      34.5 uA
+===========================  ==========  ==========  ==========  ==========
+
+Once VNEG is within the coarse threshold, fast mode runs slice 0 alone, so
+its settled current stays near the slow-mode figure except at ff_hot.
+There VGON sits 0.22 V below VDD, so the gate_supply clamp passes about
+20 uA through its feed resistor.
+
+7. Wake-up and throw change
+===========================
+
+Fast-mode wake-up is timed from EN until every switch gate is within 5% of
+its slow-mode level, from VNEG at 0, -0.4 and -0.8 V, against a slow-mode
+run in the same deck. A throw change in slow mode is followed by BOOST for
+16 cycles after the make, and VNEG must stay within 5% beyond the
+slow-mode level and return within 2% of it within 2 us. The figures are
+listed below.
+
+=======================================  ==========  ==========  ==========  ==========
+figure                                   tt          ss_hot      ss_cold     ff_hot
+=======================================  ==========  ==========  ==========  ==========
+wake-up, worst of three starts           2.46 us     2.45 us     2.95 us     2.36 us
+VNEG beyond the slow level while waking  1.69%       2.54%       2.05%       1.06%
+VNEG beyond the slow level, throw change 1.17%       1.76%       1.48%       0.76%
+recovery within 2%, throw change         0.75 us     0.95 us     0.65 us     1.05 us
+break to make                            305 ns      309 ns      312 ns      305 ns
+VGON droop at a throw change             0.20 V      0.17 V      0.18 V      0.18 V
+=======================================  ==========  ==========  ==========  ==========
+
+VNEG during wake-up in fast mode at each corner is plotted below
+(doc/plots/vneg_wakeup.png).
+
+.. image:: plots/vneg_wakeup.png
+
+VNEG over four throw changes in slow mode is plotted below
+(doc/plots/vneg_throws.png).
+
+.. image:: plots/vneg_throws.png
+
+Over fixed-seed mismatch the throw-change figures have not been judged
+since the comparators were resized (listed open).
+
+8. Frequency response, linearity and ripple spur
+================================================
+
+Insertion loss, isolation and return loss against frequency at each
+corner are plotted below (doc/plots/sparams.png, extracted core). The
+Touchstone files of each throw state and corner are written to
+build/touchstone/ by every sparams run.
+
+.. image:: plots/sparams.png
+
+Gain against input power from the model, with the transistor points of
+the compression bench at -10 and 20 dBm, is plotted below
+(doc/plots/gain.png). The model line holds the core and its wells alone
+between 50 ohm ports with the on gates at VDD, so it sits about 0.1 dB
+above the transistor points, which include the wires and the clamped on
+gates.
+
+.. image:: plots/gain.png
+
+The harmonics and the ripple spur from the model are listed below. They
+are model figures. The compression bench's harmonics (section 4.1) are 9 to
+12 dB lower than the model's, which therefore bounds them.
+
+==============================  ===========  ===========  ===========  ===========
+model figure                    tt           ss_hot       ss_cold      ff_hot
+==============================  ===========  ===========  ===========  ===========
+H2 at 20 dBm                    -39.8 dBc    -36.4 dBc    -36.5 dBc    -42.2 dBc
+H3 at 20 dBm                    -45.2 dBc    -41.1 dBc    -40.8 dBc    -47.7 dBc
+slow-mode ripple spur at ANT    -107.4 dBm   -110.0 dBm   -109.5 dBm   -104.4 dBm
+model loss against transistors  0.017 dB     0.023 dB     0.023 dB     0.012 dB
+==============================  ===========  ===========  ===========  ===========
+
+The spur limit is -90 dBm. The model's loss agrees with the transistors'
+within 0.2 dB at every corner, both taken on the drawn core in the same
+run.
+
+
+9. Noise
+========
+
+No noise figure is given. No .noise analysis of the switch has been run,
+and ngspice's devices are silent in a transient, so the noise of the
+clocked pump at ANT could only be estimated from .noise, which has not been
+done. In the on state the switch's noise figure would be set by its loss.
+
+10. Layout
+==========
+
+sw_core is drawn by layout/sw_core.tcl in Magic with the kit's device
+generators. The four series arms sit around one ANT star with the same
+12 um metal 5 strap, each shunt arm sits beside its throw's strap, every
+FET has its own p-well and tap ring, and each arm's deep n-well has its tie.
+The core measures 98,245 um2 and is shown below (doc/plots/sw_core.png,
+generated by layout/plot_core.py from the built GDS).
+
+.. image:: plots/sw_core.png
+
+The drawn core passes DRC in KLayout and Magic and LVS against its
+schematic (signoff/sw_core.toml). The rest of the analog circuit is not
+drawn. The sequencer, taken through the kit's stock OpenROAD flow on
+sky130hd, is a 62.62 x 62.62 um block of 146 cells, 46 of them taps.

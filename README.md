@@ -1,6 +1,6 @@
 # Gemthrow
 
-Gemthrow is an SP4T antenna switch for sub-3 GHz transceivers on SKY130, with its own negative-rail controller. The antenna pin ANT connects to one of four throws (RF1 to RF4) through a series arm of four nfet_01v8 devices, and each off throw is grounded by its shunt arm of six. Every FET sits in its own isolated p-well inside a deep n-well that is tied to VDD through a res_high_po. A kit device from each body to its gate replaces the usual body resistor, so the body follows the gate and one level shifter drives a whole arm. FET 1 of every arm carries a small MIM from drain to gate, which keeps the off stacks within the 1.95 V range of nfet_01v8 at 20 dBm. Off gates sit at VNEG, regulated to 0.545 VDD below ground by a four-slice cross-coupled charge pump that two clocked comparators gate, and on gates sit at a clamped supply that stays near 1.84 V at 1.98 V. A break-before-make sequencer, clocked by the 10 MHz bench clock, chooses the arms and asserts BOOST for 16 cycles after each throw change. The block works from one supply of 1.62 to 1.98 V, from -40 to 85 C.
+Gemthrow is an SP4T antenna switch for sub-3 GHz transceivers on SKY130, with its own negative-rail controller. The antenna pin ANT connects to one of four throws (RF1 to RF4) through a series arm of four nfet_01v8 devices, and each off throw is grounded by its shunt arm of six. Every FET sits in its own isolated p-well inside a deep n-well that is tied to VDD through a res_high_po. A kit device from each body to its gate replaces the usual body resistor, so the body follows the gate and one level shifter drives a whole arm. FET 1 of every arm carries a small MIM from drain to gate, which keeps the off stacks within the 1.95 V range of nfet_01v8 at 20 dBm. Off gates sit at VNEG, regulated to 0.545 VDD below ground by a four-slice cross-coupled charge pump that two clocked comparators gate, and on gates sit at a clamped supply that stays near 1.76 V at 1.98 V. A break-before-make sequencer, clocked by the 10 MHz bench clock, chooses the arms and asserts BOOST for 16 cycles after each throw change. The block works from one supply of 1.62 to 1.98 V, from -40 to 85 C. The switch core is drawn in Magic, and every whole-circuit bench simulates it from its extracted layout.
 
 ```
  CLK ──┬───────────────────► throw_sequencer (SystemVerilog, d_cosim) ──CTL[7:0], BOOST──┐
@@ -12,62 +12,65 @@ Gemthrow is an SP4T antenna switch for sub-3 GHz transceivers on SKY130, with it
                  └── ... RF2, RF3, RF4                                               sw_wells, wires
 ```
 
+The datasheet is doc/datasheet.rst.
+
 ## 1. Results
 
-The table below holds every row of the specification. Unless a row says otherwise, its figures come from `signoff run signoff/gemthrow.toml` in the clean-clone CI run of commit cc913c2 (`.ci/run`), on the schematic, with the whole circuit as transistors and the sequencer co-simulated in Icarus. The switch core is drawn and passes DRC and LVS, but the whole-circuit benches still simulate its schematic (section 2). Figures at tt and the worst of tt, ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -40 C) and ff_hot (1.98 V, 85 C) are given.
+The table below holds every row of the specification. Its figures come from `signoff run signoff/gemthrow.toml` in the clean-clone CI run of commit 983b464 (`.ci/run`), with the whole circuit as transistors and the sequencer co-simulated in Icarus. sw_core is simulated from the project's merged-finger extraction of its layout (section 2), and every other analog block from its schematic. signoff's own table calls such a run "on the schematic", because the blocks around the core have no layout. Figures at tt and the worst of tt, ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -40 C) and ff_hot (1.98 V, 85 C) are given.
 
 | row | limit | tt | worst (corner) | source | status |
 |---|---|---|---|---|---|
-| insertion loss at 2.0 GHz, worst throw | at most 1.2 dB | 0.85 dB | 1.10 dB (ss_hot) | schematic, sparams | met on the schematic; the drawn core adds about 0.35 dB (section 2) |
-| isolation ANT to an off throw at 2.0 GHz | at least 25 dB | 39.1 dB | 37.1 dB (ss_hot) | schematic, sparams | met on the schematic |
-| return loss at ANT, 0.5 to 3 GHz | at least 10 dB | 12.07 dB | 10.83 dB (ss_hot) | schematic, sparams | met on the schematic |
-| gain change at 20 dBm, 1.9 GHz, slow mode | -0.1 to 0.1 dB | -0.018 dB | -0.035 dB (ss_hot) | schematic, compression | met on the schematic |
-| fast-mode wake-up | at most 5 us | 2.46 us | 2.86 us (ss_cold) | schematic, wakeup | met on the schematic |
-| slow-mode start-up from supply ramp | at most 25 us | 11.5 us | 13.7 us (ss_cold) | schematic, startup | met on the schematic |
-| VNEG ripple in slow mode, settled | at most 50 mV | 7.9 mV | 9.3 mV (ff_hot) | schematic, startup | met on the schematic |
-| slow-mode supply current, 1.8 V, 27 C | at most 60 uA | 5.7 uA | tt only | schematic, idle | met on the schematic |
-| function at typical | 4 throws | 4 | tt only | schematic, throws | met on the schematic |
-| function at every corner | 4 throws | 4 | 4 (all corners) | schematic, throws | met on the schematic |
-| function over 8 mismatch samples, ss_cold | 4 throws | | 4 (every sample) | schematic, throws | met on the schematic |
-| model loss against transistors | at most 0.2 dB | | | model | not built |
-| input P0.1dB (stretch) | at least 24 dBm | | | model | not built |
-| ripple spur at ANT (stretch) | at most -90 dBm | | | model | not built |
-| sequencer self-checking bench | 0 errors | | | Icarus | not built |
-| sequencer reset test | 0 unknown bits | | | Icarus | not built |
-| sequencer flow, violations and slack | 0, no negative slack | | | OpenROAD | not built |
+| insertion loss at 2.0 GHz, worst throw | at most 1.2 dB | 1.192 dB | 1.463 dB (ss_hot) | extracted core, sparams | missed at ss_hot, ss_cold and ff_hot, listed open |
+| isolation ANT to an off throw at 2.0 GHz | at least 25 dB | 33.2 dB | 31.8 dB (ss_hot) | extracted core, sparams | met |
+| return loss at ANT, 0.5 to 3 GHz | at least 10 dB | 9.09 dB | 8.28 dB (ss_hot) | extracted core, sparams | missed at every corner, listed open |
+| gain change at 20 dBm, 1.9 GHz, slow mode | -0.1 to 0.1 dB | -0.019 dB | -0.039 dB (ss_hot) | extracted core, compression | met |
+| fast-mode wake-up | at most 5 us | 2.46 us | 2.95 us (ss_cold) | extracted core, wakeup | met |
+| slow-mode start-up from supply ramp | at most 25 us | 11.6 us | 13.7 us (ss_cold) | extracted core, startup | met |
+| VNEG ripple in slow mode, settled | at most 50 mV | 8.7 mV | 8.7 mV (ff_hot) | extracted core, startup | met |
+| slow-mode supply current, 1.8 V, 27 C | at most 60 uA | 9.7 uA | tt only | extracted core, idle | met |
+| function at typical | 4 throws | 4 | tt only | extracted core, throws | met |
+| function at every corner | 4 throws | 4 | 4 (all corners) | extracted core, throws | met |
+| function over 8 mismatch samples, ss_cold | 4 throws | | 4 (every sample) | extracted core, throws | met |
+| model loss against transistors | at most 0.2 dB | 0.017 dB | 0.023 dB (ss_cold) | model and extracted core, model | met |
+| input P0.1dB (stretch) | at least 24 dBm | 24.3 dBm | 23.3 dBm (ss_hot) | model | missed at ss_hot and ss_cold, printed only |
+| ripple spur at ANT (stretch) | at most -90 dBm | -107.4 dBm | -104.4 dBm (ff_hot) | model | met, printed only |
+| sequencer self-checking bench | 0 errors | 0 | | Icarus, sequencer | met, 345,494 checks |
+| sequencer reset test | 0 unknown bits | 0 | | Icarus, sequencer | met |
+| sequencer flow: violations | 0 | 0 | | OpenROAD, flow | met |
+| sequencer flow: setup and hold slack, slow corner | not negative | 77.1 ns, 0.30 ns | | OpenROAD, flow | met |
+| sequencer flow: setup and hold slack, fast corner | not negative | 78.7 ns, 0.10 ns | | OpenROAD, flow | met |
 
-sparams in the same run puts 500 fF (tt) and 570 fF (ss_hot) of shunt capacitance on the path at ANT, 20 fF over the plan's 0.55 pF at ss_hot, and return loss still holds there with 0.83 dB of margin.
+The loss and return-loss rows met on the schematic core (0.85 and 1.10 dB, 12.07 and 10.83 dB at tt and ss_hot, clean-clone CI run of cc913c2). The drawn core adds about 0.36 dB of loss, mostly licon contact resistance that the FET model does not hold, and about 220 fF at ANT, against a budget of 40 fF. sparams puts 727 fF (tt) and 796 fF (ss_hot) of shunt capacitance on the path, against 500 and 570 fF on the schematic. A width trade on the extraction did not meet both rows (section 2), so both stay listed in signoff/pending with their figures.
 
 The project adds its own rows, which the same run judges at every corner. They are listed below.
 
 | project row | limit | tt | worst (corner) | bench |
 |---|---|---|---|---|
-| largest gate-source voltage of a core FET at 20 dBm | at most 1.95 V | 1.83 V | 1.89 V (ff_hot) | compression |
-| largest gate-drain voltage of a core FET at 20 dBm | at most 1.95 V | 1.86 V | 1.92 V (ff_hot) | compression |
-| largest drain-source voltage of a core FET at 20 dBm | at most 1.95 V | 1.55 V | 1.60 V (ss_cold) | compression |
-| least off-FET margin below a 0.4 V threshold | at least 0.2 V | 0.57 V | 0.41 V (ss_hot) | compression |
-| VNEG under the 20 dBm tone against the slow-mode level | at most 2% | 0.16% | 1.55% (ff_hot) | compression |
-| VNEG when the AC levels are taken against the slow-mode level | at most 2% | 0.01% | 0.17% (ss_cold) | sparams |
-| on-arm body drift per 100 ns at the end of the 20 dBm tone | at most 50 mV | 21.7 mV | 22.9 mV (ff_hot) | compression |
-| off-arm gate drift per 100 ns | at most 20 mV | 13.9 mV | 13.9 mV (tt) | compression |
-| off-arm body drift per 100 ns | at most 150 mV | 81.7 mV | 98.1 mV (ff_hot) | compression |
-| VNEG overshoot beyond the slow-mode level after a throw change | at most 5% | 0.61% | 0.78% (ss_hot) | throws |
+| largest gate-source voltage of a core FET at 20 dBm | at most 1.95 V | 1.84 V | 1.84 V (tt) | compression |
+| largest gate-drain voltage of a core FET at 20 dBm | at most 1.95 V | 1.89 V | 1.89 V (ff_hot) | compression |
+| largest drain-source voltage of a core FET at 20 dBm | at most 1.95 V | 1.44 V | 1.46 V (ss_cold) | compression |
+| least off-FET margin below a 0.4 V threshold | at least 0.2 V | 0.57 V | 0.49 V (ss_cold) | compression |
+| VNEG under the 20 dBm tone against the slow-mode level | at most 2% | 0.95% | 1.67% (ff_hot) | compression |
+| VNEG when the AC levels are taken against the slow-mode level | at most 2% | 0.26% | 0.30% (ss_cold) | sparams |
+| on-arm body drift per 100 ns at the end of the 20 dBm tone | at most 50 mV | 6.0 mV | 8.5 mV (ss_hot) | compression |
+| off-arm gate drift per 100 ns | at most 20 mV | 4.4 mV | 19.0 mV (ff_hot) | compression |
+| off-arm body drift per 100 ns | at most 150 mV | 1.9 mV | 10.0 mV (ff_hot) | compression |
+| VNEG overshoot beyond the slow-mode level after a throw change | at most 5% | 1.17% | 1.76% (ss_hot) | throws |
 | recovery within 2% after a throw change | at most 2 us | 0.75 us | 1.05 us (ff_hot) | throws |
+| coarse trip short of the fine trip, 8 mismatch samples, ss_cold and ff_hot | at least 2% | | 1.17% (ss_cold, sample 8) | vneg_sense, listed open |
 
-The off-arm bodies are still rising at the end of the 290-period tone, so their bound only catches a body that runs away (doc/notes/compression-timestep.rst). Over fixed-seed mismatch the throw-change rows are not judged, and one ff_hot sample run at an earlier rail ratio overshot by 5.22% (signoff/pending, rail_mismatch).
+In the first run of this configuration (commit 56ec00d) the on FETs of the drawn core reached 1.956 V gate to drain at ff_hot, so the clamp of gate_supply was widened to hold the on gates at 1.76 V there (doc/notes/gate-supply.rst). The off-arm gate drift at ff_hot sits close to its bound, and that bound only catches a gate that runs away.
 
 The compression bench also reports the share of the ANT swing and the harmonics at 20 dBm, over the last 10 periods of the tone, in the same run. The share is that of each FET of the off series arm of throw 2, FET 1 nearest ANT.
 
 | figure | tt | ss_hot | ss_cold | ff_hot |
 |---|---|---|---|---|
-| share of FETs 1 to 4 | 43.5, 23.2, 15.3, 18.0% | 45.2, 22.7, 14.4, 17.7% | 44.6, 22.9, 14.7, 17.8% | 41.4, 23.6, 16.3, 18.6% |
-| second harmonic | -47.2 dBc | -43.6 dBc | -44.8 dBc | -50.5 dBc |
-| third harmonic | -57.1 dBc | -52.4 dBc | -56.0 dBc | -58.2 dBc |
-| slow-mode VNEG | -0.98 V | -0.89 V | -0.89 V | -1.07 V |
-| on-gate level (VGON) | 1.79 V | 1.61 V | 1.62 V | 1.84 V |
-| net core current into VNEG under RF, one slice's capacity | 1.0, 16.3 uA | 0.4, 16.5 uA | 0.6, 16.5 uA | 0.7, 16.1 uA |
-
-Before the stacks were rebalanced (four-FET shunt arms, no MIM, a 0.6 VDD rail and on gates at VDD), the same bench read 2.17 V gate to drain at tt and 2.19 V at ff_hot, with H2 at -45.6 dBc and H3 at -56.4 dBc at tt (doc/notes/stack-rebalance.rst).
+| share of FETs 1 to 4 | 39.1, 23.9, 17.8, 19.3% | 40.5, 23.6, 17.0, 18.9% | 40.1, 23.7, 17.2, 19.0% | 37.5, 24.2, 18.6, 19.8% |
+| second harmonic | -48.6 dBc | -45.5 dBc | -46.5 dBc | -51.4 dBc |
+| third harmonic | -57.3 dBc | -52.6 dBc | -55.9 dBc | -58.0 dBc |
+| slow-mode VNEG | -0.97 V | -0.88 V | -0.88 V | -1.05 V |
+| on-gate level (VGON) | 1.785 V | 1.604 V | 1.620 V | 1.763 V |
+| net core current into VNEG under RF, one slice's capacity | 0.02, 16.7 uA | 0.03, 16.7 uA | 0.03, 16.6 uA | -0.10, 16.4 uA |
 
 ## 2. Drawn core
 
@@ -75,43 +78,68 @@ layout/sw_core.tcl draws sw_core in Magic with the kit's device generators: the 
 
 ![sw_core](doc/plots/sw_core.png)
 
-signoff/sw_core.toml (kind analog) judges it alone. In the clean-clone CI run above it passed DRC in KLayout and Magic and LVS, and its loss row (core_loss, ANT to RF1 at 2 GHz with throw 1 on, 50 ohm ports, on Magic's RC extraction) read the figures below. The schematic column comes from runs of the same bench on the schematic, made while the layout was drawn and recorded in doc/notes/core-layout.rst.
+signoff/sw_core.toml (kind analog) judges it alone. In the clean-clone CI run above it passed DRC in KLayout and Magic and LVS, and its loss row (core_loss, ANT to RF1 at 2 GHz with throw 1 on, 50 ohm ports, on Magic's RC extraction) read 0.99 dB at tt and 1.18 dB at ss_hot, against 1.2 dB and against 0.63 and 0.82 dB on the schematic (doc/notes/core-layout.rst).
 
-| corner | schematic | RC extraction | limit |
-|---|---|---|---|
-| tt | 0.63 dB | 0.99 dB | at most 1.2 dB |
-| ss_hot | 0.82 dB | 1.18 dB | at most 1.2 dB |
-| ss_cold | 0.63 dB | 1.00 dB | at most 1.2 dB |
-| ff_hot | 0.72 dB | 1.07 dB | at most 1.2 dB |
+The whole-circuit benches simulate the drawn core from the project's own extraction (`make extracted`, signoff's `extracted` key). layout/extract_core.tcl extracts the core in Magic once with capacitance alone and once with resistance, and layout/merge_fingers.py writes one device for each FET with its summed fingers, reduces the resistor network of every net that carries RF current exactly onto the FET terminals and ports, and takes the capacitors from the capacitance-only pass. The result holds 40 FETs, 424 resistors and 926 capacitors, where the flat extraction holds 2088 MOSFETs. Run by hand on the core_loss deck, it reads 0.003 dB (tt) and 0.008 dB (ss_hot) above signoff's RC extraction. Magic's well overlap capacitance is dropped from it, because sw_wells holds the same junctions as diodes. With both, sparams at ss_hot read 7.07 dB of return loss, against 8.28 dB as built and 10.83 dB for the schematic with the diodes alone (doc/notes/extracted-core.rst).
 
-The drawn core adds 0.35 to 0.37 dB, against the plan's budget of 0.1 dB, and its capacitance at ANT (566 fF at tt with Magic's well overlap, 133 fF on the schematic) is far over the 40 fF budget. Most of the loss is licon contact resistance, about 0.7 ohm per FET, which the FET model does not hold (doc/notes/core-layout.rst). core_loss leaves sw_wells out, because Magic's extraction already holds the well junctions as linear overlap capacitance. The whole-circuit benches still simulate the schematic core, because the flat extraction holds 2088 MOSFETs and took 905 CPU-s for sparams at tt against 36 s. A merged-finger extraction, the straps along the RF path and a new width trade are open (signoff/pending).
+The series width was traded on the extraction at ss_hot: 440, 520 and 600 um per FET gave 1.574, 1.458 and 1.387 dB of loss and 8.60, 8.28 and 7.98 dB of return loss. Most of the added capacitance does not scale with the series width (coupling of the RF nets to the substrate, between drain and source fingers, and to the gates), so no width meets both rows, and 520 um is kept.
 
-## 3. Planted faults
+## 3. Model
 
-Each planted fault is a patch in tests/faults/ that signoff applies to a copy of the project. Both were caught in the CI run above.
+gemthrow/model.py computes loss, isolation and return loss from arm on-resistance, off capacitance and the shunt capacitance on the path, the off stack's voltage share and P0.1dB from each off FET's margin below threshold, the pump's settling and ripple from C_OUT, the flying capacitors, the slice count and a slice's output impedance, and the ripple spur and harmonics at ANT. The command bench `model` measures its parameters at each corner through small decks on the same netlists (the drawn core's extraction, the arms, a pump slice and the divider) and compares the model's loss with the transistors' in the same run. The model figures of the CI run are listed below.
 
-| fault | configuration | caught by |
+| model figure | tt | ss_hot | ss_cold | ff_hot |
+|---|---|---|---|---|
+| loss at 2 GHz, model and transistors (core) | 1.033, 1.050 dB | 1.285, 1.308 dB | 1.057, 1.080 dB | 1.096, 1.108 dB |
+| isolation, model | 33.1 dB | 31.7 dB | 32.7 dB | 32.9 dB |
+| return loss, model | 9.82 dB | 8.84 dB | 9.04 dB | 10.62 dB |
+| input P0.1dB | 24.3 dBm | 23.3 dBm | 23.5 dBm | 25.2 dBm |
+| H2 and H3 at 20 dBm | -39.8, -45.2 dBc | -36.4, -41.1 dBc | -36.5, -40.8 dBc | -42.2, -47.7 dBc |
+| ripple spur at ANT | -107.4 dBm | -110.0 dBm | -109.5 dBm | -104.4 dBm |
+| fast wake-up | 2.42 us | 2.38 us | 2.68 us | 1.18 us |
+| slow-mode ripple | 7.4 mV | 6.8 mV | 6.5 mV | 15.2 mV |
+
+The model's harmonics read 9 to 12 dB above the compression bench's, so they are an upper bound. The model takes the rail level from the divider's DC crossing, about 3% shallower than the comparators' clocked trip (signoff/pending, model_rail_level).
+
+## 4. Sequencer
+
+rtl/throw_sequencer.sv is checked by rtl/tb/throw_sequencer_tb.sv against an independent reference model (rtl/tb/throw_sequencer_ref.sv), over directed sequences and 4000 fixed-seed random steps with reset pulses shorter than a clock period while SEL moves and THROW_EN is high. It checks that no two series arms are on together, that every make follows its break by at least DEAD cycles with every series arm off, that shunt is the complement of series, the reset state, the BOOST window, and every output against the model. rtl/tb/throw_sequencer_reset_tb.sv fails on any unknown output bit after reset. flow/run.sh takes the sequencer through the kit's stock OpenROAD flow on sky130hd with CORNERS slow and fast and a 5% derate, and times the routed result at each library corner in its own session (doc/notes/sequencer-flow.rst). The CI figures are in section 1.
+
+## 5. Planted faults
+
+Each planted fault is a patch in tests/faults/ whose first lines say it is a deliberate test bug. signoff applies it to a copy of the project and reruns the row it names. The CI run above gave the results below.
+
+| fault | configuration | result |
 |---|---|---|
-| well_tie_shorted: every series arm's deep n-well tied to VDD by metal in place of its res_high_po | signoff/gemthrow.toml | return_loss_ant, 7.91 dB at ss_hot (3 of 4 corners under 10 dB) |
-| single_via_band: the A band of every arm reaches metal 2 through one via1 | signoff/sw_core.toml | core_loss_2g0, 1.34 to 1.53 dB on the RC extraction at every corner |
+| single_via_band: the A band of every arm reaches metal 2 through one via1 (layout) | signoff/sw_core.toml | caught by core_loss_2g0, 1.34 to 1.53 dB on the RC extraction at every corner |
+| flying_cap_tenth_side: both flying capacitors of cp_slice drawn at a tenth of their side (circuit, moves the model) | signoff/gemthrow.toml | caught by wakeup_fast, 6 us (the bench's ceiling) at every corner; by hand at tt the model bench's slice output impedance went from 191 to 8157 kohm |
+| shifter_body_on_ground: the output pull-downs of every level shifter in the grounded substrate instead of the isolated p-well (circuit) | signoff/gemthrow.toml | caught by wakeup_fast, 5.98 to 6 us at every corner; VNEG holds only -0.58 V in slow mode at tt |
+| short_dead_time: the break reloads the dead-time count two cycles short (logic) | signoff/gemthrow.toml | caught by sequencer_bench, 4974 errors |
+| well_tie_shorted: every series arm's deep n-well tied to VDD by metal (schematic arm) | signoff/gemthrow.toml | not caught, listed open: the whole-circuit benches no longer simulate the schematic arm, and return_loss_ant already fails on the drawn core |
 
-## 4. Benches
+Two other slips were tried by hand and are not planted faults, because no row caught them: a single clamp device in gate_supply raised the slow-mode current at tt to 58.8 uA (limit 60 uA), and the level-shifter slip above raised it to 16.3 uA.
 
-Every bench is a plain ngspice deck in benches/, run by `signoff`. The clean-clone run of `.ci/run` on commit cc913c2 took 1333 s (22 minutes) of wall time on 8 cores, with eight runs sharing the machine. The table below gives the wall time of each bench's runs in that CI run, taken from the times of its run files, so each figure is close to its CPU time under CI's load. compression also prints ngspice's own analysis time, 265 to 284 s a corner in that run.
+## 6. Benches
+
+Every bench is a plain ngspice deck or a command in benches/ and flow/, run by `signoff`. The clean-clone run of `.ci/run` on commit 983b464 took 2115 s (35 minutes) of wall time on 8 cores, with eight runs sharing the machine. The table below gives the wall time of each bench's runs in that CI run, taken from the times of its run files, so each figure is close to its CPU time under CI's load.
 
 | bench | rows | runs | wall time of all runs | longest run |
 |---|---|---|---|---|
-| sparams | loss, isolation, return loss, settled rail | 4 | 308 s | 83 s |
-| compression | compression, stress, margin, drift, rail under RF | 4 | 1101 s | 287 s |
-| wakeup | fast wake-up from three starting levels, against a slow-mode run | 4 | 835 s | 219 s |
-| startup | slow start-up, ripple | 4 | 956 s | 246 s |
-| idle | slow-mode current | 1 | 77 s | 77 s |
-| throws | function at tt, every corner, 8 mismatch samples at ss_cold; throw-change overshoot and recovery | 12 | 2803 s | 250 s |
-| core_loss | loss of the drawn core alone (signoff/sw_core.toml) | 4 | 200 s for the spec check | |
+| sparams | loss, isolation, return loss, settled rail | 4 | 508 s | 146 s |
+| compression | compression, stress, margin, drift, rail under RF | 4 | 1347 s | 362 s |
+| wakeup | fast wake-up from three starting levels, against a slow-mode run | 4 | 1098 s | 298 s |
+| startup | slow start-up, ripple | 4 | 1229 s | 320 s |
+| idle | slow-mode current | 1 | 104 s | 104 s |
+| throws | function at tt, every corner, 8 mismatch samples at ss_cold; throw-change overshoot and recovery | 12 | 4577 s | 425 s |
+| vneg_sense | coarse margin over 8 mismatch samples at ss_cold and ff_hot | 16 | 159 s | 11 s |
+| model | model agreement, P0.1dB and spur | 4 | 43 s | 12 s |
+| sequencer | logic bench and reset test | 1 | 2 s | 2 s |
+| flow | sequencer through the stock flow | 1 | 69 s | 69 s |
+| core_loss | loss of the drawn core alone (signoff/sw_core.toml) | 4 | 144 s for the spec check | |
 
-The fault checks took 97 s (gemthrow) and 194 s (sw_core) in the same run. The row rail_coarse_margin_mismatch, added after that run, adds 16 runs of vneg_sense (8 samples at ss_cold and at ff_hot) of about 10 CPU-s each when run alone, so about 3 CPU-minutes, not yet measured under CI's load. The block benches fet_ron, arm_nodes, width_sweep, cp_slice, level_shifter, vneg_sense, gate_supply and mode_changes are run by hand with `make bench BENCH=name CORNER=corner`.
+The fault checks took 598 s (gemthrow) and 134 s (sw_core) in the same run. The block benches fet_ron, arm_nodes, width_sweep, cp_slice, level_shifter, gate_supply and mode_changes are run by hand with `make bench BENCH=name CORNER=corner`.
 
-## 5. Blocks
+## 7. Blocks
 
 Each block is one file. The arms are xschem leaf cells, netlisted at build time, and everything above them is hand-written SPICE. The switch core is also drawn in Magic Tcl.
 
@@ -119,13 +147,13 @@ Each block is one file. The arms are xschem leaf cells, netlisted at build time,
 |---|---|---|
 | sw_series_arm | xschem/sw_series_arm.sch | 4 x nfet_01v8, 520 um in 5 um fingers, L 0.15 um, isolated p-wells, 40.8 kohm res_high_po gate and drain-source resistors, diode-connected body devices, 4 x 4 um drain-gate MIM on FET 1, 50.7 kohm deep n-well tie |
 | sw_shunt_arm | xschem/sw_shunt_arm.sch | 6 x nfet_01v8 of 80 um, 60.7 kohm gate resistors, 3.5 x 3.5 um drain-gate MIM on FET 1, otherwise as the series arm |
-| sw_core | spice/sw_core.spice, layout/sw_core.tcl | 4 series and 4 shunt arms; the Magic script draws them around one ANT star |
+| sw_core | spice/sw_core.spice, layout/sw_core.tcl, layout/extract_core.tcl, layout/merge_fingers.py | 4 series and 4 shunt arms; the Magic script draws them around one ANT star, and the extraction is reduced to one device per FET for the whole-circuit benches |
 | sw_wells | spice/sw_wells.spice | p-well to deep n-well and deep n-well to substrate junctions of every arm, with area and perimeter |
 | wires | spice/wires.spice | estimated pad-to-core wire loads, outside the drawn core |
 | cp_slice | spice/cp_slice.spice | cross-coupled negative pump slice, two 1 pF cap_mim_m3_1 flying capacitors and their drivers |
 | cp_clock | spice/cp_clock.spice | CLK buffer, per-slice toggle that freezes a stopped slice in its phase, non-overlapping plate drive; slices 1 to 3 run on COARSE while FAST or BOOST is high |
 | vneg_sense | spice/vneg_sense.spice | res_high_po divider from an EN-fed VDD to VNEG (fine trip at VNEG = -0.545 to -0.549 VDD), fine and coarse StrongARM comparators with an 8/1 um input pair |
-| gate_supply | spice/gate_supply.spice | res_high_po feed from VDD, two-PMOS clamp and 20 pF of decoupling, the high level of the level shifters' outputs |
+| gate_supply | spice/gate_supply.spice | res_high_po feed from VDD, clamp of two 240/1 um diode-connected PMOS and 20 pF of decoupling, the high level of the level shifters' outputs |
 | neg_level_shifter | spice/neg_level_shifter.spice | input buffer, cross-coupled g5v0d10v5 latch from VDD to VNEG, output inverters from VGON to VNEG |
 | gemthrow | spice/gemthrow.spice | top: core, wells, wires, 4 slices, 100 pF C_OUT, clock, sense, gate supply, 8 level shifters |
 | throw_sequencer | rtl/throw_sequencer.sv | break-before-make throw control, DEAD = 3 cycles, BOOST for 16 cycles after each make, reset to all-off |
@@ -144,7 +172,7 @@ The top-level ports are listed below.
 | CTL_S1 to CTL_S4, CTL_H1 to CTL_H4 | in | CMOS | series and shunt arm controls from the sequencer (RST_N, THROW_EN and SEL[1:0] are its inputs) |
 | BOOST | in | CMOS | from the sequencer, lets slices 1 to 3 run on the coarse decision after a throw change |
 
-## 6. Set-up and tests
+## 8. Set-up and tests
 
 Two commands build and check everything from a clone:
 
@@ -153,8 +181,10 @@ python3 -m pip install -r requirements.txt
 make test
 ```
 
-`make test` netlists the arms, compiles the sequencer, draws the core in Magic, runs `signoff run` on signoff/sw_core.toml and then on signoff/gemthrow.toml, and last the pytest cases: the known-answer cases of the measurement code and the check of the layout script's strap resistances against the RC extraction. The project needs ngspice (with XSPICE and its Icarus co-simulation), xschem, Magic, netgen, KLayout, Icarus Verilog, OpenROAD, and `signoff`, the sign-off command installed on the machine. Only a last line of SIGNOFF PASS from `signoff` is a sign-off. While rows remain in signoff/pending, the verdict of signoff/gemthrow.toml is SIGNOFF OPEN. The Python packages are numpy, scipy, scikit-rf, matplotlib and pytest. The SKY130 kit is found through PDK_ROOT. `make layout-png` redraws doc/plots/sw_core.png from the built layout with layout/plot_core.py.
+`make test` netlists the arms, compiles the sequencer, draws the core in Magic and extracts it, runs `signoff run` on signoff/sw_core.toml and then on signoff/gemthrow.toml, and last the pytest cases: the known-answer cases of the S-parameter, spectrum and model code, the plot generator's failure cases, and the check of the layout script's strap resistances against the RC extraction. The project needs ngspice (with XSPICE and its Icarus co-simulation), xschem, Magic, netgen, KLayout, Icarus Verilog, Yosys and OpenROAD with the kit's stock OpenROAD-flow-scripts in FLOW_HOME, and `signoff`, the sign-off command installed on the machine. Only a last line of SIGNOFF PASS from `signoff` is a sign-off. signoff/sw_core.toml ends in SIGNOFF PASS, and while rows remain in signoff/pending the verdict of signoff/gemthrow.toml is SIGNOFF OPEN. The Python packages are numpy, scipy, scikit-rf, matplotlib and pytest. The SKY130 kit is found through PDK_ROOT. The sparams post also writes one Touchstone file per throw state and corner (build/touchstone/gemthrow_CORNER_throwN.s5p). `make plots RUNS=build/signoff/gemthrow NAME="..."` redraws the datasheet's plots from a finished run with doc/plots/make_plots.py, and `make layout-png` redraws doc/plots/sw_core.png with layout/plot_core.py.
 
-## 7. Open items
+@@RELEASE@@
 
-signoff/pending lists every row that is not met and every part of the specification that is not built. The largest open item is the drawn core in the whole-circuit benches: its flat extraction is too slow for them, and it adds about 0.35 dB of loss over the schematic, mostly licon contact resistance, so the series width must be traded again on a merged-finger extraction. The Python model, the sequencer's logic bench, reset test and flow, the planted circuit fault that moves a model figure, the logic fault and the datasheet are not built. Design failures met so far, with their causes and fixes, are in doc/notes/, the crossing runs are in doc/notes/crossings.rst, and doc/design_review.rst records the review findings and which of their tests have run.
+## 9. Open items
+
+signoff/pending lists every row that is not met. On the drawn core, loss misses 1.2 dB at ss_hot, ss_cold and ff_hot and return loss misses 10 dB at every corner, after three recorded attempts at the series width. The coarse comparator trip comes within 1.17% of the fine one over mismatch, against the project's 2%. The P0.1dB stretch row reads 23.3 dBm at ss_hot. The planted fault well_tie_shorted no longer reaches a simulated circuit. Smaller open items are the well swing at 20 dBm, the model's rail level, the on-gate clamp's process dependence at the crossings and the comparator offset itself. Design failures met so far, with their causes and fixes, are in doc/notes/, the crossing runs are in doc/notes/crossings.rst, and doc/design_review.rst records the review findings and the runs that cover them.
