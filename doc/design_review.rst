@@ -93,7 +93,7 @@ work and has not run.
        reversion, throw-change recovery is budgeted.
      - cp_slice at tt and ss_cold over gaps of 0, 2, 5 and 10 ns, and the whole
        circuit with FAST, EN and throw steps at ss_cold and ff_hot.
-     - Run. cp_slice at tt, ss_cold and ff_hot over the four gaps. mode_changes at ss_cold and ff_hot (FAST 1-0-1, EN 1-0-1, four throw changes in slow mode) lifts VNEG by 5.1 to 6.7% at a throw change and recovers within 1.25 us, with at most 0.33% beyond the slow-mode level (doc/notes/mode-changes.rst). throws now judges overshoot and recovery as project rows.
+     - Run. cp_slice at tt, ss_cold and ff_hot over the four gaps. mode_changes at ss_cold and ff_hot (FAST 1-0-1, EN 1-0-1, four throw changes in slow mode) on the drawn core at 0.545 VDD lifts VNEG by 5.5 to 7.2% at a throw change and recovers within 1.15 us, with at most 0.53% beyond the slow-mode level (doc/notes/mode-changes.rst). throws now judges overshoot and recovery as project rows.
    * - DR-9
      - The body-to-well capacitance unbalances an off stack, and balancing
        capacitors would raise the load on ANT.
