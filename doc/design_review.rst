@@ -42,7 +42,7 @@ work and has not run.
        bootstrapped at RF.
      - width_sweep at ss_hot over 300 to 540 um with the tie, sparams printing
        each off arm's input capacitance.
-     - Run in part. width_sweep at ss_hot chose 520 um (doc/notes/series-width.rst), and sparams prints 102 fF per off arm and 564 fF on the path at ss_hot. With every series arm's tie shorted to VDD (the planted fault well_tie_shorted) sparams at ss_hot gave 128 fF per off arm, 857 fF on the path, 7.99 dB return loss and 1.35 dB loss, on the schematic core. Since the core is drawn that fault reaches only the schematic arm, and return loss already fails on the drawn core, so it is listed as not caught. The well-to-substrate swing at 20 dBm reaches 0.0 V at tt and is listed open.
+     - Run in part. width_sweep at ss_hot chose 520 um (doc/notes/series-width.rst), and sparams prints 102 fF per off arm and 564 fF on the path at ss_hot. With every series arm's tie shorted to VDD (the planted fault well_tie_shorted) sparams at ss_hot gave 128 fF per off arm, 857 fF on the path, 7.99 dB return loss and 1.35 dB loss, on the schematic core. Since the core is drawn that fault reaches only the schematic arm. Under it signoff finds that the drawn core is no longer an extraction of the patched arm (four res_generic_m1 in the schematic, none in the layout) and simulates no RF row (sparams at tt, run wts_sp_tt), and return loss already fails on the drawn core, so it is listed as not caught. A second arm slip is planted in its place, series_half_width, which draws and netlists every series FET at 260 um instead of 520 um. LVS still matches (run in a scratch copy), and the core's loss row of the sw_core configuration reads 1.53 to 1.87 dB against 1.2 dB over the corners (RC extraction, run half_core), so the slip is caught. Dropping the drain-gate MIM of series FET 1 from both views was tried first and is not planted, because no row caught it: vgd_max_v stayed at 1.89 V at tt and 1.90 V at ff_hot (compression, extracted core, runs mim_tt and mim_ff_hot). The well-to-substrate swing at 20 dBm reaches 0.0 V at tt and is listed open.
    * - DR-3
      - Stacked nfet_01v8 on-resistance with source and drain resistance is near
        1.05 kohm um at ss_hot, so a 480 um arm is 8.7 ohm and the path loses

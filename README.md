@@ -115,7 +115,8 @@ Each planted fault is a patch in tests/faults/ whose first lines say it is a del
 | flying_cap_tenth_side: both flying capacitors of cp_slice drawn at a tenth of their side (circuit, moves the model) | signoff/gemthrow.toml | caught by wakeup_fast, 6 us (the bench's ceiling) at every corner; by hand at tt the model bench's slice output impedance went from 191 to 8157 kohm |
 | shifter_body_on_ground: the output pull-downs of every level shifter in the grounded substrate instead of the isolated p-well (circuit) | signoff/gemthrow.toml | caught by wakeup_fast, 5.98 to 6 us at every corner; VNEG holds only -0.58 V in slow mode at tt |
 | short_dead_time: the break reloads the dead-time count two cycles short (logic) | signoff/gemthrow.toml | caught by sequencer_bench, 4974 errors |
-| well_tie_shorted: every series arm's deep n-well tied to VDD by metal (schematic arm) | signoff/gemthrow.toml | not caught, listed open: the whole-circuit benches no longer simulate the schematic arm, and return_loss_ant already fails on the drawn core |
+| well_tie_shorted: every series arm's deep n-well tied to VDD by metal (schematic arm) | signoff/gemthrow.toml | not caught, listed open: signoff finds the drawn core no longer an extraction of the patched arm and simulates no RF row, and return_loss_ant already fails on the drawn core |
+| series_half_width: every series FET drawn and netlisted at 260 um instead of 520 um (arm, both views) | signoff/sw_core.toml | caught by core_loss_2g0, 1.53 to 1.87 dB on the RC extraction at every corner |
 
 Two other slips were tried by hand and are not planted faults, because no row caught them: a single clamp device in gate_supply raised the slow-mode current at tt to 58.8 uA (limit 60 uA), and the level-shifter slip above raised it to 16.3 uA.
 
