@@ -66,7 +66,7 @@ work and has not run.
      - A res_high_po across every FET holds the inner nodes at 0 V.
      - arm_nodes at ss_hot (operating point of every inner node), then the top
        FET's gate-source voltage at 20 dBm with and without the resistors.
-     - Run in part. arm_nodes holds n1 to n3 within 14 uV of 0 V at tt and ss_hot. The 20 dBm run without the resistors has not run.
+     - Run. arm_nodes holds n1 to n3 within 14 uV of 0 V at tt and ss_hot. compression at ss_hot on the extracted core with every drain-source resistor taken out of a scratch copy of the arm netlists and the extraction (run nord_ss_hot) gave a least off-FET margin of 0.10 V and a largest Vds of 1.98 V, both missing their rows, against 0.51 V and 1.42 V with the resistors (CI run of 983b464), so the resistors stay.
    * - DR-6
      - An unregulated rail sits near -VDD, and at 20 dBm the top off FET then sees
        2.67 V gate to drain, outside the model's range.
