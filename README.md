@@ -118,7 +118,7 @@ Each planted fault is a patch in tests/faults/ whose first lines say it is a del
 | well_tie_shorted: every series arm's deep n-well tied to VDD by metal (schematic arm) | signoff/gemthrow.toml | not caught, listed open: signoff finds the drawn core no longer an extraction of the patched arm and simulates no RF row, and return_loss_ant already fails on the drawn core |
 | series_half_width: every series FET drawn and netlisted at 260 um instead of 520 um (arm, both views) | signoff/sw_core.toml | caught by core_loss_2g0, 1.53 to 1.87 dB on the RC extraction at every corner |
 
-Two other slips were tried by hand and are not planted faults, because no row caught them: a single clamp device in gate_supply raised the slow-mode current at tt to 58.8 uA (limit 60 uA), and the level-shifter slip above raised it to 16.3 uA.
+Three other slips were tried by hand and are not planted faults, because no row caught them: a single clamp device in gate_supply raised the slow-mode current at tt to 58.8 uA (limit 60 uA), the level-shifter slip above raised it to 16.3 uA, and series FET 1 without its drain-gate MIM in both views left the largest Vgd at 1.89 V at tt and 1.90 V at ff_hot (compression, extracted core, runs mim_tt and mim_ff_hot).
 
 ## 6. Benches
 
