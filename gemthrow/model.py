@@ -6,9 +6,10 @@
 
 Every input is a figure that a deck prints at the corner that signoff sets:
 arm on-resistances and capacitances through the ports of sw_core, the
-slice's output current at two rail levels, the divider of vneg_sense and the
-C_OUT plates of the top. The decks are written and run by run_bench(), and
-the equations below take their figures only.
+slice's output current at two rail levels, the clocked trips of vneg_sense
+with its divider's current, and the C_OUT plates of the top. The decks are
+written and run by run_bench(), and the equations below take their figures
+only.
 """
 
 import math
@@ -447,28 +448,83 @@ def complex_names(*names):
 
 
 # ----------------------------------------------------------------------------
-# Divider deck
+# Sense deck
 # ----------------------------------------------------------------------------
 
+# VNEG ramp, in VDD and VDD per second
+SENSE_START   = -0.44
+SENSE_TURN    = -0.60
+SENSE_RATE    = 1 / 60e-6
+SENSE_OUTPUTS = {"fine": "pump", "coarse": "coarse"}
+
+
 def sense_deck(supply):
+    """vneg_sense alone on CLK, VNEG ramped down past both trips and back.
+
+    The comparators' kickback holds the taps above their DC level, so the
+    trips are read where the clocked decisions change and not where the
+    divider crosses VSS. The ramp starts well short of the coarse trip, so
+    the kick has settled before the first decision that counts. The divider
+    is then swept at DC for its current at the fine trip.
+    """
+    start, turn = SENSE_START * supply, SENSE_TURN * supply
+    rest = 0.5e-6
+    ramp = (SENSE_START - SENSE_TURN) / SENSE_RATE
+    lowest = rest + ramp
+    end = lowest + ramp
+    half = supply / 2
+    control = []
+    for name, output in SENSE_OUTPUTS.items():
+        control += [f"meas tran {name}_fall_first when v({output})={half} fall=1 from={rest:g} to={lowest:g}",
+                    f"meas tran {name}_fall_last when v({output})={half} fall=last from={rest:g} to={lowest:g}",
+                    f"meas tran {name}_rise_first when v({output})={half} rise=1 from={lowest:g}",
+                    f"meas tran {name}_rise_last when v({output})={half} rise=last from={lowest:g}",
+                    f"meas tran {name}_down find v(vneg) at={name}_fall_first",
+                    f"meas tran {name}_up find v(vneg) at={name}_rise_first",
+                    figure_lines([(f"{name}_down_v", f"{name}_down"), (f"{name}_up_v", f"{name}_up"),
+                                  (f"{name}_repeat_ns", f"({name}_fall_last - {name}_fall_first + "
+                                                        f"{name}_rise_last - {name}_rise_first)*1e9")])]
     body = f"""
 xsense clk en vneg pump coarse vdd 0 vneg_sense
 vvdd vdd 0 {supply}
 ven  en  0 {supply}
-vclk clk 0 0
-vneg vneg 0 0
+vclk clk 0 pulse(0 {supply} 50n 1n 1n 49n 100n)
+vneg vneg 0 pwl(0 {start:.5f} {rest:g} {start:.5f} {lowest:g} {turn:.5f} {end:g} {start:.5f})
+
+* The comparators resolve a few mV at the taps within a nanosecond, and at
+* the default tolerance the time step alone moves the trips.
+.option reltol=1e-4
 
 .control
 set num_threads=1
-save v(xsense.mid) v(xsense.tap) i(vneg)
-dc vneg 0 {-1.2 * supply:.4f} -0.002
-meas dc level when v(xsense.mid)=0
-meas dc coarse when v(xsense.tap)=0
-meas dc divider find i(vneg) when v(xsense.mid)=0
-{figure_lines([("level_v", "level"), ("coarse_v", "coarse"), ("divider_ohm", f"({supply} - level)/divider")])}
+save v(vneg) v(pump) v(coarse) i(vneg)
+tran 1n {end:g}
+{chr(10).join(control)}
+let trip = (fine_down + fine_up)/2
+set trip = "$&trip"
+
+dc vneg {turn:.4f} {start:.4f} 0.002
+meas dc divider find i(vneg) at=$trip
+{figure_lines([("divider_ohm", f"({supply} - $trip)/divider")])}
 .endc
 """
-    return body, ["level_v", "coarse_v", "divider_ohm"]
+    wanted = [f"{name}_{part}" for name in SENSE_OUTPUTS for part in ("down_v", "up_v", "repeat_ns")]
+    return body, wanted + ["divider_ohm"]
+
+
+def clocked_trip(values, name):
+    """Rail level at which a comparator's decision changes, from the ramp.
+
+    Each reading is the first decision past the trip, up to one ramp step
+    beyond it on its own side, so the mean of the two lies within half a step.
+    """
+    down = need(values.get(f"{name}_down_v"), f"{name}_down_v")
+    up = need(values.get(f"{name}_up_v"), f"{name}_up_v")
+    if need(values.get(f"{name}_repeat_ns"), f"{name}_repeat_ns") > 1:
+        raise ModelError(f"the {name} comparator changes its decision more than once on each ramp")
+    if down >= 0 or up >= 0:
+        raise ModelError(f"the {name} trip at {down:g} and {up:g} V must be negative")
+    return (down + up) / 2
 
 
 # ----------------------------------------------------------------------------
@@ -705,23 +761,24 @@ def run_bench(folder, supply, top, core):
     figures = {}
 
     body, wanted = sense_deck(supply)
-    sense = run_deck(folder, "sense", "divider of vneg_sense", body, wanted, core)
+    sense = run_deck(folder, "sense", "vneg_sense on its clock", body, wanted, core)
+    level, coarse, divider = clocked_trip(sense, "fine"), clocked_trip(sense, "coarse"), sense["divider_ohm"]
 
-    body, wanted, clock = pump_deck(supply, sense["level_v"], c_out_plates(top))
+    body, wanted, clock = pump_deck(supply, level, c_out_plates(top))
     slice_run = run_deck(folder, "pump", "one slice into a held rail", body, wanted, core)
 
     # The spur falls at the event rate, which the pump sets before the core runs.
-    rough = Pump(0.0, -slice_run["low_a"], sense["level_v"], -slice_run["high_a"], clock, slice_run["c_out"],
-                 0.0, sense["divider_ohm"], supply, sense["level_v"], sense["coarse_v"])
+    rough = Pump(0.0, -slice_run["low_a"], level, -slice_run["high_a"], clock, slice_run["c_out"],
+                 0.0, divider, supply, level, coarse)
     step = 0.2
-    body, wanted = core_deck(supply, sense["level_v"], rough.event_hz, step)
+    body, wanted = core_deck(supply, level, rough.event_hz, step)
     ports = run_deck(folder, "core", "sw_core with throw 1 on", body, wanted, core)
     if ports["tail_a"] * CHANGE_WINDOW > 0.02 * abs(ports["q_change"]):
         raise ModelError(f"the gate current is still {ports['tail_a']:.3g} A at the end of the throw change")
 
     switch = switch_from(ports)
-    pump = Pump(0.0, -slice_run["low_a"], sense["level_v"], -slice_run["high_a"], clock, slice_run["c_out"],
-                SLICES * ports["c_gate_series"], sense["divider_ohm"], supply, sense["level_v"], sense["coarse_v"])
+    pump = Pump(0.0, -slice_run["low_a"], level, -slice_run["high_a"], clock, slice_run["c_out"],
+                SLICES * ports["c_gate_series"], divider, supply, level, coarse)
 
     # RF path
     model = switch_figures(switch)
@@ -741,7 +798,7 @@ def run_bench(folder, supply, top, core):
 
     # Off stacks at 20 dBm: the off series arms carry ANT, and the off shunt
     # arm carries the on throw.
-    body, wanted = stack_deck(supply, sense["level_v"])
+    body, wanted = stack_deck(supply, level)
     stack = run_deck(folder, "stack", "off stacks at 1.9 GHz", body, wanted, core)
     series_nodes, series_gates = stack_from(stack, "series", SERIES_BODIES, grounded=False)
     shunt_nodes, shunt_gates = stack_from(stack, "shunt", SHUNT_BODIES, grounded=True)
@@ -749,11 +806,11 @@ def run_bench(folder, supply, top, core):
     stacks = [(gate_swings(series_nodes, series_gates), (1 + s11) / 2),
               (gate_swings(shunt_nodes, shunt_gates), s21 / 2)]
     emf_peak = 2 * math.sqrt(2 * Z0 * 0.1)
-    margins = [margin for swings, top in stacks for margin in off_margins(swings, emf_peak * abs(top), sense["level_v"])]
+    margins = [margin for swings, top in stacks for margin in off_margins(swings, emf_peak * abs(top), level)]
     for k, share in enumerate(stack_shares(series_nodes), 1):
         figures[f"share_fet{k}_pct"] = share * 100
     figures["margin_20dbm_v"] = min(margins)
-    figures["p01db_dbm"] = onset_power_dbm(stacks, sense["level_v"])
+    figures["p01db_dbm"] = onset_power_dbm(stacks, level)
     curve = capacitance_curve(*(Shunt.from_admittance(complex_of(ports, f"off_{name}"), F_FIT, name).farads
                                 for name in ("minus", "middle", "plus")), step)
     ant_peak = emf_peak * abs(ant_gain(switch))
@@ -765,6 +822,8 @@ def run_bench(folder, supply, top, core):
     figures["c_out_pf"] = pump.c_out * 1e12
     figures["c_load_pf"] = pump.c_load * 1e12
     figures["vneg_level_v"] = pump.level_v
+    figures["vneg_coarse_v"] = pump.coarse_v
+    figures["coarse_short_pct"] = (1 - pump.coarse_v / pump.level_v) * 100
     figures["fast_final_v"] = pump.final_v(SLICES)
     figures["slow_final_v"] = pump.final_v(1)
     figures["throw_charge_pc"] = ports["q_change"] * 1e12

@@ -206,19 +206,54 @@ def test_rail_that_never_gets_there():
 # ngspice logs
 # ----------------------------------------------------------------------------
 
-WANTED = ["level_v", "coarse_v", "divider_ohm"]
+WANTED = model.sense_deck(1.8)[1]
 
 
 def test_log_figures():
     values = model.read_log((CASES / "good.log").read_text(), WANTED)
-    assert values["level_v"] == pytest.approx(-0.979645)
-    assert values["divider_ohm"] == pytest.approx(2.49522e6)
+    assert values["fine_down_v"] == pytest.approx(-0.987089)
+    assert values["divider_ohm"] == pytest.approx(2.47034e6)
 
 
 @pytest.mark.parametrize("case", ["failed_measure.log", "garbled.log", "nan.log"])
 def test_bad_logs_fail(case):
     with pytest.raises(ModelError):
         model.read_log((CASES / case).read_text(), WANTED)
+
+
+def test_clocked_trips_from_the_ramp():
+    values = model.read_log((CASES / "good.log").read_text(), WANTED)
+    assert model.clocked_trip(values, "fine") == pytest.approx(-0.983999, abs=1e-6)
+    assert model.clocked_trip(values, "coarse") == pytest.approx(-0.9330005, abs=1e-6)
+
+
+def test_clocked_trip_within_half_a_step():
+    """A comparator that trips at -0.98 V, decided every 3 mV of a ramp down
+    and back up."""
+    trip, step = -0.98, 3e-3
+    down = [-0.8011 - step * k for k in range(100)]
+    first_down = next(volts for volts in down if volts < trip)
+    first_up = next(volts for volts in reversed(down) if volts > trip)
+    values = {"x_down_v": first_down, "x_up_v": first_up, "x_repeat_ns": 0.0}
+    assert model.clocked_trip(values, "x") == pytest.approx(trip, abs=step / 2)
+
+
+@pytest.mark.parametrize("change", [
+    {"fine_repeat_ns": 200.0},
+    {"fine_up_v": float("nan")},
+    {"fine_up_v": None},
+    {"fine_down_v": 0.987089},
+])
+def test_clocked_trip_refuses_garbled_readings(change):
+    values = {"fine_down_v": -0.987089, "fine_up_v": -0.980909, "fine_repeat_ns": 0.0} | change
+    with pytest.raises(ModelError):
+        model.clocked_trip(values, "fine")
+
+
+def test_repeated_decisions_fail():
+    values = model.read_log((CASES / "repeated.log").read_text(), WANTED)
+    with pytest.raises(ModelError):
+        model.clocked_trip(values, "fine")
 
 
 def test_missing_figure_fails():
