@@ -29,10 +29,10 @@ first decision past it on the way down (PUMP or COARSE falls) and on the
 way up (it rises again). Each reading lies up to one ramp step beyond the
 trip on its own side, so the model takes their mean, which lies within half
 a step (1.5 mV at 1.8 V). At tt the mean moved by 0.3 mV between this ramp
-and one three times slower (scratch deck, run exp_dir). The deck fails if either comparator changes its
-decision more than once on a ramp. The divider's current is then taken from
-a DC sweep at the fine trip. The deck adds about 12 s of CPU time to the
-model bench, which takes about 30 s a corner.
+and one three times slower (scratch deck, run exp_dir). The deck fails if
+either comparator changes its decision more than once on a ramp. The
+divider's current is then taken from a DC sweep at the fine trip. The model
+bench now takes 29 to 32 s of CPU time a corner, against 22 s before.
 
 The model bench gave the figures below before (runs base_model_tt,
 base_model_ss_hot, base_model_ss_cold and base_model_ff_hot) and after
