@@ -24,13 +24,13 @@ sweep has no clock, so it sees no kickback.
 
 The model's sense deck runs vneg_sense alone on its 10 MHz CLK, with VNEG
 held at -0.44 VDD for 0.5 us and then ramped to -0.60 VDD and back at
-VDD/60 per us, close to the rate of the vneg_sense bench. Each trip is
-read at the first decision past it on the way down (PUMP or COARSE falls)
-and on the way up (it rises again). Each reading lies up to one ramp step
-beyond the trip on its own side, so the model takes their mean, which lies
-within half a step (1.5 mV at 1.8 V). At tt the mean moved by 0.3 mV between this ramp
-and one three times slower (scratch deck, run exp_dir). The deck fails if
-either comparator changes its decision more than once on a ramp. The
+VDD/60 per us, close to the rate of the vneg_sense bench. Each trip is read
+at the first decision past it on the way down (PUMP or COARSE falls) and on
+the way up (it rises again). Each reading lies up to one ramp step beyond
+the trip on its own side, so the model takes their mean, which lies within
+half a step (1.5 mV at 1.8 V). At tt the mean moved by 0.3 mV between this
+ramp and one three times slower (scratch deck, run exp_dir). The deck fails
+if either comparator changes its decision more than once on a ramp. The
 divider's current is then taken from a DC sweep at the fine trip. The model
 bench now takes 29 to 32 s of CPU time a corner, against 22 s before.
 
