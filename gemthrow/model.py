@@ -6,10 +6,10 @@
 
 Every input is a figure that a deck prints at the corner that signoff sets:
 arm on-resistances and capacitances through the ports of sw_core, the
-slice's output current at two rail levels, the clocked trips of vneg_sense
-with its divider's current, and the C_OUT plates of the top. The decks are
-written and run by run_bench(), and the equations below take their figures
-only.
+swings inside its off arms, the slice's output current at two rail levels,
+the clocked trips of vneg_sense with its divider's current, and the C_OUT
+plates of the top. The decks are written and run by run_bench(), and the
+equations below take their figures only.
 """
 
 import math
@@ -440,7 +440,7 @@ def complex_lines(name, expression):
 
 
 def complex_of(values, name):
-    return complex(values[f"{name}_re"], values[f"{name}_im"])
+    return complex(*(need(values.get(f"{name}_{part}"), f"{name}_{part}") for part in ("re", "im")))
 
 
 def complex_names(*names):
@@ -585,6 +585,7 @@ SERIES_BODIES = 4
 SHUNT_BODIES  = 6
 THROWS        = (1, 2, 3, 4)
 CHANGE_WINDOW = 1.2e-6
+PORTS         = ("ant", "rf1", "rf2", "rf3", "rf4")
 
 
 def core_bodies():
@@ -602,29 +603,35 @@ def core_wells():
     return nodes
 
 
-def core_deck(supply, level, spur_hz, step):
-    """sw_core and its wells with 50 ohm ports, throw 1 on.
-
-    Bodies float at their leakage-settled level in throw 1's state. For the
-    all-off state the bodies settle again and are then held through 1 Mohm, so
-    that the DC steps of C(V) move the arm and not its bodies.
-    """
-    ports = ["ant", "rf1", "rf2", "rf3", "rf4"]
+def core_circuit(supply, level, change=False):
+    """sw_core and its wells with 50 ohm ports and throw 1 on, its bodies
+    floating at their leakage-settled level. With change, gs1 and gh2 fall to
+    the rail at 10 ns."""
     gates = {f"gs{t}": (supply if t == 1 else level) for t in THROWS} | {f"gh{t}": (level if t == 1 else supply) for t in THROWS}
-    bodies = core_bodies()
-
     lines = ["xcore ant rf1 rf2 rf3 rf4 gs1 gs2 gs3 gs4 gh1 gh2 gh3 gh4 vdd 0 " + " ".join(core_wells()) + " sw_core",
              "xwells 0 " + " ".join(core_wells()) + " sw_wells",
              f"vsup vdd 0 {supply}"]
-    for port in ports:
+    for port in PORTS:
         lines += [f"vp{port} e{port} 0 dc 0 ac 0", f"rp{port} e{port} {port} 50"]
     for gate, volts in gates.items():
-        if gate in ("gs1", "gh2"):
+        if change and gate in ("gs1", "gh2"):
             lines.append(f"v{gate} {gate} 0 dc {volts:.5f} ac 0 pwl(0 {volts:.5f} 10n {volts:.5f} 11n {level:.5f})")
         else:
             lines.append(f"v{gate} {gate} 0 dc {volts:.5f} ac 0")
-    for body in bodies:
+    for body in core_bodies():
         lines += [f"vh{body} h{body} 0 0", f"rh{body} h{body} {body} 1e15"]
+    return lines
+
+
+def core_deck(supply, level, spur_hz, step):
+    """The core with throw 1 on, for its ports, on-resistances, throw change
+    and spur coupling.
+
+    For the all-off state the bodies settle again and are then held through
+    1 Mohm, so that the DC steps of C(V) move the arm and not its bodies.
+    """
+    bodies = core_bodies()
+    lines = core_circuit(supply, level, change=True)
 
     control = ["set num_threads=1", "op"]
 
@@ -640,17 +647,17 @@ def core_deck(supply, level, spur_hz, step):
     control += [f"alter v{gate} acmag = 0" for gate in ("gs2", "gs3", "gs4", "gh1")]
 
     # Port admittances, ports held by the sources
-    control += [f"alter rp{port} = 1e-3" for port in ports]
+    control += [f"alter rp{port} = 1e-3" for port in PORTS]
     for driven in ("ant", "rf1", "rf2"):
         control += [f"alter vp{driven} acmag = 1", f"ac lin 1 {F_FIT:g} {F_FIT:g}"]
-        control += [complex_lines(f"y_{port}_{driven}", f"-i(vp{port})/v({driven})") for port in ports[:3]]
+        control += [complex_lines(f"y_{port}_{driven}", f"-i(vp{port})/v({driven})") for port in PORTS[:3]]
         control += [f"alter vp{driven} acmag = 0"]
 
     # On-resistances from a 10 mV step
     control += [f"alter vp{port} dc = 0.01" for port in ("ant", "rf2", "rf3", "rf4")]
     control += ["op", figure_lines([("on_series", "0.01/i(vprf1)"), ("on_shunt", "-0.01/i(vprf2)")])]
     control += [f"alter vp{port} dc = 0" for port in ("ant", "rf2", "rf3", "rf4")]
-    control += [f"alter rp{port} = 50" for port in ports]
+    control += [f"alter rp{port} = 50" for port in PORTS]
 
     # Throw change, charge from the two gates that fall to the rail
     window = f"{CHANGE_WINDOW * 1e9:.0f}n"
@@ -664,7 +671,7 @@ def core_deck(supply, level, spur_hz, step):
     # Every series arm off, bodies settled again and held
     control += [f"alter vgs1 dc = {level:.5f}", "op"]
     control += [f"let hold = v({body})\nalter vh{body} dc = $&hold\nalter rh{body} = 1e6" for body in bodies]
-    control += [f"alter rp{port} = 1e-3" for port in ports]
+    control += [f"alter rp{port} = 1e-3" for port in PORTS]
     for name, offset in (("minus", -step), ("middle", 0.0), ("plus", step)):
         control += [f"alter vpant dc = {offset:.4f}", "alter vpant acmag = 1", f"ac lin 1 {F_FIT:g} {F_FIT:g}"]
         control += [complex_lines(f"off_{name}", "-i(vpant)/v(ant)/4")]
@@ -675,7 +682,7 @@ def core_deck(supply, level, spur_hz, step):
     body = "\n".join(lines) + "\n\n.control\n" + "\n".join(control) + "\n.endc\n"
     wanted = ["tr_il_db", "tr_iso_db", "tr_rl_db", "on_series", "on_shunt", "q_change", "c_gate_series", "tail_a"]
     wanted += complex_names("coupling", "off_minus", "off_middle", "off_plus", "thru")
-    wanted += complex_names(*(f"y_{port}_{driven}" for port in ports[:3] for driven in ("ant", "rf1", "rf2")))
+    wanted += complex_names(*(f"y_{port}_{driven}" for port in PORTS[:3] for driven in ("ant", "rf1", "rf2")))
     return body, wanted
 
 
@@ -683,54 +690,55 @@ def core_deck(supply, level, spur_hz, step):
 # Stack deck
 # ----------------------------------------------------------------------------
 
+# Off arms read, with the top of each stack first
+SERIES_STACK = ["ant"] + [f"xcore.xs2.n{k}" for k in range(1, SERIES_BODIES)] + ["rf2"]
+SERIES_GATES = [f"xcore.xs2.g{k}" for k in range(1, SERIES_BODIES + 1)]
+SHUNT_STACK  = ["rf1"] + [f"xcore.xh1.n{k}" for k in range(1, SHUNT_BODIES)]
+SHUNT_GATES  = [f"xcore.xh1.g{k}" for k in range(1, SHUNT_BODIES + 1)]
+
+
 def stack_deck(supply, level):
-    """An off series arm with its throw held by an on shunt arm, and an off
-    shunt arm, each driven at its top at 1.9 GHz.
+    """The core with throw 1 on, ANT driven at 1.9 GHz through its 50 ohm.
 
-    The share lies inside the arms, so this deck reads the arm cells' own
-    nets n1.. and g1.. and not the core's.
+    The off series arm of throw 2 carries ANT into its throw, which its on
+    shunt arm holds, and the off shunt arm of throw 1 carries the on throw.
+    The share lies inside the arms, so the deck reads their inner nets n1..
+    and gates g1.. in the core, the nets that the compression bench reads.
+    The bottom of the shunt arm is VSS.
     """
-    series_nodes = [f"v(xoff.n{k})" for k in range(1, SERIES_BODIES)] + ["v(thr)"]
-    series_gates = [f"v(xoff.g{k})" for k in range(1, SERIES_BODIES + 1)]
-    shunt_nodes = [f"v(xshunt.n{k})" for k in range(1, SHUNT_BODIES)]
-    shunt_gates = [f"v(xshunt.g{k})" for k in range(1, SHUNT_BODIES + 1)]
-    idle_series = "  vdd 0 0 0 0" * 3
-    idle_shunt = "  vdd 0 0 0 0 0 0" * 2
-    body = f"""
-vsup   vdd  0 {supply}
-vgoff  goff 0 {level:.5f}
-vgon   gon  0 {supply}
-vtop   top  0 dc 0 ac 1
-xoff   top  thr goff vdd 0 ws b1 b2 b3 b4 sw_series_arm
-xhold  thr  0   gon  vdd 0 wh c1 c2 c3 c4 c5 c6 sw_shunt_arm
-rthr   thr  0   50
-vtops  tops 0 dc 0 ac 1
-xshunt tops 0   goff vdd 0 wx d1 d2 d3 d4 d5 d6 sw_shunt_arm
-xwells 0 ws b1 b2 b3 b4{idle_series} wh c1 c2 c3 c4 c5 c6  wx d1 d2 d3 d4 d5 d6{idle_shunt} sw_wells
-
-.control
-set num_threads=1
-op
-ac lin 1 {F_TONE:g} {F_TONE:g}
-{chr(10).join(complex_lines(f"series_n{k}", node) for k, node in enumerate(series_nodes, 1))}
-{chr(10).join(complex_lines(f"series_g{k}", gate) for k, gate in enumerate(series_gates, 1))}
-{chr(10).join(complex_lines(f"shunt_n{k}", node) for k, node in enumerate(shunt_nodes, 1))}
-{chr(10).join(complex_lines(f"shunt_g{k}", gate) for k, gate in enumerate(shunt_gates, 1))}
-.endc
-"""
-    wanted = complex_names(*(f"series_n{k}" for k in range(1, len(series_nodes) + 1)),
-                           *(f"series_g{k}" for k in range(1, SERIES_BODIES + 1)),
-                           *(f"shunt_n{k}" for k in range(1, len(shunt_nodes) + 1)),
-                           *(f"shunt_g{k}" for k in range(1, SHUNT_BODIES + 1)))
-    return body, wanted
+    readings = [("series_n", SERIES_STACK), ("series_g", SERIES_GATES), ("shunt_n", SHUNT_STACK), ("shunt_g", SHUNT_GATES)]
+    control = ["set num_threads=1", "op", "alter vpant acmag = 1", f"ac lin 1 {F_TONE:g} {F_TONE:g}"]
+    names = []
+    for prefix, nets in readings:
+        for k, net in enumerate(nets, 0 if prefix.endswith("_n") else 1):
+            names.append(f"{prefix}{k}")
+            control.append(complex_lines(names[-1], f"v({net})"))
+    body = "\n".join(core_circuit(supply, level)) + "\n\n.control\n" + "\n".join(control) + "\n.endc\n"
+    return body, complex_names(*names)
 
 
 def stack_from(values, arm, fets, grounded):
-    """(nodes, gates) of one stack, its top at 1 V."""
-    nodes = [1.0] + [complex_of(values, f"{arm}_n{k}") for k in range(1, fets if grounded else fets + 1)]
+    """(nodes, gates) of one stack from the top down, per volt of source EMF.
+
+    A series stack ends on its throw, and a grounded stack on VSS.
+    """
+    ends = fets if grounded else fets + 1
+    nodes = [complex_of(values, f"{arm}_n{k}") for k in range(ends)]
     if grounded:
         nodes.append(0.0)
     return nodes, [complex_of(values, f"{arm}_g{k}") for k in range(1, fets + 1)]
+
+
+def off_stacks(switch, values):
+    """The off series stack's shares, and for each off stack its gate swings
+    and its top's voltage per volt of EMF, ANT for the series stack and the
+    on throw for the shunt one."""
+    series_nodes, series_gates = stack_from(values, "series", SERIES_BODIES, grounded=False)
+    shunt_nodes, shunt_gates = stack_from(values, "shunt", SHUNT_BODIES, grounded=True)
+    s21, _, s11 = switch_ports(switch, F_TONE)
+    stacks = [(gate_swings(series_nodes, series_gates), (1 + s11) / 2),
+              (gate_swings(shunt_nodes, shunt_gates), s21 / 2)]
+    return stack_shares(series_nodes), stacks
 
 
 def switch_from(values):
@@ -799,18 +807,15 @@ def run_bench(folder, supply, top, core):
     # Off stacks at 20 dBm: the off series arms carry ANT, and the off shunt
     # arm carries the on throw.
     body, wanted = stack_deck(supply, level)
-    stack = run_deck(folder, "stack", "off stacks at 1.9 GHz", body, wanted, core)
-    series_nodes, series_gates = stack_from(stack, "series", SERIES_BODIES, grounded=False)
-    shunt_nodes, shunt_gates = stack_from(stack, "shunt", SHUNT_BODIES, grounded=True)
-    s21, _, s11 = switch_ports(switch, F_TONE)
-    stacks = [(gate_swings(series_nodes, series_gates), (1 + s11) / 2),
-              (gate_swings(shunt_nodes, shunt_gates), s21 / 2)]
+    arms = run_deck(folder, "stack", "off arms of sw_core at 1.9 GHz", body, wanted, core)
+    shares, stacks = off_stacks(switch, arms)
     emf_peak = 2 * math.sqrt(2 * Z0 * 0.1)
     margins = [margin for swings, top in stacks for margin in off_margins(swings, emf_peak * abs(top), level)]
-    for k, share in enumerate(stack_shares(series_nodes), 1):
+    for k, share in enumerate(shares, 1):
         figures[f"share_fet{k}_pct"] = share * 100
     figures["margin_20dbm_v"] = min(margins)
     figures["p01db_dbm"] = onset_power_dbm(stacks, level)
+    figures["onset_series_dbm"], figures["onset_shunt_dbm"] = (onset_power_dbm([pair], level) for pair in stacks)
     curve = capacitance_curve(*(Shunt.from_admittance(complex_of(ports, f"off_{name}"), F_FIT, name).farads
                                 for name in ("minus", "middle", "plus")), step)
     ant_peak = emf_peak * abs(ant_gain(switch))

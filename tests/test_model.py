@@ -121,6 +121,90 @@ def test_stack_refuses_garbled_nodes():
         model.gate_swings([1.0, 0.5, 0.0], [0.7])
 
 
+def stack_values(series_nodes, series_gates, shunt_nodes, shunt_gates):
+    """The stack deck's figures for these nodes and gates, VSS left out."""
+    values = {}
+    for prefix, points, first in (("series_n", series_nodes, 0), ("series_g", series_gates, 1),
+                                  ("shunt_n", shunt_nodes[:-1], 0), ("shunt_g", shunt_gates, 1)):
+        for k, point in enumerate(points, first):
+            values[f"{prefix}{k}_re"], values[f"{prefix}{k}_im"] = complex(point).real, complex(point).imag
+    return values
+
+
+def core_stacks():
+    """A series stack from ANT at 0.5 V into a throw at a tenth of it, and a
+    shunt stack from 0.2 V to VSS, both capacitive dividers with their gates
+    at the midpoints, with a phase on every node."""
+    ant, throw = 0.5 * complex(math.cos(0.2), -math.sin(0.2)), 0.05 * complex(math.cos(0.2), -math.sin(0.2))
+    series = [throw + (ant - throw) * node for node in divider_nodes((1.0, 2.0, 3.0, 6.0))]
+    shunt = [0.2j * node for node in divider_nodes((1.0, 1.0, 2.0, 2.0, 6.0, 6.0))]
+    middles = [[(nodes[k] + nodes[k + 1]) / 2 for k in range(len(nodes) - 1)] for nodes in (series, shunt)]
+    return series, middles[0], shunt, middles[1]
+
+
+def test_stacks_from_the_core_deck():
+    values = stack_values(*core_stacks())
+    assert set(values) == set(model.stack_deck(1.8, -0.9)[1])
+
+    nodes, gates = model.stack_from(values, "series", 4, grounded=False)
+    assert model.stack_shares(nodes) == pytest.approx((0.5, 0.25, 1 / 6, 1 / 12), abs=1e-9)
+    # Each midpoint gate swings by half its FET's share of the 0.9 of the top across the arm
+    assert model.gate_swings(nodes, gates) == pytest.approx((0.225, 0.1125, 0.075, 0.0375), abs=1e-9)
+
+    nodes, gates = model.stack_from(values, "shunt", 6, grounded=True)
+    assert nodes[-1] == 0
+    assert model.stack_shares(nodes) == pytest.approx((0.3, 0.3, 0.15, 0.15, 0.05, 0.05), abs=1e-9)
+    assert model.gate_swings(nodes, gates) == pytest.approx((0.15, 0.15, 0.075, 0.075, 0.025, 0.025), abs=1e-9)
+
+
+def test_off_stacks_at_their_tops():
+    """A 50 ohm on arm into 50 ohm puts 2/3 of the EMF at ANT and 1/3 on the
+    throw, so series FET 1 swings 0.225 x 2/3 = 0.15 V and shunt FET 1
+    0.15 x 1/3 = 0.05 V per volt of EMF."""
+    shares, stacks = model.off_stacks(resistor_switch(50.0), stack_values(*core_stacks()))
+    assert shares == pytest.approx((0.5, 0.25, 1 / 6, 1 / 12), abs=1e-9)
+    (series, series_top), (shunt, shunt_top) = stacks
+    assert series_top == pytest.approx(2 / 3, abs=1e-6)
+    assert shunt_top == pytest.approx(1 / 3, abs=1e-6)
+    assert series[0] * abs(series_top) == pytest.approx(0.15, abs=1e-6)
+    assert shunt[0] * abs(shunt_top) == pytest.approx(0.05, abs=1e-6)
+    # 1 V at rest reaches threshold on series FET 1 at an EMF of 1 / 0.15
+    assert model.onset_power_dbm(stacks, -0.6) == pytest.approx(10 * math.log10((1 / 0.3) ** 2 / 100 / 1e-3), abs=1e-5)
+    assert model.onset_power_dbm(stacks[1:], -0.6) == pytest.approx(10 * math.log10(10 ** 2 / 100 / 1e-3), abs=1e-5)
+
+
+def test_stack_deck_reads_the_core_arms():
+    body, wanted = model.stack_deck(1.8, -0.9)
+    assert " sw_core" in body and "sw_series_arm" not in body and "sw_shunt_arm" not in body
+    for net in ("ant", "xcore.xs2.n3", "rf2", "xcore.xs2.g4", "rf1", "xcore.xh1.n5", "xcore.xh1.g6"):
+        assert f"v({net})" in body
+    assert "vgs1 gs1 0 dc 1.80000" in body and "vgs2 gs2 0 dc -0.90000" in body
+    assert "vgh1 gh1 0 dc -0.90000" in body and "vgh2 gh2 0 dc 1.80000" in body
+    assert "alter vpant acmag = 1\nac lin 1 1.9e+09 1.9e+09" in body and "alter vprf" not in body
+
+
+@pytest.mark.parametrize("change", [None, float("nan"), "garbled"])
+def test_stack_refuses_missing_or_garbled_figures(change):
+    values = stack_values(*core_stacks())
+    if change is None:
+        del values["shunt_g6_im"]
+    else:
+        values["shunt_g6_im"] = change
+    with pytest.raises(ModelError):
+        model.stack_from(values, "shunt", 6, grounded=True)
+
+
+def test_stack_log_of_the_drawn_core():
+    """ss_hot, run m3_ss_hot. FET 1 takes |0.20843 - 0.05255j| / |0.51246 - 0.13394j|
+    of the arm, and its gate swings |-0.12284 + 0.03239j| against ANT's 0.53080."""
+    values = model.read_log((CASES / "stack.log").read_text(), model.stack_deck(1.62, -0.88291)[1])
+    nodes, gates = model.stack_from(values, "series", 4, grounded=False)
+    assert model.stack_shares(nodes)[0] == pytest.approx(0.40582, abs=1e-4)
+    assert model.gate_swings(nodes, gates)[0] == pytest.approx(0.23933, abs=1e-4)
+    with pytest.raises(ModelError):
+        model.read_log((CASES / "stack.log").read_text().replace("shunt_g6_im", "shunt_g6"), model.stack_deck(1.62, -0.88291)[1])
+
+
 def test_capacitance_curve_and_harmonic_slopes():
     c0, c1, c2 = 90e-15, -7e-15, 2e-15
     curve = model.capacitance_curve(*(c0 + c1 * v + c2 * v * v for v in (-0.2, 0.0, 0.2)), 0.2)
