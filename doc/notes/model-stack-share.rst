@@ -27,3 +27,14 @@ bench gave 44.1, 23.1, 15.1 and 17.8% for FETs 1 to 4, against 43.5, 23.2,
 15.3 and 18.0% from the compression bench at 20 dBm, and a least margin of
 0.555 V at 20 dBm against 0.57 V (both schematic). Note that these figures
 stay those of the schematic arms once sw_core is simulated from its layout.
+
+4. Drawn core
+-------------
+
+The stack deck now reads the same nets inside the off arms of the drawn
+core, the sw_core of the extraction, with throw 1 on and ANT driven at
+1.9 GHz (model-p01db.rst, section 5). At ss_hot the model bench gives
+40.6, 23.6, 17.0 and 18.8% for FETs 1 to 4 (run m3_ss_hot, model on the
+extracted core), against 40.5, 23.6, 17.0 and 18.9% from the compression
+bench on the extracted core (run comp_base_ss_hot), and the two agree
+within 0.1 point at every corner.
