@@ -122,7 +122,7 @@ insertion loss at 2.0 GHz, worst throw          1.192 dB     at most 1.2     ext
 isolation to an off throw at 2.0 GHz            33.2 dB      at least 25     extracted
 return loss at ANT, 0.5 to 3 GHz                9.09 dB      at least 10     extracted
 gain change at 20 dBm, 1.9 GHz                  -0.019 dB    within 0.1      extracted
-input P0.1dB at 1.9 GHz                         24.3 dBm     at least 24     model
+input P0.1dB at 1.9 GHz                         24.4 dBm     at least 24     model
 H2 and H3 at 20 dBm, 1.9 GHz                    -48.6, -57.3 dBc             extracted
 fast-mode wake-up                               2.46 us      at most 5       extracted
 slow-mode start-up from supply ramp             11.6 us      at most 25      extracted
@@ -147,7 +147,7 @@ isolation at 2.0 GHz                   33.2 dB     31.8 dB     32.8 dB     32.9 
 return loss, 0.5 to 3 GHz              9.09 dB     8.28 dB     8.44 dB     9.72 dB     at least 10
 shunt capacitance on the path          727 fF      796 fF      802 fF      653 fF
 gain change at 20 dBm                  -0.019 dB   -0.039 dB   -0.022 dB   -0.024 dB   within 0.1
-input P0.1dB (model)                   24.3 dBm    23.3 dBm    23.5 dBm    25.2 dBm    at least 24
+input P0.1dB (model)                   24.4 dBm    24.0 dBm    23.9 dBm    25.0 dBm    at least 24
 fast-mode wake-up                      2.46 us     2.45 us     2.95 us     2.36 us     at most 5
 slow-mode start-up                     11.6 us     11.3 us     13.7 us     11.2 us     at most 25
 VNEG in slow mode                      -0.99 V     -0.89 V     -0.88 V     -1.08 V
@@ -186,8 +186,11 @@ least off-FET margin         0.57 V      0.51 V      0.49 V      0.67 V
 ===========================  ==========  ==========  ==========  ==========
 
 The margin is the least distance of an off FET's gate-source voltage below
-a 0.4 V threshold at the trough of the tone. The model's share, from a
-standalone schematic arm, puts 42 to 46% on FET 1.
+a 0.4 V threshold at the trough of the tone. The model bench reads the
+same arm of the drawn core in small signal at 1.9 GHz and puts 39.1, 40.6,
+40.2 and 37.5% on FET 1 at tt, ss_hot, ss_cold and ff_hot, within 0.1 point
+of the table, with a least margin at 20 dBm of 0.552, 0.477, 0.459 and
+0.652 V (model, runs m3_CORNER).
 
 6. Supply current
 =================
@@ -264,17 +267,18 @@ gates.
 
 .. image:: plots/gain.png
 
-The harmonics and the ripple spur from the model are listed below. They
-are model figures. The compression bench's harmonics (section 4.1) are 9 to
+The harmonics and the ripple spur from the model are listed below (model
+bench, runs m3_tt, m3_ss_hot, m3_ss_cold and m3_ff_hot). They are model
+figures. The compression bench's harmonics (section 4.1) are 9 to
 12 dB lower than the model's, which therefore bounds them.
 
 ==============================  ===========  ===========  ===========  ===========
 model figure                    tt           ss_hot       ss_cold      ff_hot
 ==============================  ===========  ===========  ===========  ===========
-H2 at 20 dBm                    -39.8 dBc    -36.4 dBc    -36.5 dBc    -42.2 dBc
-H3 at 20 dBm                    -45.2 dBc    -41.1 dBc    -40.8 dBc    -47.7 dBc
+H2 at 20 dBm                    -40.1 dBc    -36.6 dBc    -36.7 dBc    -42.5 dBc
+H3 at 20 dBm                    -45.6 dBc    -41.4 dBc    -41.2 dBc    -48.1 dBc
 slow-mode ripple spur at ANT    -107.4 dBm   -110.0 dBm   -109.5 dBm   -104.4 dBm
-model loss against transistors  0.017 dB     0.023 dB     0.023 dB     0.012 dB
+model loss against transistors  0.017 dB     0.022 dB     0.022 dB     0.012 dB
 ==============================  ===========  ===========  ===========  ===========
 
 The spur limit is -90 dBm. The model's loss agrees with the transistors'

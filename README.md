@@ -32,7 +32,7 @@ The table below holds every row of the specification. Its figures come from `sig
 | function at every corner | 4 throws | 4 | 4 (all corners) | extracted core, throws | met |
 | function over 8 mismatch samples, ss_cold | 4 throws | | 4 (every sample) | extracted core, throws | met |
 | model loss against transistors | at most 0.2 dB | 0.017 dB | 0.023 dB (ss_cold) | model and extracted core, model | met |
-| input P0.1dB (stretch) | at least 24 dBm | 24.3 dBm | 23.3 dBm (ss_hot) | model | missed at ss_hot and ss_cold, printed only |
+| input P0.1dB (stretch) | at least 24 dBm | 24.4 dBm | 23.9 dBm (ss_cold) | model (runs m3_CORNER) | missed at ss_cold, printed only |
 | ripple spur at ANT (stretch) | at most -90 dBm | -107.4 dBm | -104.4 dBm (ff_hot) | model | met, printed only |
 | sequencer self-checking bench | 0 errors | 0 | | Icarus, sequencer | met, 345,494 checks |
 | sequencer reset test | 0 unknown bits | 0 | | Icarus, sequencer | met |
@@ -86,20 +86,22 @@ The series width was traded on the extraction at ss_hot: 440, 520 and 600 um per
 
 ## 3. Model
 
-gemthrow/model.py computes loss, isolation and return loss from arm on-resistance, off capacitance and the shunt capacitance on the path, the off stack's voltage share and P0.1dB from each off FET's margin below threshold, the pump's settling and ripple from C_OUT, the flying capacitors, the slice count and a slice's output impedance, and the ripple spur and harmonics at ANT. The command bench `model` measures its parameters at each corner through small decks on the same netlists (the drawn core's extraction, the arms, a pump slice and the divider) and compares the model's loss with the transistors' in the same run. The model figures of the CI run are listed below.
+gemthrow/model.py computes loss, isolation and return loss from arm on-resistance, off capacitance and the shunt capacitance on the path, the off stack's voltage share and P0.1dB from each off FET's margin below threshold, the pump's settling and ripple from C_OUT, the flying capacitors, the slice count and a slice's output impedance, and the ripple spur and harmonics at ANT. The command bench `model` measures its parameters at each corner through small decks on the same netlists (the drawn core's extraction, in which it also reads the off arms' inner nets at 1.9 GHz, a pump slice and the divider on its clock) and compares the model's loss with the transistors' in the same run. The model figures below come from the model bench at each corner after these two changes (runs m3_tt, m3_ss_hot, m3_ss_cold and m3_ff_hot; ripple from runs m2_CORNER, which the change of the stack deck does not touch).
 
 | model figure | tt | ss_hot | ss_cold | ff_hot |
 |---|---|---|---|---|
-| loss at 2 GHz, model and transistors (core) | 1.033, 1.050 dB | 1.285, 1.308 dB | 1.057, 1.080 dB | 1.096, 1.108 dB |
-| isolation, model | 33.1 dB | 31.7 dB | 32.7 dB | 32.9 dB |
-| return loss, model | 9.82 dB | 8.84 dB | 9.04 dB | 10.62 dB |
-| input P0.1dB | 24.3 dBm | 23.3 dBm | 23.5 dBm | 25.2 dBm |
-| H2 and H3 at 20 dBm | -39.8, -45.2 dBc | -36.4, -41.1 dBc | -36.5, -40.8 dBc | -42.2, -47.7 dBc |
+| loss at 2 GHz, model and transistors (core) | 1.032, 1.049 dB | 1.284, 1.306 dB | 1.057, 1.079 dB | 1.095, 1.107 dB |
+| isolation, model | 33.1 dB | 31.7 dB | 32.7 dB | 33.0 dB |
+| return loss, model | 9.84 dB | 8.86 dB | 9.05 dB | 10.63 dB |
+| input P0.1dB | 24.4 dBm | 24.0 dBm | 23.9 dBm | 25.0 dBm |
+| least off-FET margin at 20 dBm | 0.552 V | 0.477 V | 0.459 V | 0.652 V |
+| H2 and H3 at 20 dBm | -40.1, -45.6 dBc | -36.6, -41.4 dBc | -36.7, -41.2 dBc | -42.5, -48.1 dBc |
 | ripple spur at ANT | -107.4 dBm | -110.0 dBm | -109.5 dBm | -104.4 dBm |
-| fast wake-up | 2.42 us | 2.38 us | 2.68 us | 1.18 us |
-| slow-mode ripple | 7.4 mV | 6.8 mV | 6.5 mV | 15.2 mV |
+| fast wake-up | 2.58 us | 2.50 us | 2.76 us | 1.30 us |
+| throw-change recovery | 0.62 us | 0.50 us | 0.47 us | 0.38 us |
+| slow-mode ripple | 7.1 mV | 6.6 mV | 6.4 mV | 14.5 mV |
 
-The model's harmonics read 9 to 12 dB above the compression bench's, so they are an upper bound. The model takes the rail level from the divider's DC crossing, about 3% shallower than the comparators' clocked trip (signoff/pending, model_rail_level).
+The model's harmonics read 9 to 12 dB above the compression bench's, so they are an upper bound. The model takes the rail and coarse levels from the comparators' clocked trips, on a short VNEG ramp of vneg_sense alone (doc/notes/model-rail-level.rst). At tt its level of -0.984 V lies within the startup bench's slow-mode ripple of -0.983 to -0.991 V (run startup_tt, schematic rail blocks). Its stack deck reads the off arms inside the drawn core, and its voltage shares agree with the compression bench's within 0.1 point (doc/notes/model-p01db.rst).
 
 ## 4. Sequencer
 
@@ -192,4 +194,4 @@ SIGNOFF FAIL gemthrow (not signed off): 1 passed; failed: spec, faults; not appl
 
 ## 9. Open items
 
-signoff/pending lists every row that is not met. On the drawn core, loss misses 1.2 dB at ss_hot, ss_cold and ff_hot and return loss misses 10 dB at every corner, after three recorded attempts at the series width. The coarse comparator trip comes within 1.17% of the fine one over mismatch, against the project's 2%. The P0.1dB stretch row reads 23.3 dBm at ss_hot. The planted fault well_tie_shorted no longer reaches a simulated circuit. Smaller open items are the well swing at 20 dBm, the model's rail level, the on-gate clamp's process dependence at the crossings and the comparator offset itself. Design failures met so far, with their causes and fixes, are in doc/notes/, the crossing runs are in doc/notes/crossings.rst, and doc/design_review.rst records the review findings and the runs that cover them.
+signoff/pending lists every row that is not met. On the drawn core, loss misses 1.2 dB at ss_hot, ss_cold and ff_hot and return loss misses 10 dB at every corner, after three recorded attempts at the series width. The coarse comparator trip comes within 1.17% of the fine one over mismatch, against the project's 2%. The P0.1dB stretch row reads 23.87 dBm at ss_cold (model, run m3_ss_cold). The planted fault well_tie_shorted no longer reaches a simulated circuit. Smaller open items are the well swing at 20 dBm, the model's rail level, the on-gate clamp's process dependence at the crossings and the comparator offset itself. Design failures met so far, with their causes and fixes, are in doc/notes/, the crossing runs are in doc/notes/crossings.rst, and doc/design_review.rst records the review findings and the runs that cover them.
