@@ -176,6 +176,7 @@ save v(src) v(out) v(vss) v(clk) v(xdut.vneg) v(xdut.vgon) v(xdut.ant_core) v(xd
 + v(xdut.bh2_1) v(xdut.bh2_2) v(xdut.bh2_3) v(xdut.bh2_4) v(xdut.bh2_5) v(xdut.bh2_6)
 + v(xdut.bh3_1) v(xdut.bh3_2) v(xdut.bh3_3) v(xdut.bh3_4) v(xdut.bh3_5) v(xdut.bh3_6)
 + v(xdut.bh4_1) v(xdut.bh4_2) v(xdut.bh4_3) v(xdut.bh4_4) v(xdut.bh4_5) v(xdut.bh4_6)
++ v(xdut.ws1) v(xdut.ws2) v(xdut.ws3) v(xdut.ws4) v(xdut.wh1) v(xdut.wh2) v(xdut.wh3) v(xdut.wh4)
 + @r.xdut.xcore.xs2.xrg1.rbody[i] @r.xdut.xcore.xs2.xrg2.rbody[i] @r.xdut.xcore.xs2.xrg3.rbody[i]
 + @r.xdut.xcore.xs2.xrg4.rbody[i] @r.xdut.xcore.xs3.xrg1.rbody[i] @r.xdut.xcore.xs3.xrg2.rbody[i]
 + @r.xdut.xcore.xs3.xrg3.rbody[i] @r.xdut.xcore.xs3.xrg4.rbody[i] @r.xdut.xcore.xs4.xrg1.rbody[i]
@@ -385,6 +386,36 @@ echo "drift_off_gate_mv = $&drift_off_gate"
 echo "drift_off_body_mv = $&drift_off_body"
 echo "drift_on_body_mv = $&drift_on_body"
 echo "body_on_end_v = $&body_on_end"
+
+* ------------------------------------------------------------------------------
+* Deep n-wells over the last 10 periods of the 20 dBm tone
+* ------------------------------------------------------------------------------
+
+* Each well's junction to the substrate (VSS) is reverse biased by its
+* lowest voltage.
+let well_min_on_v = 10
+let well_min_off_v = 10
+let width = time[i_late + 1, i_large_end] - time[i_late, i_large_end - 1]
+foreach arm_on 1 0
+  if $arm_on eq 1
+    set arms = ( s1 h2 h3 h4 )
+  else
+    set arms = ( s2 s3 s4 h1 )
+  end
+  foreach arm $arms
+    let node = v(xdut.w{$arm})
+    let low = vecmin(node[i_late, i_large_end])
+    let middle = mean(width*(node[i_late + 1, i_large_end] + node[i_late, i_large_end - 1])/2)/mean(width)
+    echo "well $arm (on $arm_on): lowest $&low V, mean $&middle V"
+    if $arm_on eq 1
+      let well_min_on_v = well_min_on_v + (low - well_min_on_v)*(low lt well_min_on_v)
+    else
+      let well_min_off_v = well_min_off_v + (low - well_min_off_v)*(low lt well_min_off_v)
+    end
+  end
+end
+echo "well_min_on_v = $&well_min_on_v"
+echo "well_min_off_v = $&well_min_off_v"
 
 * ------------------------------------------------------------------------------
 * Core FET stress over the last 10 periods of the 20 dBm tone

@@ -366,7 +366,7 @@ def arm_roles(arms, names):
 
 
 def device_name(device, roles, names):
-    """The schematic path of a resistor, body diode or MIM, from the nets it joins."""
+    """The schematic path of a resistor, body diode, well clamp or MIM, from the nets it joins."""
     pins = [names.get(parent(n), parent(n)) for n in device["nodes"]]
     if "nfet_g5v0d10v5" in device["model"]:
         first, second = pins[0], pins[2]
@@ -385,6 +385,8 @@ def device_name(device, roles, names):
             elif "nfet_g5v0d10v5" in device["model"]:
                 if role.startswith("b") and f"g{role[1:]}" in other:
                     return f"{prefix}.xmb{role[1:]}"
+                if role == "well" and b == "VDD":
+                    return f"{prefix}.xmw"
             elif "cap_mim" in device["model"]:
                 if role == "g1" and "n0" in other:
                     return f"{prefix}.xcm1"

@@ -19,8 +19,8 @@ cd $out
 # ----------------------------------------------------------------------------
 
 # Arm sizes as in xschem/sw_series_arm.sch and xschem/sw_shunt_arm.sch
-set arm(series) {fets 4 width 520 finger 5 rgate 40 rds 40 rwell 50 mim 4.0 top 5 band 3.0}
-set arm(shunt)  {fets 6 width 80  finger 5 rgate 60 rds 40 rwell 50 mim 3.5 top 5 band 3.0}
+set arm(series) {fets 4 width 520 finger 5 rgate 40 rds 40 rwell 50 clamp 5 mim 4.0 top 5 band 3.0}
+set arm(shunt)  {fets 6 width 80  finger 5 rgate 60 rds 40 rwell 50 clamp 5 mim 3.5 top 5 band 3.0}
 
 set PITCH     0.48    ;# finger pitch of the kit's nfet_01v8 with interleaved gate contacts
 set WELL_GAP  1.0     ;# n-well strip between two isolated p-wells
@@ -336,6 +336,30 @@ proc draw_arm {kind y0 names} {
     rect m3 $x [expr {$y_well - 0.25}] $dl [expr {$y_well + 0.25}]
     rect m3 [expr {$x - 3.0}] [expr {$y_vdd - 0.25}] [expr {$x - 0.6}] [expr {$y_vdd + 0.25}]
     pin m3 [expr {$x - 2.5}] $y_vdd 0.5 0.5 [lindex $names 2]
+
+    # well clamp left of RW: drain and gate on VDD, source on W, body on the
+    # substrate, with its own p-tap for LU.2
+    set mw [generate sky130_fd_pr__nfet_g5v0d10v5 w $clamp l 0.5 nf 1 guard 0 \
+                viasrc 0 viadrn 0 viagate 0]
+    set xc [expr {$x - 5.0}]
+    set yc [expr {($y_well + $y_vdd)/2.0}]
+    set hc [expr {$clamp/2.0}]
+    device $mw $xc $yc
+    tap p [expr {$xc - 0.6}] [expr {$yc - $hc - 1.3}] [expr {$xc + 0.6}] [expr {$yc - $hc - 1.13}]
+    rect li [expr {$xc - 0.48}] [expr {$yc - $hc - 0.36}] [expr {$xc - 0.31}] [expr {$yc + $hc + 0.36}]
+    foreach s {1 -1} {
+        rect li [expr {$xc - 0.48}] [expr {$yc + $s*($hc + 0.19)}] [expr {$xc - 0.2}] [expr {$yc + $s*($hc + 0.36)}]
+    }
+    rect li [expr {$xc - 1.45}] [expr {$yc - 0.085}] [expr {$xc - 0.31}] [expr {$yc + 0.085}]
+    stack 0 1 [expr {$xc - 1.3}] $yc 0.17 0.17
+    stack 1 3 [expr {$xc - 1.3}] $yc 0.28 0.28
+    rect m3 [expr {$xc - 1.55}] [expr {$yc - 0.25}] [expr {$xc - 1.05}] [expr {$y_vdd + 0.25}]
+    rect m3 [expr {$xc - 1.55}] [expr {$y_vdd - 0.25}] [expr {$x - 2.9}] [expr {$y_vdd + 0.25}]
+    rect li [expr {$xc + 0.31}] [expr {$yc - 0.085}] [expr {$xc + 1.45}] [expr {$yc + 0.085}]
+    stack 0 1 [expr {$xc + 1.3}] $yc 0.17 0.17
+    stack 1 3 [expr {$xc + 1.3}] $yc 0.28 0.28
+    rect m3 [expr {$xc + 1.05}] [expr {$y_well - 0.25}] [expr {$xc + 1.55}] [expr {$yc + 0.25}]
+    rect m3 [expr {$xc + 1.05}] [expr {$y_well - 0.25}] [expr {$x + 0.2}] [expr {$y_well + 0.25}]
 
     # drain-gate MIM of FET 1, bottom plate on the A band, top plate to g1
     if {$mim > 0} {

@@ -178,6 +178,20 @@ N 800 230 800 250 {lab=W}
 C {devices/lab_pin.sym} 800 250 3 0 {name=lwm lab=W}
 N 780 200 760 200 {lab=VSS}
 C {devices/lab_pin.sym} 760 200 0 0 {name=lwb lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1100 200 0 0 {name=MW L=0.5 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+N 1120 170 1120 150 {lab=VDD}
+C {devices/lab_pin.sym} 1120 150 1 0 {name=lcd lab=VDD}
+N 1080 200 1060 200 {lab=VDD}
+C {devices/lab_pin.sym} 1060 200 0 0 {name=lcg lab=VDD}
+N 1120 200 1140 200 {lab=VSS}
+C {devices/lab_pin.sym} 1140 200 2 0 {name=lcb lab=VSS}
+N 1120 230 1120 250 {lab=W}
+C {devices/lab_pin.sym} 1120 250 3 0 {name=lcs lab=W}
+T {Well clamp 5/0.5 um: turns on
+when the bootstrapped well falls
+a threshold below VDD, so the
+well stays reverse biased to the
+substrate at 20 dBm} 1060 280 0 0 0.2 0.2 {}
 T {Well tie 50.7k: 28x |Z| of the
 well-to-substrate junction at
 0.5 GHz, so the well is
