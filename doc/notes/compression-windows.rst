@@ -6,7 +6,7 @@ Compression bench windows and body levels
 
 benches/compression.sp drives the whole circuit with the pump live in slow
 mode and throw 1 routed from the operating point, so no throw change
-precedes the tones. The rail is preset to -0.595 VDD and regulates alone
+precedes the tones. The rail is preset to -0.54 VDD and regulates alone
 for ten CLK periods, and its mean over the last five gives the slow-mode
 level. The operating point leaves every body at its leakage-settled level.
 The deck also holds one series arm alone, gate at VDD and both ends at 0 V,
@@ -26,7 +26,9 @@ The deck prints the drift per 100 ns at the end of the 20 dBm tone (worst
 off-arm gate, off-arm body and on-arm body), VNEG over the whole CLK
 periods inside the 20 dBm tone against the slow-mode level, the net
 current from the core into VNEG against one slice's capacity, the stress
-of every core FET and the share of each FET of off series arm 2. The net
+of every core FET, the share of each FET of off series arm 2, and the
+lowest and mean level of every deep n-well over the last 10 periods of
+the 20 dBm tone (doc/notes/well-swing.rst). The net
 current is the sum of the DC currents through the gate resistors of the
 off arms over the last 20 periods. The slice capacity is
 2 C_fly (VDD - abs(VNEG)) x 10 MHz, with C_fly read from a flying capacitor
@@ -65,24 +67,52 @@ through their body diodes, and a 1 us core-only run at tt raised them by
 ---------------
 
 With reverse = 1 the 20 dBm tone runs first and the small tone follows it.
-The table below compares both orders (compression, schematic).
+The table below compares both orders on the extracted core, with the rail
+at 0.545 VDD and the deep n-well clamp of doc/notes/well-swing.rst
+(compression, extracted core). The on-arm body is the mean of its four
+bodies over the last 10 periods of the 20 dBm tone.
 
 ===========================  ============  ============  ============  ============
 figure                       ss_hot        ss_hot        ss_cold       ss_cold
                              small first   20 dBm first  small first   20 dBm first
 ===========================  ============  ============  ============  ============
-comp_20dbm_db                -0.0350       -0.0297       -0.0219       -0.0177
-gain_small_db                -1.0515       -1.0568       -0.8028       -0.8068
-gain_large_db                -1.0865       -1.0864       -0.8247       -0.8245
-on-arm body, end of 20 dBm   0.031 V       0.034 V       0.340 V       0.344 V
-vgd_max_v                    1.856         1.853         1.830         1.828
-vth_margin_min_v             0.499         0.495         0.510         0.504
+comp_20dbm_db                -0.0204       -0.0236       -0.0080       -0.0126
+gain_small_db                -1.4095       -1.4063       -1.1526       -1.1480
+gain_large_db                -1.4299       -1.4299       -1.1606       -1.1606
+on-arm body, end of 20 dBm   0.071 V       0.074 V       0.372 V       0.375 V
+vgd_max_v                    1.714         1.714         1.712         1.712
+vth_margin_min_v             0.506         0.506         0.490         0.490
+run                          cw_sshot_r0   cw_sshot_r1   cw_sscold_r0  cw_sscold_r1
 ===========================  ============  ============  ============  ============
 
-The orders agree within 0.0053 dB at ss_hot and 0.0042 dB at ss_cold,
+The orders agree within 0.0032 dB at ss_hot and 0.0046 dB at ss_cold,
 inside the 0.01 dB that the design review asks for. The 20 dBm gain is the
-same in both orders. The small tone that follows the 20 dBm tone meets
-bodies raised by about 20 mV, which moves its gain by 0.004 to 0.005 dB.
+same in both orders. A small tone that follows the 20 dBm tone reads 0.003
+to 0.005 dB more gain. Its windows fall 13 to 23 ns after the loud tone,
+when the clamped well has not yet settled back to VDD through RW (time
+constant about 35 ns), so its p-well junctions are more reverse biased and
+load the path less.
+
+Before the clamp the same comparison on the extracted core gave the
+figures below.
+
+===========================  ============  ============  ============  ============
+figure                       ss_hot        ss_hot        ss_cold       ss_cold
+                             small first   20 dBm first  small first   20 dBm first
+===========================  ============  ============  ============  ============
+comp_20dbm_db                -0.0385       -0.0319       -0.0220       -0.0188
+gain_small_db                -1.4081       -1.4147       -1.1513       -1.1545
+gain_large_db                -1.4466       -1.4466       -1.1732       -1.1732
+on-arm body, end of 20 dBm   0.005 V       0.008 V       0.316 V       0.320 V
+vgd_max_v                    1.716         1.716         1.713         1.713
+vth_margin_min_v             0.507         0.507         0.491         0.491
+run                          cx_sshot_r0   cx_sshot_r1   cx_sscold_r0  cx_sscold_r1
+===========================  ============  ============  ============  ============
+
+There the orders agreed within 0.0066 dB at ss_hot and 0.0032 dB at
+ss_cold, and the small tone after the loud one read 0.003 to 0.007 dB less
+gain. The schematic runs at a rail near 0.6 VDD, which this section held
+before, agreed within 0.0053 and 0.0042 dB.
 
 4. Faults met in the bench
 --------------------------
@@ -113,6 +143,13 @@ Timestep too small on an on-arm body
 5. Runs
 -------
 
-Every figure above comes from ``signoff sim signoff/gemthrow.toml
+The figures of section 2 come from ``signoff sim signoff/gemthrow.toml
 compression --corner CORNER`` on the schematic, the reversed order from
 the same deck with reverse = 1. CPU is the whole command on one core here.
+
+The figures of section 3 come from the same command on the extracted core,
+each with its own ``--out`` folder, which names the run. The reversed runs
+used a copy of the work tree in which the deck's own line reads
+``.param reverse = 1``. ``--at reverse=1`` does not reach the deck, because
+signoff writes its parameter ahead of the deck's ``.param reverse = 0``,
+and ngspice keeps the later definition.
