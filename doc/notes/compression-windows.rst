@@ -88,8 +88,8 @@ run                          cw_sshot_r0   cw_sshot_r1   cw_sscold_r0  cw_sscold
 The orders agree within 0.0032 dB at ss_hot and 0.0046 dB at ss_cold,
 inside the 0.01 dB that the design review asks for. The 20 dBm gain is the
 same in both orders. A small tone that follows the 20 dBm tone reads 0.003
-to 0.005 dB more gain. Its windows fall 13 to 23 ns after the loud tone,
-when the clamped well has not yet settled back to VDD through RW (time
+to 0.005 dB more gain. The window that gives its gain falls 18 to 23 ns
+after the loud tone, when the clamped well has not yet settled back to VDD through RW (time
 constant about 35 ns), so its p-well junctions are more reverse biased and
 load the path less.
 

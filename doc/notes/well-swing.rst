@@ -176,25 +176,26 @@ per series deep n-well (build/layout/sw_core_wells.txt). With the drawn
 sizes the p-well junctions grow by about 16% and the deep n-well junction
 shrinks by about 22%, so the wells are bootstrapped harder and swing
 further. sw_wells has not been changed. The table below gives the drawn
-core with the clamp at ss_hot, with sw_wells as committed and with the
-drawn sizes written into scratch cells (runs dw_comp_sshot and
-dw_sp_sshot).
+core with the clamp, with sw_wells as committed and with the drawn sizes
+written into scratch cells (runs cw_sshot_r0, spw_sshot, cw_sscold_r0
+against dw_comp_sshot, dw_sp_sshot, dw_comp_sscold).
 
-==========================  ==============  ==============
-figure                      sw_wells        drawn sizes
-==========================  ==============  ==============
-lowest on-arm well          0.292 V         0.226 V
-lowest off series well      0.820 V         0.683 V
-comp_20dbm_db               -0.0204         -0.0128
+==========================  ==============  ==============  ==============  ==============
+figure                      ss_hot          ss_hot          ss_cold         ss_cold
+                            sw_wells        drawn sizes     sw_wells        drawn sizes
+==========================  ==============  ==============  ==============  ==============
+lowest on-arm well          0.292 V         0.226 V         0.238 V         0.181 V
+lowest off series well      0.820 V         0.683 V         0.832 V         0.692 V
+comp_20dbm_db               -0.0204         -0.0128         -0.0080         -0.0016
 insertion loss at 2.0 GHz   1.4648 dB       1.4522 dB
 isolation at 2.0 GHz        31.78 dB        30.72 dB
 return loss at ANT          8.269 dB        8.465 dB
 shunt C on the path         796.7 fF        775.7 fF
-==========================  ==============  ==============
+==========================  ==============  ==============  ==============  ==============
 
-With the drawn sizes the clamp still holds every well above the substrate
-at ss_hot, by 0.23 V. ss_cold, where the margin is least, has not been run
-with them.
+With the drawn sizes the clamp still holds every well above the substrate,
+by 0.18 V at ss_cold. The sizes also move isolation by 1 dB and return
+loss by 0.2 dB at ss_hot, so the sizes in sw_wells are listed open.
 
 merge_fingers.py drops every capacitance between a deep n-well net and VSS
 as well overlap, including that of the metal to MW (12 fF in all).
