@@ -163,7 +163,11 @@ runs                        sp_tt, spw_tt   sp_sshot, spw_sshot
 
 The clamp costs 0.001 dB of loss and 0.013 dB of return loss, through
 about 1 fF on the path. Both rows already miss at ss_hot, and loss still
-meets 1.2 dB at tt with 0.007 dB to spare.
+meets 1.2 dB at tt with 0.007 dB to spare. At ss_cold and ff_hot (runs
+spw_sscold and spw_ffhot) the drawn core with the clamp reads 1.2362 and
+1.2577 dB loss, 32.77 and 32.88 dB isolation and 8.425 and 9.703 dB return
+loss, against 1.235 and 1.257 dB, 32.8 and 32.9 dB and 8.44 and 9.72 dB in
+the clean-clone CI run that the README quotes for the core before it.
 
 5. Open points
 --------------
