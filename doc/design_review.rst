@@ -42,7 +42,7 @@ work and has not run.
        bootstrapped at RF.
      - width_sweep at ss_hot over 300 to 540 um with the tie, sparams printing
        each off arm's input capacitance.
-     - Run in part. width_sweep at ss_hot chose 520 um (doc/notes/series-width.rst), and sparams prints 102 fF per off arm and 564 fF on the path at ss_hot. With every series arm's tie shorted to VDD (the planted fault well_tie_shorted) sparams at ss_hot gave 128 fF per off arm, 857 fF on the path, 7.99 dB return loss and 1.35 dB loss, on the schematic core. Since the core is drawn that fault reaches only the schematic arm. Under it signoff finds that the drawn core is no longer an extraction of the patched arm (four res_generic_m1 in the schematic, none in the layout) and simulates no RF row (sparams at tt, run wts_sp_tt), and return loss already fails on the drawn core, so it is listed as not caught. A second arm slip is planted in its place, series_half_width, which draws and netlists every series FET at 260 um instead of 520 um. LVS still matches (run in a scratch copy), and the core's loss row of the sw_core configuration reads 1.53 to 1.87 dB against 1.2 dB over the corners (RC extraction, run half_core), so the slip is caught. Dropping the drain-gate MIM of series FET 1 from both views was tried first and is not planted, because no row caught it: vgd_max_v stayed at 1.89 V at tt and 1.90 V at ff_hot (compression, extracted core, runs mim_tt and mim_ff_hot). The well-to-substrate swing at 20 dBm reaches 0.0 V at tt and is listed open.
+     - Run in part. width_sweep at ss_hot chose 520 um (doc/notes/series-width.rst), and sparams prints 102 fF per off arm and 564 fF on the path at ss_hot. With every series arm's tie shorted to VDD (the planted fault well_tie_shorted) sparams at ss_hot gave 128 fF per off arm, 857 fF on the path, 7.99 dB return loss and 1.35 dB loss, on the schematic core. Since the core is drawn that fault reaches only the schematic arm. Under it signoff finds that the drawn core is no longer an extraction of the patched arm (four res_generic_m1 in the schematic, none in the layout) and simulates no RF row (sparams at tt, run wts_sp_tt), and return loss already fails on the drawn core, so it is listed as not caught. A second arm slip is planted in its place, series_half_width, which draws and netlists every series FET at 260 um instead of 520 um. LVS still matches (run in a scratch copy), and the core's loss row of the sw_core configuration reads 1.53 to 1.87 dB against 1.2 dB over the corners (RC extraction, run half_core), so the slip is caught. Dropping the drain-gate MIM of series FET 1 from both views was tried first and is not planted, because no row caught it: vgd_max_v stayed at 1.89 V at tt and 1.90 V at ff_hot (compression, extracted core, runs mim_tt and mim_ff_hot). At 20 dBm the on arm's deep n-well fell to 0.009 V at tt and -0.165 V at ss_cold (compression, extracted core, runs cx_tt_r0 and cx_sscold_r0), so every arm's well now has a 5/0.5 um nfet_g5v0d10v5 clamp from VDD, judged by the project row well_reverse_20dbm (at least 0.1 V) at every corner. sw_wells then took the drawn well sizes of the layout's report in place of those of a two-row fold (doc/notes/well-swing.rst).
    * - DR-3
      - Stacked nfet_01v8 on-resistance with source and drain resistance is near
        1.05 kohm um at ss_hot, so a 480 um arm is 8.7 ohm and the path loses
@@ -58,7 +58,7 @@ work and has not run.
      - Well bootstrap, body levels taken from a transient after a throw change,
        body drift under 5 mV between the compression windows.
      - compression at ss_hot and ss_cold in both window orders, within 0.01 dB.
-     - Run outside CI at tt, ss_hot and ss_cold in both orders (doc/notes/compression-windows.rst). The orders agree within 0.0053 dB at ss_hot and 0.0042 dB at ss_cold. The small tone now starts from the leakage-settled body level of an operating point of the on arm alone.
+     - Run outside CI on the extracted core at 0.545 VDD with the well clamp, at ss_hot and ss_cold in both orders (runs cw_sshot_r0, cw_sshot_r1, cw_sscold_r0 and cw_sscold_r1, doc/notes/compression-windows.rst). The orders agree within 0.0032 dB at ss_hot and 0.0046 dB at ss_cold, and agreed within 0.0066 and 0.0032 dB before the clamp. The small tone now starts from the leakage-settled body level of an operating point of the on arm alone.
    * - DR-5
      - The inner nodes of an off stack have no DC path and sit near VNEG + 0.2 V,
        so the top FET turns on at the positive peaks of a 20 dBm tone.

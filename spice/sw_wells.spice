@@ -13,23 +13,25 @@
 * Drawn well sizes
 * ----------------------------------------------------------------------------
 
-* Each FET is folded into two rows of 5 um fingers at 0.44 um pitch, with a
-* 1.5 um tap ring inside its p-well. Four p-wells sit in one deep n-well with
-* 3 um n-well walls and a 2 um margin. wseries must equal the series arm's own
-* wfet; it is a parameter here only so that the width sweep can follow it.
+* Areas and perimeters as layout/sw_core.tcl draws them (its report
+* build/layout/sw_core_wells.txt). Each series FET is one row of 5 um fingers
+* at 0.48 um pitch in its own p-well, and the four p-wells sit one above the
+* other in one deep n-well. wseries must equal the series arm's own wfet; it
+* is a parameter here only so that the width sweep can follow it, and the
+* offsets were read from the drawing at 520 um.
 
-.param lpws  = {wseries/10*0.44 + 3.29}   $ 26.17 um at 520 um
-.param hpws  = 14.5
-.param apws  = {lpws*hpws}                $ 379.5 um2
-.param ppws  = {2*(lpws + hpws)}          $ 81.34 um
-.param adns  = {(4*lpws + 13)*(hpws + 4)} $ 117.68 x 18.5 um, 2177.1 um2
-.param pdns  = {2*(4*lpws + 13 + hpws + 4)}  $ 272.36 um
+.param lpws  = {wseries/5*0.48 + 4.70}     $ 54.62 um at 520 um
+.param hpws  = 7.5
+.param apws  = {lpws*hpws}                  $ 409.65 um2
+.param ppws  = {2*(lpws + hpws)}            $ 124.24 um
+.param adns  = {(lpws + 2.06)*35.06}        $ 56.68 x 35.06 um, 1987.2 um2
+.param pdns  = {2*(lpws + 2.06 + 35.06)}    $ 183.48 um
 
 * Shunt FETs, 80 um in one row of 16 fingers, six p-wells in one deep n-well
-.param apwh  = 82.64    $ 10.33 x 8.0 um
-.param ppwh  = 36.66
-.param adnh  = 899.76   $ 74.98 x 12.0 um
-.param pdnh  = 173.96
+.param apwh  = 92.85    $ 12.38 x 7.5 um
+.param ppwh  = 39.76
+.param adnh  = 751.75
+.param pdnh  = 133.00
 
 * ----------------------------------------------------------------------------
 * Series arm 1

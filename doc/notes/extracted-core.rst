@@ -8,8 +8,8 @@ The whole-circuit benches simulate sw_core from the project's own
 extraction, ``build/extracted/sw_core.spice`` (``make extracted``, signoff's
 ``extracted`` key). ``layout/extract_core.tcl`` extracts the drawn core twice
 in Magic, once with capacitance alone and once with resistance, and
-``layout/merge_fingers.py`` reduces the two to 40 FETs, 424 resistors and
-926 capacitors. The flat extraction holds 2088 MOSFETs.
+``layout/merge_fingers.py`` reduces the two to 40 FETs, 8 well clamps, 432 resistors and
+942 capacitors (with the well clamps added later). The flat extraction holds 2088 MOSFETs.
 
 The fingers of each FET share its isolated p-well, so they are grouped by
 body net and written as one device with their summed width, areas and

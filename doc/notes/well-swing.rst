@@ -169,24 +169,27 @@ spw_sscold and spw_ffhot) the drawn core with the clamp reads 1.2362 and
 loss, against 1.235 and 1.257 dB, 32.8 and 32.9 dB and 8.44 and 9.72 dB in
 the clean-clone CI run that the README quotes for the core before it.
 
-5. Open points
---------------
+5. Drawn well sizes
+-------------------
 
-The p-well and deep n-well sizes in sw_wells (379.5 um2 and 81.3 um per
-series p-well, 2177 um2 and 272 um per series deep n-well) are those of a
-FET folded into two rows, while the drawn FET is one row. layout/sw_core.tcl
+The p-well and deep n-well sizes in sw_wells were those of a FET folded
+into two rows (379.5 um2 and 81.3 um per series p-well, 2177 um2 and 272 um
+per series deep n-well), while the drawn FET is one row. layout/sw_core.tcl
 reports 409.7 um2 and 124.2 um per series p-well and 1987 um2 and 183.5 um
 per series deep n-well (build/layout/sw_core_wells.txt). With the drawn
-sizes the p-well junctions grow by about 16% and the deep n-well junction
-shrinks by about 22%, so the wells are bootstrapped harder and swing
-further. sw_wells has not been changed. The table below gives the drawn
-core with the clamp, with sw_wells as committed and with the drawn sizes
-written into scratch cells (runs cw_sshot_r0, spw_sshot, cw_sscold_r0
-against dw_comp_sshot, dw_sp_sshot, dw_comp_sscold).
+sizes the p-well junctions grow by about 8% and the deep n-well junction
+shrinks by about 9%, so the wells are bootstrapped harder and swing
+further. sw_wells now holds the drawn sizes, and tests/test_well_sizes.py
+holds them to the report within 1%. The table below gives the drawn core
+with the clamp, with the earlier sizes and with the drawn ones (runs
+cw_sshot_r0, spw_sshot and cw_sscold_r0 against dw_comp_sshot, dw_sp_sshot
+and dw_comp_sscold in scratch cells; dw_sparams_ss_hot and
+dw_compression_ss_cold repeat the last two on the committed sw_wells with
+the same figures).
 
 ==========================  ==============  ==============  ==============  ==============
 figure                      ss_hot          ss_hot          ss_cold         ss_cold
-                            sw_wells        drawn sizes     sw_wells        drawn sizes
+                            earlier sizes   drawn sizes     earlier sizes   drawn sizes
 ==========================  ==============  ==============  ==============  ==============
 lowest on-arm well          0.292 V         0.226 V         0.238 V         0.181 V
 lowest off series well      0.820 V         0.683 V         0.832 V         0.692 V
@@ -198,8 +201,8 @@ shunt C on the path         796.7 fF        775.7 fF
 ==========================  ==============  ==============  ==============  ==============
 
 With the drawn sizes the clamp still holds every well above the substrate,
-by 0.18 V at ss_cold. The sizes also move isolation by 1 dB and return
-loss by 0.2 dB at ss_hot, so the sizes in sw_wells are listed open.
+by 0.18 V at ss_cold. Isolation falls by 1 dB and return loss rises by
+0.2 dB at ss_hot.
 
 merge_fingers.py drops every capacitance between a deep n-well net and VSS
 as well overlap, including that of the metal to MW (12 fF in all).

@@ -1,6 +1,6 @@
 # Gemthrow
 
-Gemthrow is an SP4T antenna switch for sub-3 GHz transceivers on SKY130, with its own negative-rail controller. The antenna pin ANT connects to one of four throws (RF1 to RF4) through a series arm of four nfet_01v8 devices, and each off throw is grounded by its shunt arm of six. Every FET sits in its own isolated p-well inside a deep n-well that is tied to VDD through a res_high_po. A kit device from each body to its gate replaces the usual body resistor, so the body follows the gate and one level shifter drives a whole arm. FET 1 of every arm carries a small MIM from drain to gate, which keeps the off stacks within the 1.95 V range of nfet_01v8 at 20 dBm. Off gates sit at VNEG, regulated to 0.545 VDD below ground by a four-slice cross-coupled charge pump that two clocked comparators gate, and on gates sit at a clamped supply that stays near 1.76 V at 1.98 V. A break-before-make sequencer, clocked by the 10 MHz bench clock, chooses the arms and asserts BOOST for 16 cycles after each throw change. The block works from one supply of 1.62 to 1.98 V, from -40 to 85 C. The switch core is drawn in Magic, and every whole-circuit bench simulates it from its extracted layout.
+Gemthrow is an SP4T antenna switch for sub-3 GHz transceivers on SKY130, with its own negative-rail controller. The antenna pin ANT connects to one of four throws (RF1 to RF4) through a series arm of four nfet_01v8 devices, and each off throw is grounded by its shunt arm of six. Every FET sits in its own isolated p-well inside a deep n-well that is tied to VDD through a res_high_po and clamped from VDD by a 5 V NMOS, which keeps the well reverse biased to the substrate at 20 dBm. A kit device from each body to its gate replaces the usual body resistor, so the body follows the gate and one level shifter drives a whole arm. FET 1 of every arm carries a small MIM from drain to gate, which keeps the off stacks within the 1.95 V range of nfet_01v8 at 20 dBm. Off gates sit at VNEG, regulated to 0.545 VDD below ground by a four-slice cross-coupled charge pump that two clocked comparators gate, and on gates sit at a clamped supply that stays near 1.76 V at 1.98 V. A break-before-make sequencer, clocked by the 10 MHz bench clock, chooses the arms and asserts BOOST for 16 cycles after each throw change. The block works from one supply of 1.62 to 1.98 V, from -40 to 85 C. The switch core is drawn in Magic, and every whole-circuit bench simulates it from its extracted layout.
 
 ```
  CLK ──┬───────────────────► throw_sequencer (SystemVerilog, d_cosim) ──CTL[7:0], BOOST──┐
@@ -74,13 +74,13 @@ The compression bench also reports the share of the ANT swing and the harmonics 
 
 ## 2. Drawn core
 
-layout/sw_core.tcl draws sw_core in Magic with the kit's device generators: the four series arms around one ANT star with the same 12 um metal 5 strap, each shunt arm beside its throw's strap, every FET in its own p-well with its tap ring, and each arm's deep n-well with its tie. The core measures 98,245 um2. The drawn core is shown below.
+layout/sw_core.tcl draws sw_core in Magic with the kit's device generators: the four series arms around one ANT star with the same 12 um metal 5 strap, each shunt arm beside its throw's strap, every FET in its own p-well with its tap ring, and each arm's deep n-well with its tie and clamp. The core measures 98,245 um2. The drawn core is shown below.
 
 ![sw_core](doc/plots/sw_core.png)
 
 signoff/sw_core.toml (kind analog) judges it alone. In the clean-clone CI run above it passed DRC in KLayout and Magic and LVS, and its loss row (core_loss, ANT to RF1 at 2 GHz with throw 1 on, 50 ohm ports, on Magic's RC extraction) read 0.99 dB at tt and 1.18 dB at ss_hot, against 1.2 dB and against 0.63 and 0.82 dB on the schematic (doc/notes/core-layout.rst).
 
-The whole-circuit benches simulate the drawn core from the project's own extraction (`make extracted`, signoff's `extracted` key). layout/extract_core.tcl extracts the core in Magic once with capacitance alone and once with resistance, and layout/merge_fingers.py writes one device for each FET with its summed fingers, reduces the resistor network of every net that carries RF current exactly onto the FET terminals and ports, and takes the capacitors from the capacitance-only pass. The result holds 40 FETs, 424 resistors and 926 capacitors, where the flat extraction holds 2088 MOSFETs. Run by hand on the core_loss deck, it reads 0.003 dB (tt) and 0.008 dB (ss_hot) above signoff's RC extraction. Magic's well overlap capacitance is dropped from it, because sw_wells holds the same junctions as diodes. With both, sparams at ss_hot read 7.07 dB of return loss, against 8.28 dB as built and 10.83 dB for the schematic with the diodes alone (doc/notes/extracted-core.rst).
+The whole-circuit benches simulate the drawn core from the project's own extraction (`make extracted`, signoff's `extracted` key). layout/extract_core.tcl extracts the core in Magic once with capacitance alone and once with resistance, and layout/merge_fingers.py writes one device for each FET with its summed fingers, reduces the resistor network of every net that carries RF current exactly onto the FET terminals and ports, and takes the capacitors from the capacitance-only pass. The result holds 40 FETs, 8 well clamps, 432 resistors and 942 capacitors, where the flat extraction holds 2088 MOSFETs. Run by hand on the core_loss deck, it reads 0.003 dB (tt) and 0.008 dB (ss_hot) above signoff's RC extraction. Magic's well overlap capacitance is dropped from it, because sw_wells holds the same junctions as diodes. With both, sparams at ss_hot read 7.07 dB of return loss, against 8.28 dB as built and 10.83 dB for the schematic with the diodes alone (doc/notes/extracted-core.rst).
 
 The series width was traded on the extraction at ss_hot: 440, 520 and 600 um per FET gave 1.574, 1.458 and 1.387 dB of loss and 8.60, 8.28 and 7.98 dB of return loss. Most of the added capacitance does not scale with the series width (coupling of the RF nets to the substrate, between drain and source fingers, and to the gates), so no width meets both rows, and 520 um is kept.
 
@@ -148,10 +148,10 @@ Each block is one file. The arms are xschem leaf cells, netlisted at build time,
 
 | block | source | contents |
 |---|---|---|
-| sw_series_arm | xschem/sw_series_arm.sch | 4 x nfet_01v8, 520 um in 5 um fingers, L 0.15 um, isolated p-wells, 40.8 kohm res_high_po gate and drain-source resistors, diode-connected body devices, 4 x 4 um drain-gate MIM on FET 1, 50.7 kohm deep n-well tie |
+| sw_series_arm | xschem/sw_series_arm.sch | 4 x nfet_01v8, 520 um in 5 um fingers, L 0.15 um, isolated p-wells, 40.8 kohm res_high_po gate and drain-source resistors, diode-connected body devices, 4 x 4 um drain-gate MIM on FET 1, 50.7 kohm deep n-well tie, 5/0.5 um nfet_g5v0d10v5 well clamp from VDD |
 | sw_shunt_arm | xschem/sw_shunt_arm.sch | 6 x nfet_01v8 of 80 um, 60.7 kohm gate resistors, 3.5 x 3.5 um drain-gate MIM on FET 1, otherwise as the series arm |
 | sw_core | spice/sw_core.spice, layout/sw_core.tcl, layout/extract_core.tcl, layout/merge_fingers.py | 4 series and 4 shunt arms; the Magic script draws them around one ANT star, and the extraction is reduced to one device per FET for the whole-circuit benches |
-| sw_wells | spice/sw_wells.spice | p-well to deep n-well and deep n-well to substrate junctions of every arm, with area and perimeter |
+| sw_wells | spice/sw_wells.spice | p-well to deep n-well and deep n-well to substrate junctions of every arm, with the drawn area and perimeter (tests/test_well_sizes.py holds them to the layout's report) |
 | wires | spice/wires.spice | estimated pad-to-core wire loads, outside the drawn core |
 | cp_slice | spice/cp_slice.spice | cross-coupled negative pump slice, two 1 pF cap_mim_m3_1 flying capacitors and their drivers |
 | cp_clock | spice/cp_clock.spice | CLK buffer, per-slice toggle that freezes a stopped slice in its phase, non-overlapping plate drive; slices 1 to 3 run on COARSE while FAST or BOOST is high |
