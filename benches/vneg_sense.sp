@@ -10,7 +10,7 @@ ven    en       0     {vdd}
 
 * From -0.44 VDD to -0.66 VDD in 14 us, about 3 mV of VNEG a decision at
 * 1.98 V. The ramp starts well short of the coarse tap, because over
-* mismatch that tap alone can sit 8% short of the fine level.
+* mismatch that tap alone can sit 11% short of the fine level.
 vneg   vneg     0     pwl(0 {-0.44*vdd} 0.5u {-0.44*vdd} 14.5u {-0.66*vdd})
 
 * ------------------------------------------------------------------------------

@@ -32,11 +32,10 @@ xinp xup VSS tail VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 p
 
 * Regeneration at 0.5 um length. The pair has little gain before the latch
 * fires, so these devices' own offset reaches the input almost unreduced.
-* A threshold step on one latch PMOS moves the fine trip on VNEG by 2.1 times
-* the step, against 1.8 times for one input device, so the PMOS are 8 um
-* wide. A longer channel slowed the ss_cold decision to 50 ns.
-xlpdn dn up xdn VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625
-xlpup up dn xup VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625
+* The PMOS set most of the offset that is left. At 8 um width they halve it,
+* but their larger kick puts the ff_hot trip 0.6% deeper.
+xlpdn dn up xdn VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+xlpup up dn xup VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
 xlndn dn up VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
 xlnup up dn VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
 
@@ -66,20 +65,21 @@ xenin EN enb VDD VSS vneg_sense_inv
 xentop enb top VDD VSS vneg_sense_inv wn=0.42 wp=1
 
 * Five 300 kohm units above the midpoint and 855 um of the same strip below
-* it set the fine trip at VNEG = -0.545 to -0.553 VDD (-0.88 V at 1.62 V,
-* -1.10 V at 1.98 V). The strip alone would put the midpoint at VSS at
+* it set the fine trip at VNEG = -0.545 to -0.549 VDD (-0.88 V at 1.62 V,
+* -1.09 V at 1.98 V). The strip alone would put the midpoint at VSS at
 * -0.53 VDD, and the comparators' kickback moves the trip 1.2% of VDD at the
 * midpoint deeper. The ratio sits under 0.6 so that an off FET stays within
 * 1.95 V at 20 dBm and 1.98 V, and the 1.62 V corners keep about 0.4 V below
-* threshold. The coarse tap sits 20 um below the midpoint, where the coarse
-* decision stops 4.9% (ss_cold) to 6.5% (ff_hot) short of the fine one.
+* threshold. The coarse tap sits 26 um below the midpoint, where the coarse
+* decision stops 6.3% (ss_cold) to 7.5% (ff_hot) short of the fine one, so
+* that the two comparators' offsets over mismatch still leave it 2% short.
 xrtop1 top top1 VSS sky130_fd_pr__res_high_po w=0.35 l=323
 xrtop2 top1 top2 VSS sky130_fd_pr__res_high_po w=0.35 l=323
 xrtop3 top2 top3 VSS sky130_fd_pr__res_high_po w=0.35 l=323
 xrtop4 top3 top4 VSS sky130_fd_pr__res_high_po w=0.35 l=323
 xrtop5 top4 mid VSS sky130_fd_pr__res_high_po w=0.35 l=323
-xrtap  mid tap VSS sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot1 tap bot1 VSS sky130_fd_pr__res_high_po w=0.35 l=249
+xrtap  mid tap VSS sky130_fd_pr__res_high_po w=0.35 l=26
+xrbot1 tap bot1 VSS sky130_fd_pr__res_high_po w=0.35 l=243
 xrbot2 bot1 bot2 VSS sky130_fd_pr__res_high_po w=0.35 l=293
 xrbot3 bot2 VNEG VSS sky130_fd_pr__res_high_po w=0.35 l=293
 

@@ -35,32 +35,31 @@ and fs at -40 C (section 3).
 The level shifter figures come from the level_shifter bench (VNEG held at
 -0.545 VDD through 5 kohm into 100 pF, run cross_level_shifter), the trip
 levels and decision time from the vneg_sense bench (VNEG ramped by about
-3 mV a decision), and the pump figures from the cp_slice bench with the
-shortest gap (gap_side = 1, the design value, run cross_cp_slice). They
-are listed below.
+3 mV a decision, with the 26 um coarse tap of rail-level-mismatch.rst,
+runs b3_xvs_CORNER, for example b3_xvs_ss_m40_lo), and the pump figures
+from the cp_slice bench with the shortest gap (gap_side = 1, the design
+value, run cross_cp_slice). They are listed below.
 
 =============  =======  =======  ==========  =========  =========  =========  ==========  ==========
 corner         LS rise  LS fall  LS charge,  fine trip  coarse     decision   slice VNEG  slice IDD
                (ns)     (ns)     fall (pC)   (V)        short (%)  (ns)       (V)         (uA)
 =============  =======  =======  ==========  =========  =========  =========  ==========  ==========
-ss_m40_lo      2.79     1.10     5.09        -0.886     5.15       24.4       -1.298      6.0
-ss_85_lo       3.34     0.89     5.12        -0.891     5.43       5.6        -1.283      6.6
-ff_m40_lo      2.01     0.74     5.11        -0.889     5.16       11.0       -1.286      6.4
-ff_85_lo       2.49     0.66     5.15        -0.894     5.70       3.4        -1.268      8.2
-sf_m40_lo      2.63     1.14     5.12        -0.886     5.15       21.2       -1.300      6.0
-fs_m40_lo      2.28     0.78     5.09        -0.889     5.16       13.8       -1.288      6.2
-ss_cold_rclo   2.79     1.10     5.09        -0.889     5.15       19.7       -1.237      6.1
-ff_hot_rchi    1.85     0.54     6.35        -1.086     6.02       1.9        -1.667      17.6
+ss_m40_lo      2.79     1.10     5.09        -0.884     6.07       18.2       -1.298      6.0
+ss_85_lo       3.34     0.89     5.12        -0.889     6.59       4.3        -1.283      6.6
+ff_m40_lo      2.01     0.74     5.11        -0.886     6.32       7.9        -1.286      6.4
+ff_85_lo       2.49     0.66     5.15        -0.889     6.88       3.1        -1.268      8.2
+sf_m40_lo      2.63     1.14     5.12        -0.884     6.06       12.7       -1.300      6.0
+fs_m40_lo      2.28     0.78     5.09        -0.886     6.32       8.7        -1.288      6.2
+ss_cold_rclo   2.79     1.10     5.09        -0.886     6.06       20.4       -1.237      6.1
+ff_hot_rchi    1.85     0.54     6.35        -1.077     6.94       1.5        -1.667      17.6
 =============  =======  =======  ==========  =========  =========  =========  ==========  ==========
 
-Every block works at every crossing. The trip levels and decision times are
-those of the comparator of attempt 3 in rail-level-mismatch.rst (runs
-a3_xvs_CORNER, for example a3_xvs_ss_m40_lo). The fine trip lies between
-0.547 and 0.552 VDD and the coarse trip 5.1 to 6.0% short of it, both
-nominal. The slowest decision (24.4 ns, ss_m40_lo) is within the 50 ns
-after which cp_clock samples it. The level shifter holds no res_high_po or
-MIM, so ss_cold_rclo repeats ss_m40_lo there. It draws 0.13 to 0.27 pC from
-VNEG on a rising flip, and its static current from VDD is at most 96 nA
+Every block works at every crossing. The fine trip lies between 0.544 and
+0.549 VDD and the coarse trip 6.1 to 6.9% short of it, both nominal. The
+slowest decision (20.4 ns, ss_cold_rclo) is within the 50 ns after which
+cp_clock samples it. The level shifter holds no res_high_po or MIM, so
+ss_cold_rclo repeats ss_m40_lo there. It draws 0.13 to 0.27 pC from VNEG
+on a rising flip, and its static current from VDD is at most 96 nA
 (ff_hot_rchi). The non-overlap gap of the slice is 0.54 to 0.94 ns. The
 slice figures match the 0.6 VDD runs, since the slice bench holds no
 divider.

@@ -136,10 +136,11 @@ through the bench's slow-mode window. VNEG reaches its trip, about -1.098 V,
 only at 2.8 us, so the bench's level of -1.084 V is about 1.4% short of the
 level that the rail then holds, and the first change counts the settled rail as
 outside 2% until it has bled back. The later changes of the same sample
-recover in 1.15 to 1.88 us. Attempt 3 of section 7 brings the coarse trip
-closer to the fine one in such samples, but the throws bench has not been
-run over mismatch with it. A slow-mode window that starts once the rail has
-settled would judge such a sample against its own level.
+recover in 1.15 to 1.88 us. Attempt 4 of section 7 moves the coarse trip
+about 2% further from the fine one, which lengthens this approach, and
+the throws bench has not been run over mismatch with it. A slow-mode window
+that starts once the rail has settled would judge such a sample against
+its own level.
 
 6. Fine trip against the whole circuit
 --------------------------------------
@@ -222,35 +223,34 @@ traced.
 
 The row rail_coarse_margin_mismatch asks for the coarse trip to stop at
 least 2% short of the fine trip in each of 8 fixed-seed samples at ss_cold
-and ff_hot (vneg_sense bench, schematic). The three attempts are listed
-below with the worst sample at each corner.
+and ff_hot (vneg_sense bench, schematic). The attempts are listed below
+with the worst sample at each corner.
 
-=======  ===========================================  ==========  ==========  ================================
+=======  ===========================================  ==========  ==========  ====================
 attempt  comparator and divider                       ss_cold     ff_hot      runs
-=======  ===========================================  ==========  ==========  ================================
-1        2/0.5 um input pair, 0.42/0.15 um reset,     -0.59%      0.00%       before_vs_ss_cold,
-         25 um coarse tap                                                     before_vs_ff_hot
-2        8/1 um pair, 1/0.5 um latch NMOS and reset,  1.17%       1.47%       after_vs_ss_cold,
-         15 um coarse tap (section 3)                                         after_vs_ff_hot
-3        8/0.5 um latch PMOS, 20 um coarse tap        2.92%       4.60%       a3_vs_ss_cold, a3_vs_ff_hot
-=======  ===========================================  ==========  ==========  ================================
+=======  ===========================================  ==========  ==========  ====================
+1        2/0.5 um input pair, 0.42/0.15 um reset,     -0.59%      0.00%       before_vs_CORNER
+         25 um coarse tap
+2        8/1 um pair, 1/0.5 um latch NMOS and reset,  1.17%       1.47%       after_vs_CORNER
+         15 um coarse tap (section 3)
+3        as 2, 8/0.5 um latch PMOS, 20 um coarse tap  2.92%       4.60%       a3_vs_CORNER
+4        as 2, 26 um coarse tap                       3.21%       3.23%       b3_vs_CORNER
+=======  ===========================================  ==========  ==========  ====================
 
-Attempt 3 widens the latch PMOS, which set most of the offset (section 6),
+Attempt 3 widened the latch PMOS, which set most of the offset (section 6),
 from 2/0.5 to 8/0.5 um. A longer channel was tried first at nominal
 (scratch, run trace): 4/1 and 8/1 um slowed the last decision at ss_cold
 to 48 and 50 ns, against the 50 ns after which cp_clock samples it, and with
-4/2 um PUMP never fell on the ramp, while 8/0.5 um gives 20 ns. The PMOS alone left the worst sample at
-2.04% at ss_cold (run trace), so the coarse tap was also moved from 15 to
-20 um below the midpoint, and the first bottom segment shortened from 254 to
-249 um to keep 855 um below the midpoint. The wider PMOS add capacitance on
-the pair's drains, and the kick then moves the fine trip at ff_hot from
-0.547 to 0.553 VDD, while ss_cold stays at 0.546 VDD. At nominal the fine
-trip is at 0.5456 (ss_cold), 0.5516 (tt) and 0.5532 VDD (ff_hot), the coarse
-trip 4.90, 5.98 and 6.53% short of it, and the last decision takes 19.8,
-3.2 and 1.9 ns (runs a3_vs_nom_ss_cold, a3_vs_nom_tt and a3_vs_nom_ff_hot).
-
-The same 8 samples with attempt 3 are listed below (runs a3_vs_tt,
-a3_vs_ss_cold and a3_vs_ff_hot).
+4/2 um PUMP never fell on the ramp, while 8/0.5 um gives 20 ns. The PMOS
+alone left the worst sample at 2.04% at ss_cold (run trace), so the coarse
+tap was also moved from 15 to 20 um below the midpoint, with the first
+bottom segment shortened from 254 to 249 um to keep 855 um below the
+midpoint. The wider PMOS add capacitance on the pair's drains, and the kick
+then moved the fine trip at ff_hot from 0.547 to 0.553 VDD, while ss_cold
+stayed at 0.546 VDD. At nominal the coarse trip was 4.90, 5.98 and 6.53%
+short at ss_cold, tt and ff_hot (runs a3_vs_nom_CORNER). Over the same 8
+samples (runs a3_vs_tt, a3_vs_ss_cold and a3_vs_ff_hot) it gave the figures
+below.
 
 ========  =================  ===========  ====================  ===============  ===============
 corner    fine trip, mean    fine sigma   coarse short, range   coarse sigma     decision time
@@ -260,39 +260,71 @@ ss_cold   -0.888 V           8.5 mV       2.92 to 6.82%         1.35%           
 ff_hot    -1.103 V           12.1 mV      4.60 to 8.59%         1.55%            1.7 to 2.1 ns
 ========  =================  ===========  ====================  ===============  ===============
 
-The fine sigma falls to 1.0 to 1.1% of the level (1.5 to 2.1% before), and
-the row holds at both corners, with 0.9% to spare at ss_cold. The whole
-circuit's rows were rerun at nominal with attempt 3 (extracted core, rail
-blocks from the schematic, runs a3_startup_CORNER, a3_wakeup_CORNER,
-a3_throws_CORNER and a3_idle_tt). They are listed below beside the
+The fine sigma fell to 1.0 to 1.1% of the level, and on the whole circuit
+(extracted core, runs a3_BENCH_CORNER) start-up, ripple, wake-up, the
+throw change and function held at tt, ss_cold and ff_hot, and the idle
+current at tt was 10.8 uA. The compression bench at ff_hot, however,
+stopped with VNEG under the tone 2.34% from its slow-mode level, against
+2% (run a3_compression_ff_hot, 1.67% in the CI run of 983b464). It starts
+the rail at -0.54 VDD and takes its slow-mode level from 450 to 950 ns, and
+the rail, now 11 mV deeper at ff_hot, is still settling there (-1.059 V,
+against -1.083 V under the tone). Attempt 3 was not kept. Widening the
+latch PMOS is still the step that reduces the offset, once the kick's
+corner dependence is taken out of the trip level.
+
+Attempt 4 keeps the comparator of attempt 2 and its fine trip, and moves
+only the coarse tap from 15 to 26 um below the midpoint (first bottom
+segment 243 um). Both comparators keep their offsets, so the distance keeps
+its sigma of 2.0 to 2.8%, and the nominal distance grows instead. At
+nominal the fine trip is unchanged at 0.545, 0.548 and 0.547 VDD, and the
+coarse trip sits 6.31, 6.88 and 7.47% short at ss_cold, tt and ff_hot, with
+the last decision taking 19.1, 2.4 and 1.6 ns (runs b3_vs_nom_CORNER). Over
+the 8 samples (runs b3_vs_ss_cold and b3_vs_ff_hot) it gives the figures
+below.
+
+========  =================  ===========  ====================  ===============  ===============
+corner    fine trip, mean    fine sigma   coarse short, range   coarse sigma     decision time
+========  =================  ===========  ====================  ===============  ===============
+ss_cold   -0.888 V           13.1 mV      3.21 to 8.50%         1.98%            10.3 to 15.8 ns
+ff_hot    -1.091 V           22.9 mV      3.23 to 10.92%        2.76%            1.4 to 1.7 ns
+========  =================  ===========  ====================  ===============  ===============
+
+The row holds at both corners, with 1.2% to spare. The whole circuit's
+rows were rerun at nominal with attempt 4 (extracted core, rail blocks from
+the schematic, runs b3_startup_CORNER, b3_wakeup_CORNER, b3_throws_CORNER,
+b3_idle_tt and b3_compression_ff_hot). They are listed below beside the
 clean-clone CI run of 983b464 (datasheet).
 
 ======================================  ==============  ==============  ==============  ===========
 figure                                  tt              ss_cold         ff_hot          limit
 ======================================  ==============  ==============  ==============  ===========
-slow-mode start-up                      11.66 us        13.66 us        11.35 us        at most 25
+slow-mode start-up                      11.57 us        13.65 us        11.16 us        at most 25
 (983b464)                               11.6 us         13.7 us         11.2 us
-slow-mode level                         -0.991 V        -0.883 V        -1.092 V
+slow-mode level                         -0.986 V        -0.881 V        -1.080 V
 (983b464)                               -0.99 V         -0.88 V         -1.08 V
-ripple                                  8.6 mV          7.8 mV          9.2 mV          at most 50
+ripple                                  8.7 mV          7.7 mV          10.1 mV         at most 50
 (983b464)                               8.7 mV          7.9 mV          8.7 mV
-fast-mode wake-up                       2.47 us         2.95 us         2.43 us         at most 5
+fast-mode wake-up                       2.46 us         2.95 us         2.36 us         at most 5
 (983b464)                               2.46 us         2.95 us         2.36 us
-throw-change overshoot                  1.01%           1.32%           1.45%           at most 5
+throw-change overshoot                  0.93%           1.43%           1.64%           at most 5
 (983b464)                               1.17%           1.48%           0.76%
-throw-change recovery                   1.15 us         0.95 us         1.35 us         at most 2
+throw-change recovery                   1.15 us         1.05 us         1.35 us         at most 2
 (983b464)                               0.75 us         0.65 us         1.05 us
 throws routed                           4               4               4               4
-slow-mode supply current                10.8 uA                                         at most 60
+slow-mode supply current                9.8 uA                                          at most 60
 (983b464)                               9.7 uA
+VNEG under the 20 dBm tone                                              1.67%           at most 2
+(983b464)                                                               1.67%
 ======================================  ==============  ==============  ==============  ===========
 
-Every row still holds, so attempt 3 is kept. The throw change now recovers
-0.3 to 0.4 us later, because slice 0 alone covers the larger distance from
-the coarse trip. At ff_hot the rail is 11 mV deeper than before, and the
-throws bench's slow-mode window (2.2 to 2.7 us) now catches the last slice-0
-steps of its start: its level is -1.086 V, while the rail then holds about
--1.093 V, which accounts for about 0.7% of the 1.45% overshoot. The
-compression bench, whose stress rows depend on the rail level at ff_hot
-(largest gate-drain voltage 1.89 V against 1.95 V in the CI run), and the
-throws bench over mismatch have not been rerun with attempt 3.
+Every row still holds, so attempt 4 is kept. The throw change recovers
+0.3 to 0.4 us later than before, because slice 0 alone covers the larger
+distance from the coarse trip. For the same reason fast mode hands over to
+slice 0 earlier in the throws bench's own start, and its slow-mode window
+(2.2 to 2.7 us) catches the last slice-0 steps at ff_hot: the level it
+reads is -1.071 V, against -1.081 V before, and that accounts for most of
+the larger overshoot figure at ff_hot. The compression rows at ff_hot are
+unchanged (largest gate-drain voltage 1.89 V), since the fine trip is.
+Attempt 4 leaves the fine trip's offset as it was, about 18 mV (1.7%) at
+ff_hot from the kit's coefficients (section 6), and the throws bench has
+not been run over mismatch with it.
