@@ -21,7 +21,7 @@ an off stack within the 1.95 V range of nfet_01v8 at 20 dBm.
 
 Off gates sit at VNEG, which a four-slice cross-coupled charge pump holds at
 0.545 VDD below ground. A fine comparator runs slice 0 in slow mode, and a
-coarse comparator adds slices 1 to 3 while VNEG is more than about 4% short
+coarse comparator adds slices 1 to 3 while VNEG is more than about 6 to 7.5% short
 and FAST or BOOST is high. On gates sit at VGON, a clamped supply that stays
 near 1.84 V at 1.98 V. A break-before-make sequencer, clocked by the 10 MHz
 CLK, turns the old series arm off, waits three cycles, and then connects the

@@ -225,13 +225,16 @@ from its merged-finger extraction.
      - blocks a row
      - The coarse decision gates slices 1 to 3, and throw changes are spaced 3 us apart.
      - Project rows throw_change_overshoot (at most 5%) and throw_change_recovery (at most 2 us).
-     - Run at every corner. Over mismatch one of three ff_hot samples run
+     - Run at every corner. Over mismatch one of three ff_hot samples
        overshot by 5.22% at the earlier 0.6 VDD ratio. The comparators were
-       then enlarged, and the row rail_coarse_margin_mismatch judges the
-       distance between the coarse and fine trips over 8 samples on the
-       vneg_sense bench. It is still open (1.17% against 2%), and throws has
-       not been rerun over mismatch at ff_hot
-       (doc/notes/rail-level-mismatch.rst).
+       then enlarged and the coarse tap moved to 26 um below the midpoint.
+       Over 8 samples the coarse trip stays 3.21% (ss_cold) and 3.23%
+       (ff_hot) short of the fine trip, against 2% (vneg_sense, schematic,
+       runs b3_vs_ss_cold and b3_vs_ff_hot). Throws over 8 ff_hot samples
+       with the earlier 15 um tap overshot by at most 2.11%, and one
+       sample's 2.90 us recovery comes from the bench's slow-mode window,
+       taken while that sample's rail still settled (run thr_ff_hot,
+       listed open, doc/notes/rail-level-mismatch.rst).
    * - RP-2
      - A shallower rail alone cannot meet both stress and margin limits.
      - blocks a row if chosen

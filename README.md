@@ -155,7 +155,7 @@ Each block is one file. The arms are xschem leaf cells, netlisted at build time,
 | wires | spice/wires.spice | estimated pad-to-core wire loads, outside the drawn core |
 | cp_slice | spice/cp_slice.spice | cross-coupled negative pump slice, two 1 pF cap_mim_m3_1 flying capacitors and their drivers |
 | cp_clock | spice/cp_clock.spice | CLK buffer, per-slice toggle that freezes a stopped slice in its phase, non-overlapping plate drive; slices 1 to 3 run on COARSE while FAST or BOOST is high |
-| vneg_sense | spice/vneg_sense.spice | res_high_po divider from an EN-fed VDD to VNEG (fine trip at VNEG = -0.545 to -0.549 VDD), fine and coarse StrongARM comparators with an 8/1 um input pair |
+| vneg_sense | spice/vneg_sense.spice | res_high_po divider from an EN-fed VDD to VNEG (fine trip at VNEG = -0.545 to -0.549 VDD, coarse tap 26 um below the midpoint, 6.3 to 7.5% short), fine and coarse StrongARM comparators with an 8/1 um input pair |
 | gate_supply | spice/gate_supply.spice | res_high_po feed from VDD, clamp of two 240/1 um diode-connected PMOS and 20 pF of decoupling, the high level of the level shifters' outputs |
 | neg_level_shifter | spice/neg_level_shifter.spice | input buffer, cross-coupled g5v0d10v5 latch from VDD to VNEG, output inverters from VGON to VNEG |
 | gemthrow | spice/gemthrow.spice | top: core, wells, wires, 4 slices, 100 pF C_OUT, clock, sense, gate supply, 8 level shifters |
