@@ -106,7 +106,7 @@ ff_hot     ff       1.98 V  85 C     low
 =============================
 
 Every figure in this section comes from ``signoff run
-signoff/gemthrow.toml`` in the clean-clone CI run of commit 983b464 unless
+signoff/gemthrow.toml`` in the clean-clone CI run of commit 1151c7d unless
 it says otherwise. The switch core is simulated from the merged-finger
 extraction of its layout, and every other analog block from its
 schematic, with the sequencer co-simulated. Figures marked model come from
@@ -120,20 +120,20 @@ The characteristics at tt (1.80 V, 27 C) are listed below.
 ==============================================  ===========  ==============  =========
 parameter                                       value        limit           source
 ==============================================  ===========  ==============  =========
-insertion loss at 2.0 GHz, worst throw          1.192 dB     at most 1.2     extracted
-isolation to an off throw at 2.0 GHz            33.2 dB      at least 25     extracted
-return loss at ANT, 0.5 to 3 GHz                9.09 dB      at least 10     extracted
-gain change at 20 dBm, 1.9 GHz                  -0.019 dB    within 0.1      extracted
+insertion loss at 2.0 GHz, worst throw          1.185 dB     at most 1.2     extracted
+isolation to an off throw at 2.0 GHz            32.2 dB      at least 25     extracted
+return loss at ANT, 0.5 to 3 GHz                9.26 dB      at least 10     extracted
+gain change at 20 dBm, 1.9 GHz                  -0.004 dB    within 0.1      extracted
 input P0.1dB at 1.9 GHz                         24.4 dBm     at least 24     model
-H2 and H3 at 20 dBm, 1.9 GHz                    -48.6, -57.3 dBc             extracted
+H2 and H3 at 20 dBm, 1.9 GHz                    -47.1, -57.6 dBc             extracted
 fast-mode wake-up                               2.46 us      at most 5       extracted
-slow-mode start-up from supply ramp             11.6 us      at most 25      extracted
-VNEG in slow mode                               -0.99 V                      extracted
+slow-mode start-up from supply ramp             11.7 us      at most 25      extracted
+VNEG in slow mode                               -0.98 V                      extracted
 VNEG ripple in slow mode                        8.7 mV       at most 50      extracted
-slow-mode supply current                        9.7 uA       at most 60      extracted
+slow-mode supply current                        9.8 uA       at most 60      extracted
 ==============================================  ===========  ==============  =========
 
-Return loss misses its limit at tt, and loss meets it with 0.008 dB to
+Return loss misses its limit at tt, and loss meets it with 0.015 dB to
 spare.
 
 4.2 Over corners
@@ -144,16 +144,16 @@ The table below gives the same parameters at every sign-off corner.
 =====================================  ==========  ==========  ==========  ==========  ===========
 parameter                              tt          ss_hot      ss_cold     ff_hot      limit
 =====================================  ==========  ==========  ==========  ==========  ===========
-insertion loss at 2.0 GHz              1.192 dB    1.463 dB    1.235 dB    1.257 dB    at most 1.2
-isolation at 2.0 GHz                   33.2 dB     31.8 dB     32.8 dB     32.9 dB     at least 25
-return loss, 0.5 to 3 GHz              9.09 dB     8.28 dB     8.44 dB     9.72 dB     at least 10
-shunt capacitance on the path          727 fF      796 fF      802 fF      653 fF
-gain change at 20 dBm                  -0.019 dB   -0.039 dB   -0.022 dB   -0.024 dB   within 0.1
-input P0.1dB (model)                   24.4 dBm    24.0 dBm    23.9 dBm    25.0 dBm    at least 24
+insertion loss at 2.0 GHz              1.185 dB    1.452 dB    1.225 dB    1.252 dB    at most 1.2
+isolation at 2.0 GHz                   32.2 dB     30.7 dB     31.7 dB     32.0 dB     at least 25
+return loss, 0.5 to 3 GHz              9.26 dB     8.47 dB     8.61 dB     9.87 dB     at least 10
+shunt capacitance on the path          711 fF      776 fF      783 fF      640 fF
+gain change at 20 dBm                  -0.004 dB   -0.013 dB   -0.002 dB   -0.009 dB   within 0.1
+input P0.1dB (model)                   24.4 dBm    24.0 dBm    23.8 dBm    25.0 dBm    at least 24
 fast-mode wake-up                      2.46 us     2.45 us     2.95 us     2.36 us     at most 5
-slow-mode start-up                     11.6 us     11.3 us     13.7 us     11.2 us     at most 25
-VNEG in slow mode                      -0.99 V     -0.89 V     -0.88 V     -1.08 V
-VNEG ripple                            8.7 mV      7.5 mV      7.9 mV      8.7 mV      at most 50
+slow-mode start-up                     11.7 us     11.3 us     13.7 us     11.2 us     at most 25
+VNEG in slow mode                      -0.98 V     -0.88 V     -0.88 V     -1.08 V
+VNEG ripple                            8.7 mV      7.5 mV      7.9 mV      8.8 mV      at most 50
 on-gate level VGON                     1.785 V     1.604 V     1.620 V     1.763 V
 throws routed                          4           4           4           4           4
 =====================================  ==========  ==========  ==========  ==========  ===========
@@ -177,22 +177,24 @@ terminal voltages of any core FET against the 1.95 V range of nfet_01v8.
 ===========================  ==========  ==========  ==========  ==========
 figure                       tt          ss_hot      ss_cold     ff_hot
 ===========================  ==========  ==========  ==========  ==========
-FET 1                        39.1%       40.5%       40.1%       37.5%
-FET 2                        23.9%       23.6%       23.7%       24.2%
-FET 3                        17.8%       17.0%       17.2%       18.6%
-FET 4                        19.3%       18.9%       19.0%       19.8%
+FET 1                        38.6%       40.0%       39.7%       37.1%
+FET 2                        23.1%       22.7%       22.8%       23.5%
+FET 3                        17.6%       16.8%       17.0%       18.5%
+FET 4                        20.6%       20.4%       20.5%       21.0%
 largest Vgs                  1.84 V      1.67 V      1.67 V      1.83 V
-largest Vgd                  1.89 V      1.72 V      1.71 V      1.89 V
-largest Vds                  1.44 V      1.42 V      1.46 V      1.39 V
-least off-FET margin         0.57 V      0.51 V      0.49 V      0.67 V
+largest Vgd                  1.88 V      1.71 V      1.71 V      1.89 V
+largest Vds                  1.44 V      1.43 V      1.46 V      1.39 V
+least off-FET margin         0.57 V      0.50 V      0.49 V      0.67 V
+lowest on-arm deep n-well    0.40 V      0.23 V      0.18 V      0.62 V
 ===========================  ==========  ==========  ==========  ==========
 
 The margin is the least distance of an off FET's gate-source voltage below
 a 0.4 V threshold at the trough of the tone. The model bench reads the
-same arm of the drawn core in small signal at 1.9 GHz and puts 39.1, 40.6,
-40.2 and 37.5% on FET 1 at tt, ss_hot, ss_cold and ff_hot, within 0.1 point
-of the table, with a least margin at 20 dBm of 0.552, 0.477, 0.459 and
-0.652 V (model, runs m3_CORNER).
+same arm of the drawn core in small signal at 1.9 GHz and puts 38.7, 40.1,
+39.8 and 37.2% on FET 1 at tt, ss_hot, ss_cold and ff_hot, within 0.1 point
+of the table, with a least margin at 20 dBm of 0.549, 0.477, 0.456 and
+0.646 V (model bench of the same run). The lowest on-arm deep n-well is
+the least level that the well clamp holds over the last 10 periods.
 
 6. Supply current
 =================
@@ -206,9 +208,9 @@ once awake with FAST still high (wakeup bench).
 ===========================  ==========  ==========  ==========  ==========
 mode                         tt          ss_hot      ss_cold     ff_hot
 ===========================  ==========  ==========  ==========  ==========
-slow mode, settled           9.7 uA
-fast mode, while waking      59.9 uA     59.8 uA     48.4 uA     87.7 uA
-fast mode, awake             9.4 uA      7.4 uA      5.7 uA      34.5 uA
+slow mode, settled           9.8 uA
+fast mode, while waking      59.9 uA     59.9 uA     48.5 uA     87.7 uA
+fast mode, awake             9.4 uA      7.4 uA      6.7 uA      34.5 uA
 ===========================  ==========  ==========  ==========  ==========
 
 Once VNEG is within the coarse threshold, fast mode runs slice 0 alone, so
@@ -230,9 +232,9 @@ listed below.
 figure                                   tt          ss_hot      ss_cold     ff_hot
 =======================================  ==========  ==========  ==========  ==========
 wake-up, worst of three starts           2.46 us     2.45 us     2.95 us     2.36 us
-VNEG beyond the slow level while waking  1.69%       2.54%       2.05%       1.06%
-VNEG beyond the slow level, throw change 1.17%       1.76%       1.48%       0.76%
-recovery within 2%, throw change         0.75 us     0.95 us     0.65 us     1.05 us
+VNEG beyond the slow level while waking  1.43%       2.34%       2.04%       1.01%
+VNEG beyond the slow level, throw change 0.99%       1.41%       1.27%       1.63%
+recovery within 2%, throw change         1.15 us     0.95 us     1.05 us     1.35 us
 break to make                            305 ns      309 ns      312 ns      305 ns
 VGON droop at a throw change             0.20 V      0.17 V      0.18 V      0.18 V
 =======================================  ==========  ==========  ==========  ==========
@@ -247,8 +249,11 @@ VNEG over four throw changes in slow mode is plotted below
 
 .. image:: plots/vneg_throws.png
 
-Over fixed-seed mismatch the throw-change figures have not been judged
-since the comparators were resized (listed open).
+Over 8 fixed-seed mismatch samples at ff_hot with the earlier 15 um coarse
+tap, every throw was routed, overshoot stayed at or below 2.11%, and one
+sample recovered in 2.90 us because the bench took its slow-mode level
+while that sample's rail still settled (run thr_ff_hot). The runs have not
+been repeated with the 26 um tap (listed open).
 
 8. Frequency response, linearity and ripple spur
 ================================================
@@ -270,17 +275,16 @@ gates.
 .. image:: plots/gain.png
 
 The harmonics and the ripple spur from the model are listed below (model
-bench, runs m3_tt, m3_ss_hot, m3_ss_cold and m3_ff_hot). They are model
-figures. The compression bench's harmonics (section 4.1) are 9 to
+bench of the same run). They are model figures. The compression bench's harmonics (section 4.1) are 9 to
 12 dB lower than the model's, which therefore bounds them.
 
 ==============================  ===========  ===========  ===========  ===========
 model figure                    tt           ss_hot       ss_cold      ff_hot
 ==============================  ===========  ===========  ===========  ===========
-H2 at 20 dBm                    -40.1 dBc    -36.6 dBc    -36.7 dBc    -42.5 dBc
+H2 at 20 dBm                    -40.1 dBc    -36.7 dBc    -36.8 dBc    -42.5 dBc
 H3 at 20 dBm                    -45.6 dBc    -41.4 dBc    -41.2 dBc    -48.1 dBc
-slow-mode ripple spur at ANT    -107.4 dBm   -110.0 dBm   -109.5 dBm   -104.4 dBm
-model loss against transistors  0.017 dB     0.022 dB     0.022 dB     0.012 dB
+slow-mode ripple spur at ANT    -107.4 dBm   -110.1 dBm   -109.5 dBm   -104.4 dBm
+model loss against transistors  0.016 dB     0.022 dB     0.022 dB     0.012 dB
 ==============================  ===========  ===========  ===========  ===========
 
 The spur limit is -90 dBm. The model's loss agrees with the transistors'

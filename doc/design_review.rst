@@ -75,7 +75,7 @@ work and has not run.
        FET's largest terminal voltages and each off FET's least margin.
      - compression at ff_hot and ss_hot with the stress figures, startup at
        every corner with VNEG and its ripple.
-     - Run. With the rail at 0.545 VDD startup settles VNEG at -0.88 to -1.08 V with 7.5 to 8.7 mV of ripple, and compression on the drawn core gives at most 1.84 V gate to source, 1.89 V gate to drain and 1.46 V drain to source at any corner, with at least 0.49 V of off-FET margin (983b464). Before the stacks were rebalanced the top FET of an off stack saw 2.10 to 2.19 V gate to drain (doc/notes/off-stack-stress.rst).
+     - Run. With the rail at 0.545 VDD startup settles VNEG at -0.88 to -1.08 V with 7.5 to 8.7 mV of ripple, and compression on the drawn core gives at most 1.84 V gate to source, 1.89 V gate to drain and 1.46 V drain to source at any corner, with at least 0.49 V of off-FET margin (983b464, and the same figures in the CI run of 1151c7d with the well clamp). Before the stacks were rebalanced the top FET of an off stack saw 2.10 to 2.19 V gate to drain (doc/notes/off-stack-stress.rst).
    * - DR-7
      - The wake-up bench flipped no level shifter, because the latches were set
        while VNEG was 0 V. Contention is worst at sf, -40 C and 1.62 V.
@@ -101,7 +101,7 @@ work and has not run.
      - No balancing capacitors. The design is judged by the stress and margin
        figures of DR-6.
      - compression at ss_hot with every FET's drain-source and gate-drain voltage.
-     - Run at every corner. On the drawn core FET 1 of an off series arm takes 37.5 to 40.5% of the swing (983b464, 42.9 to 46.5% on the schematic core before the rebalance), and every core FET stays within 1.95 V (DR-6).
+     - Run at every corner. On the drawn core FET 1 of an off series arm takes 37.1 to 40.0% of the swing (CI run of 1151c7d; 37.5 to 40.5% in 983b464, 42.9 to 46.5% on the schematic core before the rebalance), and every core FET stays within 1.95 V (DR-6).
    * - DR-10
      - A dead time of two cycles (200 ns) is shorter than four gate time constants
        plus the shifter delay (about 250 ns).
@@ -115,7 +115,7 @@ work and has not run.
      - Bodies start at their rectified level so that short windows suffice, and
        each bench's CPU time is recorded.
      - CPU time per bench in the README.
-     - Run. The wall time of each bench under CI's load is in the README, and the clean-clone CI run of 983b464 took 35 minutes.
+     - Run. The wall time of each bench under CI's load is in the README, and the clean-clone CI run of 1151c7d took 40 minutes (2392 s).
 
 2. Second review
 ================
@@ -160,7 +160,8 @@ read against its figures. Each finding below names the run that covers it.
 Unless a figure says otherwise it comes from the schematic with the rail
 regulated at 0.545 VDD, from the clean-clone CI run of cc913c2. Figures on
 the drawn core come from the clean-clone CI run of 983b464, with sw_core
-from its merged-finger extraction.
+from its merged-finger extraction, unless they name the CI run of 1151c7d
+or another run.
 
 .. list-table::
    :header-rows: 1

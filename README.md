@@ -16,23 +16,23 @@ The datasheet is doc/datasheet.rst.
 
 ## 1. Results
 
-The table below holds every row of the specification. Its figures come from `signoff run signoff/gemthrow.toml` in the clean-clone CI run of commit 983b464 (`.ci/run`), with the whole circuit as transistors and the sequencer co-simulated in Icarus. sw_core is simulated from the project's merged-finger extraction of its layout (section 2), and every other analog block from its schematic. signoff's own table calls such a run "on the schematic", because the blocks around the core have no layout. Figures at tt and the worst of tt, ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -40 C) and ff_hot (1.98 V, 85 C) are given.
+The table below holds every row of the specification. Its figures come from `signoff run signoff/gemthrow.toml` in the clean-clone CI run of commit 1151c7d (`.ci/run`), with the whole circuit as transistors and the sequencer co-simulated in Icarus. sw_core is simulated from the project's merged-finger extraction of its layout (section 2), and every other analog block from its schematic. signoff's own table calls such a run "on the schematic", because the blocks around the core have no layout. Figures at tt and the worst of tt, ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -40 C) and ff_hot (1.98 V, 85 C) are given.
 
 | row | limit | tt | worst (corner) | source | status |
 |---|---|---|---|---|---|
-| insertion loss at 2.0 GHz, worst throw | at most 1.2 dB | 1.192 dB | 1.463 dB (ss_hot) | extracted core, sparams | missed at ss_hot, ss_cold and ff_hot, listed open |
-| isolation ANT to an off throw at 2.0 GHz | at least 25 dB | 33.2 dB | 31.8 dB (ss_hot) | extracted core, sparams | met |
-| return loss at ANT, 0.5 to 3 GHz | at least 10 dB | 9.09 dB | 8.28 dB (ss_hot) | extracted core, sparams | missed at every corner, listed open |
-| gain change at 20 dBm, 1.9 GHz, slow mode | -0.1 to 0.1 dB | -0.019 dB | -0.039 dB (ss_hot) | extracted core, compression | met |
+| insertion loss at 2.0 GHz, worst throw | at most 1.2 dB | 1.185 dB | 1.452 dB (ss_hot) | extracted core, sparams | missed at ss_hot, ss_cold and ff_hot, listed open |
+| isolation ANT to an off throw at 2.0 GHz | at least 25 dB | 32.2 dB | 30.7 dB (ss_hot) | extracted core, sparams | met |
+| return loss at ANT, 0.5 to 3 GHz | at least 10 dB | 9.26 dB | 8.47 dB (ss_hot) | extracted core, sparams | missed at every corner, listed open |
+| gain change at 20 dBm, 1.9 GHz, slow mode | -0.1 to 0.1 dB | -0.004 dB | -0.013 dB (ss_hot) | extracted core, compression | met |
 | fast-mode wake-up | at most 5 us | 2.46 us | 2.95 us (ss_cold) | extracted core, wakeup | met |
-| slow-mode start-up from supply ramp | at most 25 us | 11.6 us | 13.7 us (ss_cold) | extracted core, startup | met |
-| VNEG ripple in slow mode, settled | at most 50 mV | 8.7 mV | 8.7 mV (ff_hot) | extracted core, startup | met |
-| slow-mode supply current, 1.8 V, 27 C | at most 60 uA | 9.7 uA | tt only | extracted core, idle | met |
+| slow-mode start-up from supply ramp | at most 25 us | 11.7 us | 13.7 us (ss_cold) | extracted core, startup | met |
+| VNEG ripple in slow mode, settled | at most 50 mV | 8.7 mV | 8.8 mV (ff_hot) | extracted core, startup | met |
+| slow-mode supply current, 1.8 V, 27 C | at most 60 uA | 9.8 uA | tt only | extracted core, idle | met |
 | function at typical | 4 throws | 4 | tt only | extracted core, throws | met |
 | function at every corner | 4 throws | 4 | 4 (all corners) | extracted core, throws | met |
 | function over 8 mismatch samples, ss_cold | 4 throws | | 4 (every sample) | extracted core, throws | met |
-| model loss against transistors | at most 0.2 dB | 0.017 dB | 0.023 dB (ss_cold) | model and extracted core, model | met |
-| input P0.1dB (stretch) | at least 24 dBm | 24.4 dBm | 23.9 dBm (ss_cold) | model (runs m3_CORNER) | missed at ss_cold, printed only |
+| model loss against transistors | at most 0.2 dB | 0.016 dB | 0.022 dB (ss_cold) | model and extracted core, model | met |
+| input P0.1dB (stretch) | at least 24 dBm | 24.4 dBm | 23.8 dBm (ss_cold) | model | missed at ss_cold, printed only |
 | ripple spur at ANT (stretch) | at most -90 dBm | -107.4 dBm | -104.4 dBm (ff_hot) | model | met, printed only |
 | sequencer self-checking bench | 0 errors | 0 | | Icarus, sequencer | met, 345,494 checks |
 | sequencer reset test | 0 unknown bits | 0 | | Icarus, sequencer | met |
@@ -40,24 +40,25 @@ The table below holds every row of the specification. Its figures come from `sig
 | sequencer flow: setup and hold slack, slow corner | not negative | 77.1 ns, 0.30 ns | | OpenROAD, flow | met |
 | sequencer flow: setup and hold slack, fast corner | not negative | 78.7 ns, 0.10 ns | | OpenROAD, flow | met |
 
-The loss and return-loss rows met on the schematic core (0.85 and 1.10 dB, 12.07 and 10.83 dB at tt and ss_hot, clean-clone CI run of cc913c2). The drawn core adds about 0.36 dB of loss, mostly licon contact resistance that the FET model does not hold, and about 220 fF at ANT, against a budget of 40 fF. sparams puts 727 fF (tt) and 796 fF (ss_hot) of shunt capacitance on the path, against 500 and 570 fF on the schematic. A width trade on the extraction did not meet both rows (section 2), so both stay listed in signoff/pending with their figures.
+The loss and return-loss rows met on the schematic core (0.85 and 1.10 dB, 12.07 and 10.83 dB at tt and ss_hot, clean-clone CI run of cc913c2). The drawn core adds about 0.36 dB of loss, mostly licon contact resistance that the FET model does not hold, and about 220 fF at ANT, against a budget of 40 fF. sparams puts 711 fF (tt) and 776 fF (ss_hot) of shunt capacitance on the path, against 500 and 570 fF on the schematic. A width trade on the extraction did not meet both rows (section 2), so both stay listed in signoff/pending with their figures.
 
 The project adds its own rows, which the same run judges at every corner. They are listed below.
 
 | project row | limit | tt | worst (corner) | bench |
 |---|---|---|---|---|
 | largest gate-source voltage of a core FET at 20 dBm | at most 1.95 V | 1.84 V | 1.84 V (tt) | compression |
-| largest gate-drain voltage of a core FET at 20 dBm | at most 1.95 V | 1.89 V | 1.89 V (ff_hot) | compression |
+| largest gate-drain voltage of a core FET at 20 dBm | at most 1.95 V | 1.88 V | 1.89 V (ff_hot) | compression |
 | largest drain-source voltage of a core FET at 20 dBm | at most 1.95 V | 1.44 V | 1.46 V (ss_cold) | compression |
 | least off-FET margin below a 0.4 V threshold | at least 0.2 V | 0.57 V | 0.49 V (ss_cold) | compression |
-| VNEG under the 20 dBm tone against the slow-mode level | at most 2% | 0.95% | 1.67% (ff_hot) | compression |
-| VNEG when the AC levels are taken against the slow-mode level | at most 2% | 0.26% | 0.30% (ss_cold) | sparams |
-| on-arm body drift per 100 ns at the end of the 20 dBm tone | at most 50 mV | 6.0 mV | 8.5 mV (ss_hot) | compression |
-| off-arm gate drift per 100 ns | at most 20 mV | 4.4 mV | 19.0 mV (ff_hot) | compression |
-| off-arm body drift per 100 ns | at most 150 mV | 1.9 mV | 10.0 mV (ff_hot) | compression |
-| VNEG overshoot beyond the slow-mode level after a throw change | at most 5% | 1.17% | 1.76% (ss_hot) | throws |
-| recovery within 2% after a throw change | at most 2 us | 0.75 us | 1.05 us (ff_hot) | throws |
-| coarse trip short of the fine trip, 8 mismatch samples, ss_cold and ff_hot | at least 2% | | 1.17% (ss_cold, sample 8) | vneg_sense, listed open |
+| lowest on-arm deep n-well at 20 dBm | at least 0.1 V | 0.40 V | 0.18 V (ss_cold) | compression |
+| VNEG under the 20 dBm tone against the slow-mode level | at most 2% | 0.95% | 1.66% (ff_hot) | compression |
+| VNEG when the AC levels are taken against the slow-mode level | at most 2% | 0.24% | 0.29% (ss_cold) | sparams |
+| on-arm body drift per 100 ns at the end of the 20 dBm tone | at most 50 mV | 3.8 mV | 12.6 mV (ss_hot) | compression |
+| off-arm gate drift per 100 ns | at most 20 mV | 2.4 mV | 18.6 mV (ff_hot) | compression |
+| off-arm body drift per 100 ns | at most 150 mV | 1.8 mV | 9.2 mV (ff_hot) | compression |
+| VNEG overshoot beyond the slow-mode level after a throw change | at most 5% | 0.99% | 1.63% (ff_hot) | throws |
+| recovery within 2% after a throw change | at most 2 us | 1.15 us | 1.35 us (ff_hot) | throws |
+| coarse trip short of the fine trip, 8 mismatch samples, ss_cold and ff_hot | at least 2% | | 3.21% (ss_cold, sample 8) | vneg_sense |
 
 In the first run of this configuration (commit 56ec00d) the on FETs of the drawn core reached 1.956 V gate to drain at ff_hot, so the clamp of gate_supply was widened to hold the on gates at 1.76 V there (doc/notes/gate-supply.rst). The off-arm gate drift at ff_hot sits close to its bound, and that bound only catches a gate that runs away.
 
@@ -65,12 +66,12 @@ The compression bench also reports the share of the ANT swing and the harmonics 
 
 | figure | tt | ss_hot | ss_cold | ff_hot |
 |---|---|---|---|---|
-| share of FETs 1 to 4 | 39.1, 23.9, 17.8, 19.3% | 40.5, 23.6, 17.0, 18.9% | 40.1, 23.7, 17.2, 19.0% | 37.5, 24.2, 18.6, 19.8% |
-| second harmonic | -48.6 dBc | -45.5 dBc | -46.5 dBc | -51.4 dBc |
-| third harmonic | -57.3 dBc | -52.6 dBc | -55.9 dBc | -58.0 dBc |
+| share of FETs 1 to 4 | 38.6, 23.1, 17.6, 20.6% | 40.0, 22.7, 16.8, 20.4% | 39.7, 22.8, 17.0, 20.5% | 37.1, 23.5, 18.5, 21.0% |
+| second harmonic | -47.1 dBc | -44.2 dBc | -44.9 dBc | -50.0 dBc |
+| third harmonic | -57.6 dBc | -53.4 dBc | -56.3 dBc | -58.3 dBc |
 | slow-mode VNEG | -0.97 V | -0.88 V | -0.88 V | -1.05 V |
 | on-gate level (VGON) | 1.785 V | 1.604 V | 1.620 V | 1.763 V |
-| net core current into VNEG under RF, one slice's capacity | 0.02, 16.7 uA | 0.03, 16.7 uA | 0.03, 16.6 uA | -0.10, 16.4 uA |
+| net core current into VNEG under RF, one slice's capacity | 0.01, 16.7 uA | 0.03, 16.7 uA | 0.03, 16.6 uA | -0.10, 16.4 uA |
 
 ## 2. Drawn core
 
@@ -78,30 +79,31 @@ layout/sw_core.tcl draws sw_core in Magic with the kit's device generators: the 
 
 ![sw_core](doc/plots/sw_core.png)
 
-signoff/sw_core.toml (kind analog) judges it alone. In the clean-clone CI run above it passed DRC in KLayout and Magic and LVS, and its loss row (core_loss, ANT to RF1 at 2 GHz with throw 1 on, 50 ohm ports, on Magic's RC extraction) read 0.99 dB at tt and 1.18 dB at ss_hot, against 1.2 dB and against 0.63 and 0.82 dB on the schematic (doc/notes/core-layout.rst).
+signoff/sw_core.toml (kind analog) judges it alone. In the clean-clone CI run above it passed DRC in KLayout and Magic and LVS, and its loss row (core_loss, ANT to RF1 at 2 GHz with throw 1 on, 50 ohm ports, on Magic's RC extraction) read 0.985 dB at tt and 1.182 dB at ss_hot, against 1.2 dB and against 0.63 and 0.82 dB on the schematic (doc/notes/core-layout.rst).
 
-The whole-circuit benches simulate the drawn core from the project's own extraction (`make extracted`, signoff's `extracted` key). layout/extract_core.tcl extracts the core in Magic once with capacitance alone and once with resistance, and layout/merge_fingers.py writes one device for each FET with its summed fingers, reduces the resistor network of every net that carries RF current exactly onto the FET terminals and ports, and takes the capacitors from the capacitance-only pass. The result holds 40 FETs, 8 well clamps, 432 resistors and 942 capacitors, where the flat extraction holds 2088 MOSFETs. Run by hand on the core_loss deck, it reads 0.003 dB (tt) and 0.008 dB (ss_hot) above signoff's RC extraction. Magic's well overlap capacitance is dropped from it, because sw_wells holds the same junctions as diodes. With both, sparams at ss_hot read 7.07 dB of return loss, against 8.28 dB as built and 10.83 dB for the schematic with the diodes alone (doc/notes/extracted-core.rst).
+The whole-circuit benches simulate the drawn core from the project's own extraction (`make extracted`, signoff's `extracted` key). layout/extract_core.tcl extracts the core in Magic once with capacitance alone and once with resistance, and layout/merge_fingers.py writes one device for each FET with its summed fingers, reduces the resistor network of every net that carries RF current exactly onto the FET terminals and ports, and takes the capacitors from the capacitance-only pass. The result holds 40 FETs, 8 well clamps, 432 resistors and 942 capacitors, where the flat extraction holds 2088 MOSFETs. Run by hand on the core_loss deck, it reads 0.003 dB (tt) and 0.008 dB (ss_hot) above signoff's RC extraction. Magic's well overlap capacitance is dropped from it, because sw_wells holds the same junctions as diodes. With both, sparams at ss_hot read 7.07 dB of return loss, against 8.28 dB as built then and 10.83 dB for the schematic with the diodes alone (doc/notes/extracted-core.rst). sw_wells has since taken the drawn well sizes, and the core as built now reads 8.47 dB there (doc/notes/well-swing.rst).
 
 The series width was traded on the extraction at ss_hot: 440, 520 and 600 um per FET gave 1.574, 1.458 and 1.387 dB of loss and 8.60, 8.28 and 7.98 dB of return loss. Most of the added capacitance does not scale with the series width (coupling of the RF nets to the substrate, between drain and source fingers, and to the gates), so no width meets both rows, and 520 um is kept.
 
 ## 3. Model
 
-gemthrow/model.py computes loss, isolation and return loss from arm on-resistance, off capacitance and the shunt capacitance on the path, the off stack's voltage share and P0.1dB from each off FET's margin below threshold, the pump's settling and ripple from C_OUT, the flying capacitors, the slice count and a slice's output impedance, and the ripple spur and harmonics at ANT. The command bench `model` measures its parameters at each corner through small decks on the same netlists (the drawn core's extraction, in which it also reads the off arms' inner nets at 1.9 GHz, a pump slice and the divider on its clock) and compares the model's loss with the transistors' in the same run. The model figures below come from the model bench at each corner after these two changes (runs m3_tt, m3_ss_hot, m3_ss_cold and m3_ff_hot; ripple from runs m2_CORNER, which the change of the stack deck does not touch).
+gemthrow/model.py computes loss, isolation and return loss from arm on-resistance, off capacitance and the shunt capacitance on the path, the off stack's voltage share and P0.1dB from each off FET's margin below threshold, the pump's settling and ripple from C_OUT, the flying capacitors, the slice count and a slice's output impedance, and the ripple spur and harmonics at ANT. The command bench `model` measures its parameters at each corner through small decks on the same netlists (the drawn core's extraction, in which it also reads the off arms' inner nets at 1.9 GHz, a pump slice and the divider on its clock) and compares the model's loss with the transistors' in the same run. The model figures of the CI run are listed below.
 
 | model figure | tt | ss_hot | ss_cold | ff_hot |
 |---|---|---|---|---|
-| loss at 2 GHz, model and transistors (core) | 1.032, 1.049 dB | 1.284, 1.306 dB | 1.057, 1.079 dB | 1.095, 1.107 dB |
-| isolation, model | 33.1 dB | 31.7 dB | 32.7 dB | 33.0 dB |
-| return loss, model | 9.84 dB | 8.86 dB | 9.05 dB | 10.63 dB |
-| input P0.1dB | 24.4 dBm | 24.0 dBm | 23.9 dBm | 25.0 dBm |
-| least off-FET margin at 20 dBm | 0.552 V | 0.477 V | 0.459 V | 0.652 V |
-| H2 and H3 at 20 dBm | -40.1, -45.6 dBc | -36.6, -41.4 dBc | -36.7, -41.2 dBc | -42.5, -48.1 dBc |
-| ripple spur at ANT | -107.4 dBm | -110.0 dBm | -109.5 dBm | -104.4 dBm |
-| fast wake-up | 2.58 us | 2.50 us | 2.76 us | 1.30 us |
-| throw-change recovery | 0.62 us | 0.50 us | 0.47 us | 0.38 us |
-| slow-mode ripple | 7.1 mV | 6.6 mV | 6.4 mV | 14.5 mV |
+| loss at 2 GHz, model and transistors (core) | 1.026, 1.042 dB | 1.273, 1.295 dB | 1.046, 1.068 dB | 1.091, 1.103 dB |
+| isolation, model | 32.2 dB | 30.6 dB | 31.7 dB | 32.1 dB |
+| return loss, model | 10.05 dB | 9.08 dB | 9.27 dB | 10.81 dB |
+| input P0.1dB | 24.4 dBm | 24.0 dBm | 23.8 dBm | 25.0 dBm |
+| least off-FET margin at 20 dBm | 0.549 V | 0.477 V | 0.456 V | 0.646 V |
+| H2 and H3 at 20 dBm | -40.1, -45.6 dBc | -36.7, -41.4 dBc | -36.8, -41.2 dBc | -42.5, -48.1 dBc |
+| ripple spur at ANT | -107.4 dBm | -110.1 dBm | -109.5 dBm | -104.4 dBm |
+| coarse level short of the rail level | 7.0% | 6.6% | 6.0% | 7.4% |
+| fast wake-up | 2.80 us | 2.68 us | 2.88 us | 1.38 us |
+| throw-change recovery | 0.84 us | 0.71 us | 0.69 us | 0.46 us |
+| slow-mode ripple | 7.1 mV | 6.6 mV | 6.4 mV | 14.6 mV |
 
-The model's harmonics read 9 to 12 dB above the compression bench's, so they are an upper bound. The model takes the rail and coarse levels from the comparators' clocked trips, on a short VNEG ramp of vneg_sense alone (doc/notes/model-rail-level.rst). At tt its level of -0.984 V lies within the startup bench's slow-mode ripple of -0.983 to -0.991 V (run startup_tt, schematic rail blocks). Its stack deck reads the off arms inside the drawn core, and its voltage shares agree with the compression bench's within 0.1 point (doc/notes/model-p01db.rst).
+The model's harmonics read 9 to 12 dB above the compression bench's, so they are an upper bound. The model takes the rail and coarse levels from the comparators' clocked trips, on a short VNEG ramp of vneg_sense alone (doc/notes/model-rail-level.rst). At tt its level of -0.984 V lies within the startup bench's slow-mode ripple of -0.983 to -0.991 V (run startup_tt, schematic rail blocks, with the earlier 15 um coarse tap). Its stack deck reads the off arms inside the drawn core, and its voltage shares agree with the compression bench's within 0.1 point (doc/notes/model-p01db.rst).
 
 ## 4. Sequencer
 
@@ -117,30 +119,30 @@ Each planted fault is a patch in tests/faults/ whose first lines say it is a del
 | flying_cap_tenth_side: both flying capacitors of cp_slice drawn at a tenth of their side (circuit, moves the model) | signoff/gemthrow.toml | caught by wakeup_fast, 6 us (the bench's ceiling) at every corner; by hand at tt the model bench's slice output impedance went from 191 to 8157 kohm |
 | shifter_body_on_ground: the output pull-downs of every level shifter in the grounded substrate instead of the isolated p-well (circuit) | signoff/gemthrow.toml | caught by wakeup_fast, 5.98 to 6 us at every corner; VNEG holds only -0.58 V in slow mode at tt |
 | short_dead_time: the break reloads the dead-time count two cycles short (logic) | signoff/gemthrow.toml | caught by sequencer_bench, 4974 errors |
-| well_tie_shorted: every series arm's deep n-well tied to VDD by metal (schematic arm) | signoff/gemthrow.toml | not caught, listed open: signoff finds the drawn core no longer an extraction of the patched arm and simulates no RF row, and return_loss_ant already fails on the drawn core |
+| well_tie_shorted: every series arm's deep n-well tied to VDD by metal (schematic arm) | signoff/gemthrow.toml | not caught, listed open: return_loss_ant already fails on the drawn core, so signoff judges the fault unable to catch anything; run by hand (sparams at tt, run wts_sp_tt), signoff also finds the drawn core no longer an extraction of the patched arm and simulates no RF row |
 | series_half_width: every series FET drawn and netlisted at 260 um instead of 520 um (arm, both views) | signoff/sw_core.toml | caught by core_loss_2g0, 1.53 to 1.87 dB on the RC extraction at every corner |
 
 Three other slips were tried by hand and are not planted faults, because no row caught them: a single clamp device in gate_supply raised the slow-mode current at tt to 58.8 uA (limit 60 uA), the level-shifter slip above raised it to 16.3 uA, and series FET 1 without its drain-gate MIM in both views left the largest Vgd at 1.89 V at tt and 1.90 V at ff_hot (compression, extracted core, runs mim_tt and mim_ff_hot).
 
 ## 6. Benches
 
-Every bench is a plain ngspice deck or a command in benches/ and flow/, run by `signoff`. The clean-clone run of `.ci/run` on commit 983b464 took 2115 s (35 minutes) of wall time on 8 cores, with eight runs sharing the machine. The table below gives the wall time of each bench's runs in that CI run, taken from the times of its run files, so each figure is close to its CPU time under CI's load.
+Every bench is a plain ngspice deck or a command in benches/ and flow/, run by `signoff`. The clean-clone run of `.ci/run` on commit 1151c7d took 2392 s (40 minutes) of wall time on 8 cores, with eight runs sharing the machine. The table below gives the wall time of each bench's runs in that CI run, taken from the times of its run files, so each figure is close to its CPU time under CI's load.
 
 | bench | rows | runs | wall time of all runs | longest run |
 |---|---|---|---|---|
-| sparams | loss, isolation, return loss, settled rail | 4 | 508 s | 146 s |
-| compression | compression, stress, margin, drift, rail under RF | 4 | 1347 s | 362 s |
-| wakeup | fast wake-up from three starting levels, against a slow-mode run | 4 | 1098 s | 298 s |
-| startup | slow start-up, ripple | 4 | 1229 s | 320 s |
-| idle | slow-mode current | 1 | 104 s | 104 s |
-| throws | function at tt, every corner, 8 mismatch samples at ss_cold; throw-change overshoot and recovery | 12 | 4577 s | 425 s |
-| vneg_sense | coarse margin over 8 mismatch samples at ss_cold and ff_hot | 16 | 159 s | 11 s |
-| model | model agreement, P0.1dB and spur | 4 | 43 s | 12 s |
-| sequencer | logic bench and reset test | 1 | 2 s | 2 s |
-| flow | sequencer through the stock flow | 1 | 69 s | 69 s |
-| core_loss | loss of the drawn core alone (signoff/sw_core.toml) | 4 | 144 s for the spec check | |
+| sparams | loss, isolation, return loss, settled rail | 4 | 643 s | 169 s |
+| compression | compression, stress, margin, well level, drift, rail under RF | 4 | 1403 s | 359 s |
+| wakeup | fast wake-up from three starting levels, against a slow-mode run | 4 | 1131 s | 308 s |
+| startup | slow start-up, ripple | 4 | 1274 s | 347 s |
+| idle | slow-mode current | 1 | 115 s | 115 s |
+| throws | function at tt, every corner, 8 mismatch samples at ss_cold; throw-change overshoot and recovery | 12 | 5052 s | 485 s |
+| vneg_sense | coarse margin over 8 mismatch samples at ss_cold and ff_hot | 16 | 168 s | 12 s |
+| model | model agreement, P0.1dB and spur | 4 | 97 s | 26 s |
+| sequencer | logic bench and reset test | 1 | 1 s | 1 s |
+| flow | sequencer through the stock flow | 1 | 76 s | 76 s |
+| core_loss | loss of the drawn core alone (signoff/sw_core.toml) | 4 | 195 s for the spec check | |
 
-The fault checks took 598 s (gemthrow) and 134 s (sw_core) in the same run. The block benches fet_ron, arm_nodes, width_sweep, cp_slice, level_shifter, gate_supply and mode_changes are run by hand with `make bench BENCH=name CORNER=corner`.
+The fault checks took 650 s (gemthrow) and 177 s (sw_core) in the same run, and pytest passed 75 tests. The block benches fet_ron, arm_nodes, width_sweep, cp_slice, level_shifter, gate_supply and mode_changes are run by hand with `make bench BENCH=name CORNER=corner`.
 
 ## 7. Blocks
 
@@ -184,7 +186,7 @@ python3 -m pip install -r requirements.txt
 make test
 ```
 
-`make test` netlists the arms, compiles the sequencer, draws the core in Magic and extracts it, runs `signoff run` on signoff/sw_core.toml and then on signoff/gemthrow.toml, and last the pytest cases: the known-answer cases of the S-parameter, spectrum and model code, the plot generator's failure cases, and the check of the layout script's strap resistances against the RC extraction. The project needs ngspice (with XSPICE and its Icarus co-simulation), xschem, Magic, netgen, KLayout, Icarus Verilog, Yosys and OpenROAD with the kit's stock OpenROAD-flow-scripts in FLOW_HOME, and `signoff`, the sign-off command installed on the machine. Only a last line of SIGNOFF PASS from `signoff` is a sign-off. signoff/sw_core.toml ends in SIGNOFF PASS, and while rows remain in signoff/pending the verdict of signoff/gemthrow.toml is SIGNOFF OPEN. The Python packages are numpy, scipy, scikit-rf, matplotlib and pytest. The SKY130 kit is found through PDK_ROOT. The sparams post also writes one Touchstone file per throw state and corner (build/touchstone/gemthrow_CORNER_throwN.s5p). `make plots RUNS=build/signoff/gemthrow NAME="..."` redraws the datasheet's plots from a finished run with doc/plots/make_plots.py, and `make layout-png` redraws doc/plots/sw_core.png with layout/plot_core.py.
+`make test` netlists the arms, compiles the sequencer, draws the core in Magic and extracts it, runs `signoff run` on signoff/sw_core.toml and then on signoff/gemthrow.toml, and last the pytest cases: the known-answer cases of the S-parameter, spectrum and model code, the plot generator's failure cases, the check of the layout script's strap resistances against the RC extraction, and the check of sw_wells' junction sizes against the layout's report. The project needs ngspice (with XSPICE and its Icarus co-simulation), xschem, Magic, netgen, KLayout, Icarus Verilog, Yosys and OpenROAD with the kit's stock OpenROAD-flow-scripts in FLOW_HOME, and `signoff`, the sign-off command installed on the machine. Only a last line of SIGNOFF PASS from `signoff` is a sign-off. signoff/sw_core.toml ends in SIGNOFF PASS, and while rows remain in signoff/pending the verdict of signoff/gemthrow.toml is SIGNOFF OPEN. The Python packages are numpy, scipy, scikit-rf, matplotlib and pytest. The SKY130 kit is found through PDK_ROOT. The sparams post also writes one Touchstone file per throw state and corner (build/touchstone/gemthrow_CORNER_throwN.s5p). `make plots RUNS=build/signoff/gemthrow NAME="..."` redraws the datasheet's plots from a finished run with doc/plots/make_plots.py, and `make layout-png` redraws doc/plots/sw_core.png with layout/plot_core.py.
 
 `signoff run signoff/gemthrow.toml --release` was tried in the clone of the CI run of 983b464, after that run. With the release bars no pending row may stand, so every open item fails, and its last line was:
 
@@ -194,4 +196,4 @@ SIGNOFF FAIL gemthrow (not signed off): 1 passed; failed: spec, faults; not appl
 
 ## 9. Open items
 
-signoff/pending lists every row that is not met. On the drawn core, loss misses 1.2 dB at ss_hot, ss_cold and ff_hot and return loss misses 10 dB at every corner, after three recorded attempts at the series width. The coarse comparator trip comes within 1.17% of the fine one over mismatch, against the project's 2%. The P0.1dB stretch row reads 23.87 dBm at ss_cold (model, run m3_ss_cold). The planted fault well_tie_shorted no longer reaches a simulated circuit. Smaller open items are the well swing at 20 dBm, the model's rail level, the on-gate clamp's process dependence at the crossings and the comparator offset itself. Design failures met so far, with their causes and fixes, are in doc/notes/, the crossing runs are in doc/notes/crossings.rst, and doc/design_review.rst records the review findings and the runs that cover them.
+signoff/pending lists every row that is not met. On the drawn core, loss misses 1.2 dB at ss_hot, ss_cold and ff_hot and return loss misses 10 dB at every corner, after three recorded attempts at the series width. The P0.1dB stretch row reads 23.8 dBm at ss_cold (model, CI run). The planted fault well_tie_shorted no longer reaches a simulated circuit. Smaller open items are the comparator offset over mismatch, with the throw changes over mismatch not yet rerun on the 26 um coarse tap, and the on-gate clamp's process dependence at the crossings. Design failures met so far, with their causes and fixes, are in doc/notes/, the crossing runs are in doc/notes/crossings.rst, and doc/design_review.rst records the review findings and the runs that cover them.
