@@ -249,11 +249,10 @@ VNEG over four throw changes in slow mode is plotted below
 
 .. image:: plots/vneg_throws.png
 
-Over 8 fixed-seed mismatch samples at ff_hot with the earlier 15 um coarse
-tap, every throw was routed, overshoot stayed at or below 2.11%, and one
-sample recovered in 2.90 us because the bench took its slow-mode level
-while that sample's rail still settled (run thr_ff_hot). The runs have not
-been repeated with the 26 um tap (listed open).
+Over 8 fixed-seed mismatch samples at ff_hot every throw was routed,
+overshoot stayed at or below 2.52%, and one sample recovered in 2.99 us
+because the bench took its slow-mode level while that sample's rail still
+settled (run thr26_ff_hot, listed open).
 
 8. Frequency response, linearity and ripple spur
 ================================================

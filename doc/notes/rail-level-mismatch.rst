@@ -326,5 +326,31 @@ reads is -1.071 V, against -1.081 V before, and that accounts for most of
 the larger overshoot figure at ff_hot. The compression rows at ff_hot are
 unchanged (largest gate-drain voltage 1.89 V), since the fine trip is.
 Attempt 4 leaves the fine trip's offset as it was, about 18 mV (1.7%) at
-ff_hot from the kit's coefficients (section 6), and the throws bench has
-not been run over mismatch with it.
+ff_hot from the kit's coefficients (section 6).
+
+8. Throw changes over mismatch with the 26 um tap
+-------------------------------------------------
+
+The throws bench was run over the same 8 fixed-seed samples at ff_hot with
+attempt 4 in place (`signoff sim signoff/gemthrow.toml throws --corner
+ff_hot --samples 8`, run thr26_ff_hot, extracted core). The results are
+listed below.
+
+========  ===============  =============  ===========
+sample    overshoot (%)    recovery (us)  gap (ns)
+========  ===============  =============  ===========
+nominal   1.63             1.35           305.1
+1         0.84             1.45           305.0
+2         1.02             1.45           305.2
+3         0.83             1.45           304.6
+4         0.79             0.95           304.9
+5         0.95             1.45           304.6
+6         0.99             1.45           304.7
+7         2.52             2.99           305.4
+8         0.97             1.35           305.5
+========  ===============  =============  ===========
+
+Every sample routes all four throws. Sample 7 again misses the 2 us
+recovery, for the reason of section 5: the bench takes the slow-mode level
+at a fixed window while that sample's rail still settles. The bench's
+window has not been moved, and the case stays open.

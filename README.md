@@ -196,4 +196,4 @@ SIGNOFF FAIL gemthrow (not signed off): 1 passed; failed: spec, faults; not appl
 
 ## 9. Open items
 
-signoff/pending lists every row that is not met. On the drawn core, loss misses 1.2 dB at ss_hot, ss_cold and ff_hot and return loss misses 10 dB at every corner, after three recorded attempts at the series width. The P0.1dB stretch row reads 23.8 dBm at ss_cold (model, CI run). The planted fault well_tie_shorted no longer reaches a simulated circuit. Smaller open items are the comparator offset over mismatch, with the throw changes over mismatch not yet rerun on the 26 um coarse tap, and the on-gate clamp's process dependence at the crossings. Design failures met so far, with their causes and fixes, are in doc/notes/, the crossing runs are in doc/notes/crossings.rst, and doc/design_review.rst records the review findings and the runs that cover them.
+signoff/pending lists every row that is not met. On the drawn core, loss misses 1.2 dB at ss_hot, ss_cold and ff_hot and return loss misses 10 dB at every corner, after three recorded attempts at the series width. The P0.1dB stretch row reads 23.8 dBm at ss_cold (model, CI run). The planted fault well_tie_shorted no longer reaches a simulated circuit. Smaller open items are the comparator offset over mismatch, where one of 8 ff_hot samples recovers from a throw change in 2.99 us against 2 us because the throws bench takes its slow-mode level before that sample's rail has settled (run thr26_ff_hot), and the on-gate clamp's process dependence at the crossings. Design failures met so far, with their causes and fixes, are in doc/notes/, the crossing runs are in doc/notes/crossings.rst, and doc/design_review.rst records the review findings and the runs that cover them.
