@@ -1,0 +1,23 @@
+Clean-clone CI after the well clamp and well sizes
+==================================================
+
+1. Planted fault that no longer applied
+---------------------------------------
+
+The first clean-clone CI run after the well clamp was merged (commit
+99f79ad) stopped in the sw_core sign-off with the fault series_half_width
+unapplied: its patch still held the series arm line of layout/sw_core.tcl
+without the new clamp entry, so patch exited with 1 and signoff counted the
+fault as failed. The patch was rewritten against the present arm line
+(1151c7d), LVS was run on a patched copy and still matched, and the next
+CI run caught the fault at 1.53 to 1.87 dB at every corner.
+
+2. Off-arm body drift read as a missing unit prefix
+---------------------------------------------------
+
+With the drawn well sizes in sw_wells the off-arm body drift at ss_cold
+fell to 3.87 mV per 100 ns against a bound of 150 mV (compression, extracted
+core, run dw_compression_ss_cold). signoff took a figure that far under its
+bound for one printed without its unit prefix and reported the row as not
+measured. The figure is printed in mV by the bench, so the compression
+bench now lists drift_off_body_mv in as_printed, and the bound is unchanged.
