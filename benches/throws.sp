@@ -9,14 +9,17 @@ Gemthrow whole circuit: throws 1 to 4 routed in turn, break before make
 
 * The supply is up from the operating point, with the rail about 9% short of its
 * level, and EN starts the pump in fast mode. Slow mode then holds the rail
-* alone for 1.3 us, and its last 0.5 us give the regulated level. Reset is
+* alone for 2.3 us, and its last 0.5 us give the regulated level. Reset is
 * released with throw 1 requested, and each later throw change happens in
-* slow mode. BOOST ends about 2.2 us after a change of SEL, so changes 3 us
+* slow mode.
+* Over mismatch the coarse trip can stop fast mode up to 11% short of the
+* fine trip, and slice 0 alone then takes up to about 2 us to reach it, so
+* a shorter slow-mode hold reads a level that is still settling. BOOST ends about 2.2 us after a change of SEL, so changes 3 us
 * apart leave slow-mode regulation between them. Each throw gets a short
 * tone once its gates and the rail have settled, never while the arms move.
 .param t_en    = 100n
 .param t_fast  = 1.5u
-.param t_reset = 2.8u
+.param t_reset = 3.8u
 .param t_step  = 3u
 .param t_tone  = 2.4u
 .param t_edge  = 5n
@@ -147,6 +150,12 @@ let slow_to = t_reset - 0.1u
 meas tran vneg_slow avg v(xdut.vneg) from=$&slow_from to=$&slow_to
 let vneg_slow_v = vneg_slow
 
+* Settling left in the window, second half against first half
+let slow_mid = t_reset - 0.35u
+meas tran vneg_slow_early avg v(xdut.vneg) from=$&slow_from to=$&slow_mid
+meas tran vneg_slow_late avg v(xdut.vneg) from=$&slow_mid to=$&slow_to
+let slow_settling_pct = (vneg_slow_late/vneg_slow_early - 1)*100
+
 * ------------------------------------------------------------------------------
 * Per throw: overlap during the change, tone at every throw
 * ------------------------------------------------------------------------------
@@ -271,6 +280,7 @@ let vneg_overshoot_pct = worst_overshoot
 let recovery_us = worst_recovery*1e6
 let boost_us = worst_boost*1e6
 echo "vneg_slow_v = $&vneg_slow_v"
+echo "slow_settling_pct = $&slow_settling_pct"
 echo "vneg_overshoot_pct = $&vneg_overshoot_pct"
 echo "recovery_us = $&recovery_us"
 echo "boost_us = $&boost_us"

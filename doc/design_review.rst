@@ -231,11 +231,10 @@ or another run.
        then enlarged and the coarse tap moved to 26 um below the midpoint.
        Over 8 samples the coarse trip stays 3.21% (ss_cold) and 3.23%
        (ff_hot) short of the fine trip, against 2% (vneg_sense, schematic,
-       runs b3_vs_ss_cold and b3_vs_ff_hot). Throws over 8 ff_hot samples
-       with the earlier 15 um tap overshot by at most 2.11%, and one
-       sample's 2.90 us recovery comes from the bench's slow-mode window,
-       taken while that sample's rail still settled (run thr_ff_hot,
-       listed open, doc/notes/rail-level-mismatch.rst).
+       runs b3_vs_ss_cold and b3_vs_ff_hot). The throws bench now holds
+       slow mode for 2.3 us before its level is taken, and over 8 ff_hot
+       samples it overshoots by at most 1.32% and recovers within 1.45 us
+       (run thr38_ff_hot, extracted core, doc/notes/rail-level-mismatch.rst).
    * - RP-2
      - A shallower rail alone cannot meet both stress and margin limits.
      - blocks a row if chosen

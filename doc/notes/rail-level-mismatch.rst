@@ -354,3 +354,46 @@ Every sample routes all four throws. Sample 7 again misses the 2 us
 recovery, for the reason of section 5: the bench takes the slow-mode level
 at a fixed window while that sample's rail still settles. The bench's
 window has not been moved, and the case stays open.
+
+9. Longer slow-mode hold in the throws bench
+--------------------------------------------
+
+The throws bench now releases reset at 3.8 us (was 2.8 us), so slow mode
+holds the rail alone for 2.3 us after fast mode ends, and the slow-mode
+level is taken from 3.2 to 3.7 us. The bench also prints the difference
+between the two halves of that window (slow_settling_pct) to show how much
+settling is left in it. The 8 samples of section 8 were rerun at ff_hot
+(`signoff sim signoff/gemthrow.toml throws --corner ff_hot --samples 8`,
+run thr38_ff_hot, extracted core, rail blocks from the schematic). The
+results are listed below.
+
+========  ===============  =============  =============  ===========  ==========
+sample    slow-mode level  settling in    overshoot (%)  recovery     gap (ns)
+                           window (%)                    (us)
+========  ===============  =============  =============  ===========  ==========
+nominal   -1.0818 V        -0.19          0.64           1.45         305.2
+1         -1.0763 V        0.23           1.32           1.45         304.9
+2         -1.0853 V        0.08           0.60           1.45         305.2
+3         -1.0748 V        0.79           1.09           1.35         304.7
+4         -1.0536 V        -0.19          0.76           0.95         304.7
+5         -1.0672 V        -0.18          1.00           1.45         304.7
+6         -1.0657 V        -0.18          0.90           1.45         304.7
+7         -1.1025 V        -0.19          0.72           1.45         305.3
+8         -1.0864 V        0.07           0.56           1.45         305.2
+========  ===============  =============  =============  ===========  ==========
+
+Every sample routes all four throws with no series overlap, the overshoot
+stays under 1.4% against 5%, and the recovery under 1.5 us against 2 us.
+Sample 7 reaches -1.104 V at 2.7 us and holds -1.102 V from 3.0 us on, so
+its level is now its own settled one, and it recovers in 1.45 us. The
+0.79% of sample 3 is its slow-mode ripple, whose pump and leak cycle lasts
+about 1 us, not settling. The nominal run at ff_hot recovers in 1.45 us
+(1.35 us with the shorter hold), because its level is now read about 3 mV
+deeper. The run took 67 CPU minutes for its 9 runs, about 7.4 minutes a
+run alone.
+
+The fine trip keeps its offset of about 18 mV (1.7%) at ff_hot from the
+kit's coefficients (section 6). No row or printed figure of the whole
+circuit misses over these samples, so the wider latch PMOS of attempt 3,
+which halves that offset but needs the compression bench's slow-mode window
+moved as well, was not taken.
