@@ -1,39 +1,97 @@
 * ------------------------------------------------------------------------------
-* gate_supply.spice    On-gate supply, clamped below VDD at high supply
+* gate_supply.spice    On-gate supply with a bandgap-referenced clamp
 * ------------------------------------------------------------------------------
 
-.subckt gate_supply VDD VGON VSS
+* The clamp level comes from a Kuijk bandgap cell hung from VGON itself, with
+* its resistors scaled so that it balances at 1.81 V instead of 1.2 V. The
+* cell is both reference and divider, so there is no reference loop to start
+* and no divider current on top of the cell's own. Below the clamp level the
+* amplifier holds the shunt off. The sense and rail halves are subcircuits of
+* their own so that the loop bench can break the wire between them.
 
 * ------------------------------------------------------------------------------
-* Feed
+* Sense: bandgap cell and error amplifier
 * ------------------------------------------------------------------------------
 
-* 11.7 kohm at tt. It sets the drop at 1.98 V together with the clamp, and
-* with the decoupling it recharges the rail within about 1 us of a throw
-* change.
+.subckt gate_supply_sense VDD VGON GATE VSS
+
+* Bandgap cell
+* VGON balances at VEB (1 + R_A/R_D) + (R_A/R_1) VT ln 8. The branches take
+* 1.1 uA from VGON, which drops 13 mV across the feed at 1.8 V. R_D sets the
+* 1.5 times scale and R_1 the temperature slope.
+xra  VGON     sense_a  VSS sky130_fd_pr__res_high_po w=0.35 l=2143
+xrb  VGON     sense_b  VSS sky130_fd_pr__res_high_po w=0.35 l=2143
+xrda sense_a  VSS      VSS sky130_fd_pr__res_high_po w=0.35 l=4690
+xrdb sense_b  VSS      VSS sky130_fd_pr__res_high_po w=0.35 l=4690
+xr1  sense_b  emitter  VSS sky130_fd_pr__res_high_po w=0.35 l=136.6
+
+* One unit against eight, a 3 x 3 common-centroid array
+xq1  VSS VSS sense_a sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2a VSS VSS emitter sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2b VSS VSS emitter sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2c VSS VSS emitter sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2d VSS VSS emitter sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2e VSS VSS emitter sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2f VSS VSS emitter sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2g VSS VSS emitter sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2h VSS VSS emitter sky130_fd_pr__pnp_05v5_W3p40L3p40
+
+* The long cell resistors delay sense_b by their own capacitance above
+* 100 kHz, which left 37 degrees of margin at 1.98 V. 130 fF across R_B
+* restores sense_b's share of VGON at high frequency.
+xcb  VGON sense_b sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+
+* Error amplifier
+* A resistor tail needs no bias branch and no start-up. It gives 0.9 uA at
+* 1.8 V and falls to 0.2 uA at 1.62 V, sf and -40 C, still enough to hold
+* the shunt off.
+xrt  VDD  tail VSS sky130_fd_pr__res_high_po w=0.35 l=561
+
+* Low-threshold pair in an n-well at the tail, because the inputs sit at VEB
+* (0.54 to 0.78 V) and pfet_01v8 at this length needs 1.2 V of gate at
+* -40 C. 64 um2 a device, since the cell multiplies the pair's offset about
+* 17 times onto VGON. L = 8 um doubles the gain of 4 um and takes 6 to 13 mV
+* off the level at 1.98 V.
+xm1  mirror sense_b tail tail sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.036 nrs=0.036
+xm2  GATE   sense_a tail tail sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.036 nrs=0.036
+xm3  mirror mirror  VSS  VSS  sky130_fd_pr__nfet_01v8     w=4 l=8 ad=1.16 as=1.16 pd=8.58  ps=8.58  nrd=0.073 nrs=0.073
+xm4  GATE   mirror  VSS  VSS  sky130_fd_pr__nfet_01v8     w=4 l=8 ad=1.16 as=1.16 pd=8.58  ps=8.58  nrd=0.073 nrs=0.073
+
+* Dominant pole, 130 fF, which puts unity gain at 0.26 to 0.79 MHz, under
+* the pole of VGON on its 20 pF
+xcc  GATE VSS sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+
+.ends gate_supply_sense
+
+* ------------------------------------------------------------------------------
+* Rail: feed, shunt and decoupling
+* ------------------------------------------------------------------------------
+
+.subckt gate_supply_rail VDD VGON GATE VSS
+
+* 11.7 kohm at tt. With the decoupling it recharges the rail within about
+* 1 us of a throw change.
 xrfeed VDD VGON VSS sky130_fd_pr__res_high_po w=1 l=35
 
-* ------------------------------------------------------------------------------
-* Clamp
-* ------------------------------------------------------------------------------
+* Shunt
+* Sinks the feed's current above the clamp level, 15 uA at ff_hot with the
+* low res, on 0.65 to 0.75 V of gate over the corners
+xshunt VGON GATE VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.036 nrs=0.036
 
-* Two diode-connected 5 V PMOS, each in its own n-well tied to its source,
-* stay in subthreshold up to 1.9 V. Their current rises 23 times from 1.61 V
-* at ss to 1.855 V at ff (both 85 C), against 18 for an NMOS pair, whose
-* upper device has body effect. 240 um holds VGON at 1.76 V at ff_hot,
-* where the on FETs of the drawn core reached 1.956 V gate to drain with
-* 80 um (1.84 V), and costs 9 mV at tt and 10 mV at ss_hot.
-xclamp1 clampx clampx VGON   VGON   sky130_fd_pr__pfet_g5v0d10v5 w=240 l=1 ad=69.6 as=69.6 pd=480.58 ps=480.58 nrd=0.004 nrs=0.004
-xclamp2 VSS    VSS    clampx clampx sky130_fd_pr__pfet_g5v0d10v5 w=240 l=1 ad=69.6 as=69.6 pd=480.58 ps=480.58 nrd=0.004 nrs=0.004
-
-* ------------------------------------------------------------------------------
 * Decoupling
-* ------------------------------------------------------------------------------
-
 * 20 pF in 4 plates of 50 x 50 um against about 4 pF of series-arm gate
 xcgon1 VGON VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xcgon2 VGON VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xcgon3 VGON VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xcgon4 VGON VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
+.ends gate_supply_rail
+
+* ------------------------------------------------------------------------------
+* On-gate supply
+* ------------------------------------------------------------------------------
+
+.subckt gate_supply VDD VGON VSS
+xsense VDD VGON gate VSS gate_supply_sense
+xrail  VDD VGON gate VSS gate_supply_rail
 .ends gate_supply

@@ -103,6 +103,10 @@ to 1.980 V for every process, so the on FETs would still exceed the 1.95 V
 range at 20 dBm there (gate-supply-cold.rst). This case stands in
 signoff/pending (gate_supply_process).
 
+The diode pair has since been replaced by a referenced clamp, which holds
+VGON between 1.803 and 1.810 V at these 1.98 V corners. Its levels are
+listed in On-gate supply at high supply and low temperature, section 4.
+
 4. Level shifter over mismatch
 ------------------------------
 

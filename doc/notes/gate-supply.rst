@@ -102,6 +102,9 @@ the supply. At 1.98 V an operating point of gate_supply alone gives
 corner. With the ripple seen at ff_hot the on FETs would reach about
 2.03 V and 1.99 V there at 20 dBm.
 
+The diode pair has since been replaced by a bandgap-referenced clamp (On-gate
+supply at high supply and low temperature, section 3).
+
 6. Clamp widened for the drawn core
 -----------------------------------
 

@@ -1,0 +1,48 @@
+Gemthrow on-gate supply: start-up from a supply ramp
+
+* ------------------------------------------------------------------------------
+* Supply ramp and device under test
+* ------------------------------------------------------------------------------
+
+* From 0 V to the corner's supply in 1 us, with no load on VGON
+vdd    vdd      0     pwl(0 0 1u {vdd})
+xdut   vdd      vgon  0  gate_supply
+
+.control
+set num_threads=1
+save v(vdd) v(vgon) v(xdut.gate) v(xdut.xsense.sense_a) v(xdut.xsense.tail)
+tran 5n 20u
+
+* ------------------------------------------------------------------------------
+* Settled levels
+* ------------------------------------------------------------------------------
+
+meas tran vgon_end avg v(vgon) from=18u to=20u
+meas tran gate_end avg v(xdut.gate) from=18u to=20u
+meas tran cell_end avg v(xdut.xsense.sense_a) from=18u to=20u
+meas tran tail_end avg v(xdut.xsense.tail) from=18u to=20u
+meas tran vgon_peak max v(vgon) from=0 to=20u
+
+* ------------------------------------------------------------------------------
+* Start-up time
+* ------------------------------------------------------------------------------
+
+* The last time VGON leaves a 1% band about its settled level
+let band = abs(v(vgon) - vgon_end) - 0.01*vgon_end
+meas tran t_settle when band=0 cross=last
+
+let startup_us = t_settle*1e6
+let vgon_v = vgon_end
+let vgon_peak_v = vgon_peak
+let gate_v = gate_end
+let cell_v = cell_end
+let tail_v = tail_end
+echo "startup_us = $&startup_us"
+echo "vgon_v = $&vgon_v"
+echo "vgon_peak_v = $&vgon_peak_v"
+echo "gate_v = $&gate_v"
+echo "cell_v = $&cell_v"
+echo "tail_v = $&tail_v"
+.endc
+
+.end
