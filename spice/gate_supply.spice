@@ -16,25 +16,43 @@
 .subckt gate_supply_sense VDD VGON GATE VSS
 
 * Bandgap cell
-* VGON balances at VEB (1 + R_A/R_D) + (R_A/R_1) VT ln 8. The branches take
+* VGON balances at VEB (1 + R_A/R_D) + (R_A/R_1) VT ln 24. The branches take
 * 1.1 uA from VGON, which drops 13 mV across the feed at 1.8 V. R_D sets the
 * 1.5 times scale and R_1 the temperature slope.
-xra  VGON     sense_a  VSS sky130_fd_pr__res_high_po w=0.35 l=2143
-xrb  VGON     sense_b  VSS sky130_fd_pr__res_high_po w=0.35 l=2143
+xra  VGON     sense_a  VSS sky130_fd_pr__res_high_po w=0.35 l=2126
+xrb  VGON     sense_b  VSS sky130_fd_pr__res_high_po w=0.35 l=2126
 xrda sense_a  VSS      VSS sky130_fd_pr__res_high_po w=0.35 l=4690
 xrdb sense_b  VSS      VSS sky130_fd_pr__res_high_po w=0.35 l=4690
-xr1  sense_b  emitter  VSS sky130_fd_pr__res_high_po w=0.35 l=136.6
+xr1  sense_b  emitter  VSS sky130_fd_pr__res_high_po w=0.35 l=208.7
 
-* One unit against eight, a 3 x 3 common-centroid array
+* One unit against 24, a 5 x 5 common-centroid array. An offset at the
+* amplifier reaches VGON multiplied by about R_A/R_1, which ln 24 brings
+* to 10 from the 16 of one against eight.
 xq1  VSS VSS sense_a sky130_fd_pr__pnp_05v5_W3p40L3p40
-xq2a VSS VSS emitter sky130_fd_pr__pnp_05v5_W3p40L3p40
-xq2b VSS VSS emitter sky130_fd_pr__pnp_05v5_W3p40L3p40
-xq2c VSS VSS emitter sky130_fd_pr__pnp_05v5_W3p40L3p40
-xq2d VSS VSS emitter sky130_fd_pr__pnp_05v5_W3p40L3p40
-xq2e VSS VSS emitter sky130_fd_pr__pnp_05v5_W3p40L3p40
-xq2f VSS VSS emitter sky130_fd_pr__pnp_05v5_W3p40L3p40
-xq2g VSS VSS emitter sky130_fd_pr__pnp_05v5_W3p40L3p40
-xq2h VSS VSS emitter sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_01 VSS VSS emitter sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_02 VSS VSS emitter sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_03 VSS VSS emitter sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_04 VSS VSS emitter sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_05 VSS VSS emitter sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_06 VSS VSS emitter sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_07 VSS VSS emitter sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_08 VSS VSS emitter sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_09 VSS VSS emitter sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_10 VSS VSS emitter sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_11 VSS VSS emitter sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_12 VSS VSS emitter sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_13 VSS VSS emitter sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_14 VSS VSS emitter sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_15 VSS VSS emitter sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_16 VSS VSS emitter sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_17 VSS VSS emitter sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_18 VSS VSS emitter sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_19 VSS VSS emitter sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_20 VSS VSS emitter sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_21 VSS VSS emitter sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_22 VSS VSS emitter sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_23 VSS VSS emitter sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_24 VSS VSS emitter sky130_fd_pr__pnp_05v5_W3p40L3p40
 
 * The long cell resistors delay sense_b by their own capacitance above
 * 100 kHz, which left 37 degrees of margin at 1.98 V. 130 fF across R_B
@@ -49,17 +67,19 @@ xrt  VDD  tail VSS sky130_fd_pr__res_high_po w=0.35 l=561
 
 * Low-threshold pair in an n-well at the tail, because the inputs sit at VEB
 * (0.54 to 0.78 V) and pfet_01v8 at this length needs 1.2 V of gate at
-* -40 C. 64 um2 a device, since the cell multiplies the pair's offset about
-* 17 times onto VGON. L = 8 um doubles the gain of 4 um and takes 6 to 13 mV
-* off the level at 1.98 V.
-xm1  mirror sense_b tail tail sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.036 nrs=0.036
-xm2  GATE   sense_a tail tail sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.036 nrs=0.036
-xm3  mirror mirror  VSS  VSS  sky130_fd_pr__nfet_01v8     w=4 l=8 ad=1.16 as=1.16 pd=8.58  ps=8.58  nrd=0.073 nrs=0.073
-xm4  GATE   mirror  VSS  VSS  sky130_fd_pr__nfet_01v8     w=4 l=8 ad=1.16 as=1.16 pd=8.58  ps=8.58  nrd=0.073 nrs=0.073
+* -40 C. 256 um2 a device, and 128 um2 for the mirror, because the pair
+* and mirror set most of the spread of VGON (33 mV sigma at 64 and 32 um2,
+* 16 mV at four times that, over 32 samples at ff_hot). L = 8 um doubles the
+* gain of 4 um and takes 6 to 13 mV off the level at 1.98 V.
+xm1  mirror sense_b tail tail sky130_fd_pr__pfet_01v8_lvt w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58 nrd=0.009 nrs=0.009
+xm2  GATE   sense_a tail tail sky130_fd_pr__pfet_01v8_lvt w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58 nrd=0.009 nrs=0.009
+xm3  mirror mirror  VSS  VSS  sky130_fd_pr__nfet_01v8     w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.018 nrs=0.018
+xm4  GATE   mirror  VSS  VSS  sky130_fd_pr__nfet_01v8     w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.018 nrs=0.018
 
-* Dominant pole, 130 fF, which puts unity gain at 0.26 to 0.79 MHz, under
-* the pole of VGON on its 20 pF
-xcc  GATE VSS sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+* Dominant pole, about 460 fF, which puts unity gain at 0.19 to 0.56 MHz,
+* under the pole of VGON on its 20 pF. The pair's larger gates need it, and
+* with 250 fF a supply ramp at ss_cold let the shunt pull VGON down to 0.9 V.
+xcc  GATE VSS sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 
 .ends gate_supply_sense
 

@@ -49,11 +49,11 @@ There the clamp draws 0.02 to 2.1 uA at 1.98 V, and VGON stays within
 
 The diode pair is replaced by a referenced shunt clamp. The feed resistor
 and the 20 pF of decoupling stay. A Kuijk bandgap cell hangs from VGON
-itself: one pnp_05v5 and eight in parallel, each side fed from VGON through
-2.1 Mohm of res_high_po, with 4.6 Mohm from each emitter node to VSS and
-134 kohm in series with the eight. An amplifier supplied from VDD compares
+itself: one pnp_05v5 and 24 in parallel, each side fed from VGON through
+2.08 Mohm of res_high_po, with 4.6 Mohm from each emitter node to VSS and
+205 kohm in series with the 24. An amplifier supplied from VDD compares
 the two emitter nodes and drives an NMOS shunt from VGON to VSS. The cell
-balances where VGON equals VEB (1 + R_A/R_D) + (R_A/R_1) VT ln 8. R_D sets
+balances where VGON equals VEB (1 + R_A/R_D) + (R_A/R_1) VT ln 24. R_D sets
 the 1.5 times scale above the 1.2 V of a plain cell and R_1 the
 temperature slope, which puts the balance at 1.81 V. The parts are listed
 below.
@@ -62,11 +62,11 @@ below.
 part          device                                              role
 ============  ==================================================  ===============================
 feed          res_high_po, 1 x 35 um, 11.7 kohm at tt             VDD to VGON
-cell          1 + 8 pnp_05v5_W3p40L3p40, res_high_po 0.35 um      reference and divider, 1.1 uA
-              wide, 2.1 Mohm, 4.6 Mohm and 134 kohm               from VGON
-amplifier     pfet_01v8_lvt pair 8/8 um, nfet_01v8 mirror 4/8     0.9 uA from VDD at 1.8 V
+cell          1 + 24 pnp_05v5_W3p40L3p40, res_high_po 0.35 um     reference and divider, 1.1 uA
+              wide, 2.08 Mohm, 4.6 Mohm and 205 kohm              from VGON
+amplifier     pfet_01v8_lvt pair 32/8 um, nfet_01v8 mirror 16/8   0.9 uA from VDD at 1.8 V
               um, res_high_po tail of 0.55 Mohm
-compensation  cap_mim_m3_1 8 x 8 um at the shunt gate, and        dominant pole, and lead on the
+compensation  cap_mim_m3_1 15 x 15 um at the shunt gate, and      dominant pole, and lead on the
               8 x 8 um across R_B                                 sense path
 shunt         nfet_01v8, 8/1 um                                   VGON to VSS, up to 15 uA
 decoupling    4 x cap_mim_m3_1, 50 x 50 um, 20 pF                 VGON to VSS
@@ -90,135 +90,195 @@ to 13 mV off the level at 1.98 V and left VGON at tt and 1.8 V clear of
 the clamp.
 
 The cell's long resistors delay the node over R_1 by their own capacitance
-above about 100 kHz. Without the 8 x 8 um capacitor across R_B the loop
-had 37 degrees of phase margin at 1.98 V and tt, against 71 to 76 degrees
-with it. These two comparisons are scratch runs of plain ngspice decks on
-the same models (folder dev), not signoff runs.
+above about 100 kHz. Without the 8 x 8 um capacitor across R_B the first
+cut (section 5) had 37 degrees of phase margin at 1.98 V and tt, against
+71 to 76 degrees with it. These two comparisons are scratch runs of plain
+ngspice decks on the same models (folder dev), not signoff runs.
 
 4. Results
 ----------
 
 Every figure below is from the schematic of gate_supply, run with
-``signoff sim CONFIG BENCH --corner CORNER`` from the project's root on
-branch h-gate. The sign-off corners use signoff/gemthrow.toml. The other
-corners use a scratch configuration that includes it and adds each corner
-at nominal res and cap, named process, temperature and supply (for example
-tt_m40_hi is tt at -40 C and 1.98 V). The whole-circuit runs hold the drawn
-core from its merged-finger extraction.
+``signoff sim CONFIG BENCH --corner CORNER`` from the project's root. The
+sign-off corners use signoff/gemthrow.toml. The other corners use a scratch
+configuration that includes it and adds each corner at nominal res and cap,
+named process, temperature and supply (for example tt_m40_hi is tt at
+-40 C and 1.98 V). The whole-circuit runs hold the drawn core from its
+merged-finger extraction.
 
-The gate_supply bench gives the levels below at 1.98 V (runs rgs_CORNER,
-for example rgs_tt_27_hi). The clamp current is that of the shunt alone.
+The gate_supply bench gives the levels below at 1.98 V (runs glev_CORNER,
+for example glev_tt_m40_hi, and gf_gate_supply_ff_hot). The clamp current
+is that of the shunt alone.
 
 =========  =======  =======  =========  ===========  ================
 corner     process  temp     VGON       clamp (uA)   diode clamp VGON
 =========  =======  =======  =========  ===========  ================
-ff_hot     ff       85 C     1.807 V    15.28        1.763 V
-ff_85_hi   ff       85 C     1.807 V    12.99        1.750 V
-ff_m40_hi  ff       -40 C    1.804 V    14.32        1.970 V
-tt_85_hi   tt       85 C     1.808 V    13.03        1.807 V
-tt_27_hi   tt       27 C     1.810 V    13.38        1.921 V
-tt_m40_hi  tt       -40 C    1.806 V    14.29        1.977 V
-ss_85_hi   ss       85 C     1.810 V    13.01        1.856 V
-ss_m40_hi  ss       -40 C    1.808 V    14.24        1.979 V
-sf_m40_hi  sf       -40 C    1.803 V    14.53        1.980 V
-fs_m40_hi  fs       -40 C    1.806 V    14.21        1.956 V
+ff_hot     ff       85 C     1.808 V    15.16        1.763 V
+ff_85_hi   ff       85 C     1.808 V    12.91        1.750 V
+ff_m40_hi  ff       -40 C    1.802 V    14.42        1.970 V
+tt_85_hi   tt       85 C     1.808 V    13.04        1.807 V
+tt_27_hi   tt       27 C     1.809 V    13.45        1.921 V
+tt_m40_hi  tt       -40 C    1.804 V    14.38        1.977 V
+ss_85_hi   ss       85 C     1.809 V    13.06        1.856 V
+ss_m40_hi  ss       -40 C    1.806 V    14.33        1.979 V
+sf_m40_hi  sf       -40 C    1.801 V    14.65        1.980 V
+fs_m40_hi  fs       -40 C    1.806 V    14.28        1.956 V
 =========  =======  =======  =========  ===========  ================
 
 ff_hot has the low res, so its feed passes more current than ff_85_hi. The
-level lies between 1.803 and 1.810 V at every process and temperature. The
+level lies between 1.801 and 1.809 V at every process and temperature. The
 same bench also holds VDD at 1.98 V at each sign-off corner's process and
-temperature (vgon_hi_v), which gives 1.810, 1.811 and 1.809 V at tt,
+temperature (vgon_hi_v), which gives 1.809, 1.810 and 1.808 V at tt,
 ss_hot and ss_cold. At the corners' own supply below the clamp level the
-clamp is off, as listed below.
+clamp is off, as listed below (runs gf_gate_supply_CORNER and glev_CORNER).
 
 ==========  =======  =========  ========  ===========  ==============  ================
 corner      VDD      VGON       drop      clamp (uA)   block (uA)      diode clamp VGON
 ==========  =======  =========  ========  ===========  ==============  ================
-tt          1.80 V   1.786 V    13.9 mV   0.12         2.15            1.785 V
-ss_hot      1.62 V   1.608 V    12.1 mV   0.0001       1.70            1.604 V
-ss_cold     1.62 V   1.611 V    9.5 mV    0.0000       0.97            1.620 V
-ff_85_lo    1.62 V   1.608 V    11.6 mV   0.0003       2.02            1.569 V
-ff_85_mid   1.80 V   1.781 V    18.9 mV   0.45         2.86
+tt          1.80 V   1.787 V    13.1 mV   0.04         2.25            1.785 V
+ss_hot      1.62 V   1.608 V    12.2 mV   0.0000       1.86            1.604 V
+ss_cold     1.62 V   1.610 V    9.6 mV    0.0000       1.08            1.620 V
+ff_85_lo    1.62 V   1.608 V    11.7 mV   0.0001       2.22            1.569 V
+ff_85_mid   1.80 V   1.784 V    15.8 mV   0.19         2.81
 ==========  =======  =========  ========  ===========  ==============  ================
 
 The diode clamp figures are those of the clean-clone CI run of 1151c7d at
 the sign-off corners and of Rail blocks at the crossings of the ranges,
-section 3, at ff_85_lo. At 1.8 V, ff and
-85 C the clamp is about to act and takes 0.45 uA.
+section 3, at ff_85_lo. At 1.8 V, ff and 85 C the clamp is about to act
+and takes 0.19 uA.
 
 The start-up bench ramps VDD from 0 V to the corner's supply in 1 us, with
 no load, and times VGON into a 1% band about its settled level (runs
-su_CORNER). The loop bench holds VDD at 1.98 and at 1.88 V at the corner's
-process and temperature, breaks the wire from the amplifier to the shunt
-gate by Middlebrook's double injection, and loads VGON with an estimate of
-the level shifters' outputs: 4 pF behind 10 kohm for the on series arm,
-2.7 pF behind 3.3 kohm for the three on shunt arms and 0.5 pF of
-junctions and wiring (runs loop_CORNER). A closed copy of the block in the
-same deck agrees with the broken loop's operating point within 10 nV.
+gf_gate_supply_startup_CORNER). The loop bench holds VDD at 1.98 and at
+1.88 V at the corner's process and temperature, breaks the wire from the
+amplifier to the shunt gate by Middlebrook's double injection, and loads
+VGON with an estimate of the level shifters' outputs: 4 pF behind 10 kohm
+for the on series arm, 2.7 pF behind 3.3 kohm for the three on shunt arms
+and 0.5 pF of junctions and wiring (runs gf_gate_supply_loop_CORNER). A
+closed copy of the block in the same deck agrees with the broken loop's
+operating point within 1 nV.
 
 =====================================  ========  ========  ========  ========
 figure                                 tt        ss_hot    ss_cold   ff_hot
 =====================================  ========  ========  ========  ========
-start-up to 1% (us)                    3.32      2.64      2.59      2.39
-phase margin at 1.98 V (deg)           72.2      72.7      71.5      75.9
-unity gain at 1.98 V (MHz)             0.75      0.62      0.70      0.79
-loop gain at DC, 1.98 V (dB)           26.1      25.2      27.8      20.5
-clamp current at 1.98 V (uA)           13.4      11.4      12.4      15.3
-phase margin at 1.88 V (deg)           89.9      91.6      90.3      91.0
-unity gain at 1.88 V (MHz)             0.33      0.26      0.28      0.38
+start-up to 1% (us)                    2.94      3.23      1.96      2.18
+highest VGON during start-up (V)       1.787     1.608     1.610     1.850
+phase margin at 1.98 V (deg)           56.0      58.0      59.2      55.9
+unity gain at 1.98 V (MHz)             0.51      0.41      0.44      0.56
+loop gain at DC, 1.98 V (dB)           28.5      27.6      29.6      21.9
+clamp current at 1.98 V (uA)           13.5      11.4      12.5      15.2
+phase margin at 1.88 V (deg)           76.4      79.0      79.1      74.9
+unity gain at 1.88 V (MHz)             0.24      0.19      0.19      0.30
 =====================================  ========  ========  ========  ========
 
 The whole circuit with the new block gives the figures below beside the
-clean-clone CI run of 1151c7d (runs comp_ff_hot, wake_tt, wake_ff_hot,
-start_tt, start_ff_hot, thr_tt, thr_ff_hot, idle_tt and sp_tt).
+clean-clone CI run of 1151c7d (runs wc_compression_ff_hot,
+wc_wakeup_ff_hot, wc_startup_ss_cold, wc_startup_ff_hot, wc_throws_tt,
+wc_throws_ff_hot, wc_idle_tt and wc_sparams_tt, the throws bench with its
+longer slow-mode hold of Regulated rail level over mismatch, section 9).
+The first cut's runs at tt (wake_tt, start_tt) gave 2.46 us of wake-up and
+11.7 us of start-up, as before.
 
 ==========================================  ==========  ==========  ==========  ==========
 figure                                      tt, before  tt, after   ff_hot,     ff_hot,
                                                                     before      after
 ==========================================  ==========  ==========  ==========  ==========
-VGON                                        1.785 V     1.787 V     1.763 V     1.806 V
+VGON                                        1.785 V     1.787 V     1.763 V     1.808 V
 insertion loss at 2.0 GHz                   1.185 dB    1.185 dB
-largest Vgs at 20 dBm                                               1.83 V      1.873 V
-largest Vgd at 20 dBm                                               1.89 V      1.915 V
+largest Vgs at 20 dBm                                               1.83 V      1.874 V
+largest Vgd at 20 dBm                                               1.89 V      1.916 V
 largest Vds at 20 dBm                                               1.39 V      1.391 V
 gain change at 20 dBm                                               -0.009 dB   -0.009 dB
 least off-FET margin                                                0.67 V      0.670 V
 lowest on-arm deep n-well                                           0.62 V      0.621 V
 VNEG under the tone                                                 1.66%       1.66%
-fast-mode wake-up                           2.46 us     2.46 us     2.36 us     2.36 us
-slow-mode start-up                          11.7 us     11.7 us     11.2 us     11.2 us
-VNEG ripple                                 8.7 mV      8.7 mV      8.8 mV      8.8 mV
+fast-mode wake-up                                                   2.36 us     2.36 us
+slow-mode start-up                                                  11.2 us     11.2 us
+VNEG ripple                                                         8.8 mV      8.8 mV
 throws routed                               4           4           4           4
-VNEG beyond the slow level, throw change    0.99%       0.99%       1.63%       1.70%
-recovery within 2%, throw change            1.15 us     1.15 us     1.35 us     1.35 us
-VGON droop at a throw change                0.20 V      0.21 V      0.18 V      0.21 V
-VGON back within 1%, throw change           1.55 us     1.62 us     1.11 us     1.75 us
-slow-mode supply current                    9.8 uA      10.7 uA
+VNEG beyond the slow level, throw change    0.99%       0.73%       1.63%       0.74%
+recovery within 2%, throw change            1.15 us     1.15 us     1.35 us     1.45 us
+VGON droop at a throw change                0.20 V      0.21 V      0.18 V      0.22 V
+VGON back within 1%, throw change           1.55 us     1.62 us     1.11 us     1.89 us
+slow-mode supply current                    9.8 uA      10.8 uA
 ==========================================  ==========  ==========  ==========  ==========
 
-The VGON recovery figures before the change come from the throws bench on
-a copy of the tree at e28020c (runs thr_before_tt and thr_before_ff_hot),
-since the datasheet does not list them. The largest Vgd at ff_hot is that
-of the on FETs, 0.109 V above VGON, and leaves 35 mV of the 1.95 V range.
-The slow-mode current rises by 0.9 uA, the block's own current at 1.8 V
-less that of the diode clamp. Run side by side, the wakeup bench at tt took
-248 s of CPU time with the new block and 262 s with the diode clamp (runs
-wake_after2_tt and wake_before2_tt), so the block adds no simulation time.
+At ss_cold the slow-mode start-up is 13.7 us and the ripple 7.9 mV, as in
+the CI run. The VGON recovery figures before the change come from the
+throws bench on a copy of the tree at e28020c (runs thr_before_tt and
+thr_before_ff_hot), since the datasheet does not list them. The overshoot
+and recovery of the throw change moved with the throws bench's longer hold,
+not with VGON. The largest Vgd at ff_hot is that of the on FETs, 0.109 V
+above VGON, and leaves 34 mV of the 1.95 V range. The slow-mode current
+rises by 1 uA, the block's own current at 1.8 V less that of the diode
+clamp. Run side by side, the wakeup bench at tt took 248 s of CPU time with
+the first cut and 262 s with the diode clamp (runs wake_after2_tt and
+wake_before2_tt), so the block adds no simulation time.
 
-5. Limits
+5. Mismatch
+-----------
+
+The first cut had one PNP against eight, an 8/8 um pair, a 4/8 um mirror
+and 130 fF at the shunt gate. Its level spread widely over mismatch,
+because an offset at the amplifier reaches VGON multiplied by about
+R_A/R_1, 16 with ln 8. The gate_supply bench over fixed-seed samples at
+ff_hot (`signoff sim signoff/gemthrow.toml gate_supply --corner ff_hot
+--samples 32`) gave the spreads below. Each attempt enlarges the pair or the
+mirror or both, and the last one also takes 24 PNPs.
+
+=======  ===========================================  ===========  ====================  =================
+attempt  amplifier and cell                           samples      VGON at 1.98 V        run
+=======  ===========================================  ===========  ====================  =================
+1        8/8 um pair, 4/8 um mirror, 1 : 8            8            1.772 to 1.839 V,     gsmm_ff_hot
+         (first cut)                                               sigma 22.8 mV
+1        as 1                                         32           sigma 33.0 mV         ex_P1
+2        pair 32/8 um, mirror 4/8 um                  32           sigma 18.9 mV         ex_P4
+3        pair 8/8 um, mirror 16/8 um                  32           sigma 28.7 mV         ex_M4
+4        pair 16/8 um, mirror 8/8 um                  32           sigma 23.2 mV         ex_E4
+5        pair 32/8 um, mirror 16/8 um                 32           sigma 16.1 mV         mm32_4x
+6        as 5, 1 : 24 and R_1 of 205 kohm             32           1.792 to 1.833 V,     mm32_n24
+                                                                   sigma 10.6 mV
+=======  ===========================================  ===========  ====================  =================
+
+The pair sets about three quarters of the variance and the mirror the
+rest, and the resistors and PNPs little. A pair of 16 times the first
+area would put some 8 pF on the cell's 2 Mohm nodes, so the offset gain was
+lowered instead, by taking ln 24 in place of ln 8 with R_1 scaled to keep
+the temperature slope. At 1 : 24 the level moved from 1.811 to 1.809 V at
+tt and 1.98 V, and the PVT table of section 4 is of the final design.
+
+The larger pair slows the amplifier. With the 4 times pair and the first
+cut's 130 fF the loop had 44.6 degrees of margin at tt (run loopA_tt), and
+with 1 : 24 and 250 fF (11 x 11 um) 40.6 to 43.6 degrees (runs
+gate_supply_loop4_CORNER). With 250 fF and the 4 times pair at 1 : 8, a
+supply ramp at ss_cold let the shunt turn on while the sense nodes lagged
+and pull VGON down to 0.92 V at 3.5 us, and the start-up took 4.75 us
+(run gate_supply_startup2_ss_cold). 340 fF at 1 : 24 gave 48.5 degrees at
+tt and 4.69 us at ss_cold (scratch run ex_C13). With 460 fF (15 x 15 um)
+the margin is 55 to 59 degrees and the start-up 2.0 to 3.2 us (section 4).
+
+The project row gate_supply_high_mismatch holds VGON at 1.98 V under
+1.84 V in each of 8 fixed-seed samples at tt and ff_hot. The final design
+gives 1.793 to 1.836 V at tt and 1.792 to 1.833 V at ff_hot (runs gfmm_tt
+and gfmm_ff_hot). Over 32 samples at tt, the drop with the clamp off at
+1.8 V stays between 12.5 and 20.1 mV (run mm5_tt, against 20 mV on the
+nominal row gate_supply_off), so a part whose clamp sits low starts to take
+current at the top of the typical supply.
+
+6. Limits
 ---------
 
-The level has not been run over mismatch. By hand analysis of the cell's
-division, each millivolt of amplifier offset moves the level by about
-17 mV, so a mismatch run of the gate_supply bench at ff_hot is the next
-record to make.
+A sigma of 10.6 mV puts 3 sigma at 1.84 V, where the on FETs would reach
+1.95 V at ff_hot and 20 dBm. A wider margin needs a larger pair on lower
+impedance cell nodes or a trim.
 
 The capacitor across R_B makes the clamp answer the rate of rise of VGON
-as well as its level. While VDD ramps, the shunt turns on early and VGON
-takes 2.4 to 3.3 us to settle, against a feed time constant of 0.23 us.
-After a throw change VGON droops 0.21 V rather than 0.18 to 0.20 V, and at
-ff_hot it takes 1.75 us instead of 1.11 us to return within 1%, because the
-shunt must first let go of the rail and then take it again.
+as well as its level. At ff_hot VGON rises to 1.850 V during the supply
+ramp before the shunt takes it, and after a throw change it droops 0.22 V
+and takes 1.89 us to return within 1%, against 1.11 us with the diode
+clamp, because the shunt must first let go of the rail and then take it
+again. The throws bench's tone comes 2.4 us after each change, when VGON
+has settled.
 
-The cell and the tail hold 14 400 um of res_high_po, 0.35 um wide, beside
-the 9 PNPs and the decoupling. The block is not drawn.
+The cell and the tail hold about 14 400 um of res_high_po, 0.35 um wide,
+beside the 25 PNPs and the decoupling. The block is not drawn.
