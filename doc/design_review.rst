@@ -271,3 +271,63 @@ or another run.
        merged-finger extraction, which reduces Magic's RC extraction exactly
        onto each FET's terminals (3.26 ohm ANT to RF1 with the series
        channels shorted).
+
+4. Review of the referenced on-gate clamp
+=========================================
+
+The bandgap-referenced clamp of gate_supply changed the architecture, so it
+was reviewed against the requirements and its design note by working cases
+through it on the schematic of the block alone, with scratch benches and
+corners (runs under the review's own folder, named below). Its first
+finding, the spread over mismatch, came from the block's own mismatch run
+before the review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 24 18 12
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - GS-1
+     - Over 32 fixed-seed samples at ff_hot the first cut's level at 1.98 V
+       had a sigma of 33 mV, because the cell multiplies the amplifier's
+       offset about 16 times.
+     - likely miss
+     - 1 : 24 cell, which lowers the gain to about 10, and an amplifier pair
+       and mirror of four times the area.
+     - Project row gate_supply_high_mismatch (8 samples at tt and ff_hot).
+     - Run. Sigma 10.6 mV over 32 samples, 1.787 to 1.835 V over the row's
+       samples (runs mm32_n24, g6mm_tt, g6mm_ff_hot, doc/notes/gate-supply-cold.rst).
+   * - GS-2
+     - At fs, 85 C and 1.98 V the amplifier's output device had 0.19 V of
+       drain to source, the loop gain fell to 11 dB and the level to 1.826 V,
+       1.848 V in one of 8 samples.
+     - likely miss
+     - 32/1 um shunt, which works on about 0.1 V less gate.
+     - gate_supply bench at fs, 85 C, 1.98 V over 8 samples (scratch corner).
+     - Run. 1.809 V, 1.793 to 1.835 V over the samples (run g6mm_fs_85_hi).
+       No sign-off corner holds fs, so no row covers it.
+   * - GS-3
+     - A supply step from 1.62 to 1.98 V with an edge of 10 ns to 1 us takes
+       VGON to 1.96 V for up to 1.9 us, because the shunt gate slews from
+       0 V on under 1 uA while the feed charges VGON in 0.23 us. The same
+       delay lets VGON rise to 1.874 V during the start-up ramp at ff_hot and
+       about 50 mV above its level after a throw change with the clamp
+       engaged.
+     - likely miss
+     - None made. The shunt gate would be held just below conduction while
+       the clamp is off, or the amplifier given more output current.
+     - Scratch benches rev_steps and rev_throw (runs sh_32/steps_CORNER,
+       sh_32/throw_ff_hot).
+     - Run, listed open (gate_supply_transient in signoff/pending).
+   * - GS-4
+     - A 10 ns power-up ramp at ff_hot lets the shunt pull VGON down to
+       1.05 V before it settles.
+     - cosmetic
+     - Falls out of the fix of GS-3.
+     - Scratch bench rev_fastwave (review run fastwave_ff_hot).
+     - Run. Start-up 1.87 us, within the 5 us of gate_supply_startup.

@@ -19,8 +19,8 @@
 * VGON balances at VEB (1 + R_A/R_D) + (R_A/R_1) VT ln 24. The branches take
 * 1.1 uA from VGON, which drops 13 mV across the feed at 1.8 V. R_D sets the
 * 1.5 times scale and R_1 the temperature slope.
-xra  VGON     sense_a  VSS sky130_fd_pr__res_high_po w=0.35 l=2126
-xrb  VGON     sense_b  VSS sky130_fd_pr__res_high_po w=0.35 l=2126
+xra  VGON     sense_a  VSS sky130_fd_pr__res_high_po w=0.35 l=2138
+xrb  VGON     sense_b  VSS sky130_fd_pr__res_high_po w=0.35 l=2138
 xrda sense_a  VSS      VSS sky130_fd_pr__res_high_po w=0.35 l=4690
 xrdb sense_b  VSS      VSS sky130_fd_pr__res_high_po w=0.35 l=4690
 xr1  sense_b  emitter  VSS sky130_fd_pr__res_high_po w=0.35 l=208.7
@@ -94,9 +94,10 @@ xcc  GATE VSS sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 xrfeed VDD VGON VSS sky130_fd_pr__res_high_po w=1 l=35
 
 * Shunt
-* Sinks the feed's current above the clamp level, 15 uA at ff_hot with the
-* low res, on 0.65 to 0.75 V of gate over the corners
-xshunt VGON GATE VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.036 nrs=0.036
+* Sinks the feed's current above the clamp level, 16 uA at ff_hot with the
+* low res. 32/1 um works on about 0.56 V of gate, which leaves the
+* amplifier's output device its drain headroom at fs and 85 C.
+xshunt VGON GATE VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 nrd=0.009 nrs=0.009
 
 * Decoupling
 * 20 pF in 4 plates of 50 x 50 um against about 4 pF of series-arm gate
