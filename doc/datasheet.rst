@@ -22,8 +22,9 @@ an off stack within the 1.95 V range of nfet_01v8 at 20 dBm.
 Off gates sit at VNEG, which a four-slice cross-coupled charge pump holds at
 0.545 VDD below ground. A fine comparator runs slice 0 in slow mode, and a
 coarse comparator adds slices 1 to 3 while VNEG is more than about 6 to 7.5% short
-and FAST or BOOST is high. On gates sit at VGON, a clamped supply that stays
-near 1.84 V at 1.98 V. A break-before-make sequencer, clocked by the 10 MHz
+and FAST or BOOST is high. On gates sit at VGON, which follows VDD through
+a feed resistor and which a bandgap-referenced shunt clamp holds near
+1.81 V at high supply. A break-before-make sequencer, clocked by the 10 MHz
 CLK, turns the old series arm off, waits three cycles, and then connects the
 new throw, and it asserts BOOST from each break until 16 cycles after the
 make.
@@ -106,7 +107,7 @@ ff_hot     ff       1.98 V  85 C     low
 =============================
 
 Every figure in this section comes from ``signoff run
-signoff/gemthrow.toml`` in the clean-clone CI run of commit 1151c7d unless
+signoff/gemthrow.toml`` in the clean-clone CI run of commit 531ed10 unless
 it says otherwise. The switch core is simulated from the merged-finger
 extraction of its layout, and every other analog block from its
 schematic, with the sequencer co-simulated. Figures marked model come from
@@ -130,7 +131,7 @@ fast-mode wake-up                               2.46 us      at most 5       ext
 slow-mode start-up from supply ramp             11.7 us      at most 25      extracted
 VNEG in slow mode                               -0.98 V                      extracted
 VNEG ripple in slow mode                        8.7 mV       at most 50      extracted
-slow-mode supply current                        9.8 uA       at most 60      extracted
+slow-mode supply current                        10.8 uA      at most 60      extracted
 ==============================================  ===========  ==============  =========
 
 Return loss misses its limit at tt, and loss meets it with 0.015 dB to
@@ -144,7 +145,7 @@ The table below gives the same parameters at every sign-off corner.
 =====================================  ==========  ==========  ==========  ==========  ===========
 parameter                              tt          ss_hot      ss_cold     ff_hot      limit
 =====================================  ==========  ==========  ==========  ==========  ===========
-insertion loss at 2.0 GHz              1.185 dB    1.452 dB    1.225 dB    1.252 dB    at most 1.2
+insertion loss at 2.0 GHz              1.185 dB    1.450 dB    1.229 dB    1.243 dB    at most 1.2
 isolation at 2.0 GHz                   32.2 dB     30.7 dB     31.7 dB     32.0 dB     at least 25
 return loss, 0.5 to 3 GHz              9.26 dB     8.47 dB     8.61 dB     9.87 dB     at least 10
 shunt capacitance on the path          711 fF      776 fF      783 fF      640 fF
@@ -154,7 +155,7 @@ fast-mode wake-up                      2.46 us     2.45 us     2.95 us     2.36 
 slow-mode start-up                     11.7 us     11.3 us     13.7 us     11.2 us     at most 25
 VNEG in slow mode                      -0.98 V     -0.88 V     -0.88 V     -1.08 V
 VNEG ripple                            8.7 mV      7.5 mV      7.9 mV      8.8 mV      at most 50
-on-gate level VGON                     1.785 V     1.604 V     1.620 V     1.763 V
+on-gate level VGON                     1.787 V     1.608 V     1.610 V     1.803 V
 throws routed                          4           4           4           4           4
 =====================================  ==========  ==========  ==========  ==========  ===========
 
@@ -165,6 +166,33 @@ core adds the licon contact resistance of its fingers and about 220 fF at
 ANT, and a trade of the series width on the extraction did not meet both
 rows. Every throw is routed at every corner and in all 8 mismatch samples
 at ss_cold.
+
+4.3 On-gate supply
+------------------
+
+The on-gate supply alone (gate_supply, gate_supply_startup and
+gate_supply_loop benches of the same run, schematic) gives the figures
+below. The level at 1.98 V is taken with VDD held there at each corner's
+process and temperature, and the loop is measured at 1.88 and 1.98 V,
+where the clamp acts.
+
+=====================================  ==========  ==========  ==========  ==========  ===========
+parameter                              tt          ss_hot      ss_cold     ff_hot      limit
+=====================================  ==========  ==========  ==========  ==========  ===========
+VGON at the corner's supply            1.787 V     1.608 V     1.610 V     1.803 V
+VGON with VDD at 1.98 V                1.809 V     1.810 V     1.807 V     1.803 V     at most 1.84
+block current, clamp off               2.23 uA     1.86 uA     1.07 uA                 at most 5 (tt)
+start-up from a 1 us supply ramp       2.87 us     3.24 us     1.96 us     2.28 us     at most 5
+clamp loop phase margin                54.5 deg    56.8 deg    57.4 deg    52.8 deg    at least 45
+clamp loop unity-gain frequency        0.23 MHz    0.18 MHz    0.19 MHz    0.28 MHz    at least 0.1
+=====================================  ==========  ==========  ==========  ==========  ===========
+
+Over 8 fixed-seed mismatch samples the level at 1.98 V lies between 1.792
+and 1.835 V at tt and between 1.787 and 1.830 V at ff_hot. At 1.98 V the
+level stays between 1.801 and 1.809 V at every process from -40 to 85 C
+(doc/notes/gate-supply-cold.rst). A supply step from 1.62 to 1.98 V with an
+edge of 1 us or less takes VGON to about 1.96 V for up to 1.9 us before the
+clamp engages (listed open).
 
 5. Voltage share in an off stack
 ================================
@@ -181,8 +209,8 @@ FET 1                        38.6%       40.0%       39.7%       37.1%
 FET 2                        23.1%       22.7%       22.8%       23.5%
 FET 3                        17.6%       16.8%       17.0%       18.5%
 FET 4                        20.6%       20.4%       20.5%       21.0%
-largest Vgs                  1.84 V      1.67 V      1.67 V      1.83 V
-largest Vgd                  1.88 V      1.71 V      1.71 V      1.89 V
+largest Vgs                  1.84 V      1.67 V      1.66 V      1.87 V
+largest Vgd                  1.88 V      1.71 V      1.70 V      1.91 V
 largest Vds                  1.44 V      1.43 V      1.46 V      1.39 V
 least off-FET margin         0.57 V      0.50 V      0.49 V      0.67 V
 lowest on-arm deep n-well    0.40 V      0.23 V      0.18 V      0.62 V
@@ -208,15 +236,15 @@ once awake with FAST still high (wakeup bench).
 ===========================  ==========  ==========  ==========  ==========
 mode                         tt          ss_hot      ss_cold     ff_hot
 ===========================  ==========  ==========  ==========  ==========
-slow mode, settled           9.8 uA
-fast mode, while waking      59.9 uA     59.9 uA     48.5 uA     87.7 uA
-fast mode, awake             9.4 uA      7.4 uA      6.7 uA      34.5 uA
+slow mode, settled           10.8 uA
+fast mode, while waking      60.9 uA     60.6 uA     49.5 uA     86.0 uA
+fast mode, awake             10.4 uA     8.1 uA      7.8 uA      32.7 uA
 ===========================  ==========  ==========  ==========  ==========
 
 Once VNEG is within the coarse threshold, fast mode runs slice 0 alone, so
 its settled current stays near the slow-mode figure except at ff_hot.
-There VGON sits 0.22 V below VDD, so the gate_supply clamp passes about
-20 uA through its feed resistor.
+There VGON sits 0.18 V below VDD, so the gate_supply clamp sinks about
+16 uA from its feed resistor.
 
 7. Wake-up and throw change
 ===========================
@@ -233,10 +261,10 @@ figure                                   tt          ss_hot      ss_cold     ff_
 =======================================  ==========  ==========  ==========  ==========
 wake-up, worst of three starts           2.46 us     2.45 us     2.95 us     2.36 us
 VNEG beyond the slow level while waking  1.43%       2.34%       2.04%       1.01%
-VNEG beyond the slow level, throw change 0.99%       1.41%       1.27%       1.63%
-recovery within 2%, throw change         1.15 us     0.95 us     1.05 us     1.35 us
-break to make                            305 ns      309 ns      312 ns      305 ns
-VGON droop at a throw change             0.20 V      0.17 V      0.18 V      0.18 V
+VNEG beyond the slow level, throw change 0.73%       0.91%       0.76%       0.78%
+recovery within 2%, throw change         1.15 us     1.05 us     1.15 us     1.45 us
+break to make                            305 ns      309 ns      312 ns      304 ns
+VGON droop at a throw change             0.21 V      0.18 V      0.17 V      0.21 V
 =======================================  ==========  ==========  ==========  ==========
 
 VNEG during wake-up in fast mode at each corner is plotted below

@@ -115,7 +115,7 @@ work and has not run.
      - Bodies start at their rectified level so that short windows suffice, and
        each bench's CPU time is recorded.
      - CPU time per bench in the README.
-     - Run. The wall time of each bench under CI's load is in the README, and the clean-clone CI run of 1151c7d took 40 minutes (2392 s).
+     - Run. The wall time of each bench under CI's load is in the README, and the clean-clone CI run of 531ed10 took 49 minutes (2940 s).
 
 2. Second review
 ================
@@ -190,7 +190,9 @@ or another run.
        -57.1 dBc (doc/notes/stack-rebalance.rst). On the drawn core the on
        FETs reached 1.956 V gate to drain at ff_hot, so the clamp devices
        are now 240 um, and every core FET stays within 1.89 V at every
-       corner (983b464).
+       corner (983b464). The clamp is now referenced to a bandgap cell
+       (section 4), which holds VGON at 1.80 V at ff_hot, and the on FETs
+       there reach 1.91 V gate to drain (CI run of 531ed10).
    * - FC-2
      - sparams took its AC levels with VNEG 4 to 16% short of the slow-mode level.
      - breaks a requirement

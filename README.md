@@ -1,6 +1,6 @@
 # Gemthrow
 
-Gemthrow is an SP4T antenna switch for sub-3 GHz transceivers on SKY130, with its own negative-rail controller. The antenna pin ANT connects to one of four throws (RF1 to RF4) through a series arm of four nfet_01v8 devices, and each off throw is grounded by its shunt arm of six. Every FET sits in its own isolated p-well inside a deep n-well that is tied to VDD through a res_high_po and clamped from VDD by a 5 V NMOS, which keeps the well reverse biased to the substrate at 20 dBm. A kit device from each body to its gate replaces the usual body resistor, so the body follows the gate and one level shifter drives a whole arm. FET 1 of every arm carries a small MIM from drain to gate, which keeps the off stacks within the 1.95 V range of nfet_01v8 at 20 dBm. Off gates sit at VNEG, regulated to 0.545 VDD below ground by a four-slice cross-coupled charge pump that two clocked comparators gate, and on gates sit at a clamped supply that stays near 1.76 V at 1.98 V. A break-before-make sequencer, clocked by the 10 MHz bench clock, chooses the arms and asserts BOOST for 16 cycles after each throw change. The block works from one supply of 1.62 to 1.98 V, from -40 to 85 C. The switch core is drawn in Magic, and every whole-circuit bench simulates it from its extracted layout.
+Gemthrow is an SP4T antenna switch for sub-3 GHz transceivers on SKY130, with its own negative-rail controller. The antenna pin ANT connects to one of four throws (RF1 to RF4) through a series arm of four nfet_01v8 devices, and each off throw is grounded by its shunt arm of six. Every FET sits in its own isolated p-well inside a deep n-well that is tied to VDD through a res_high_po and clamped from VDD by a 5 V NMOS, which keeps the well reverse biased to the substrate at 20 dBm. A kit device from each body to its gate replaces the usual body resistor, so the body follows the gate and one level shifter drives a whole arm. FET 1 of every arm carries a small MIM from drain to gate, which keeps the off stacks within the 1.95 V range of nfet_01v8 at 20 dBm. Off gates sit at VNEG, regulated to 0.545 VDD below ground by a four-slice cross-coupled charge pump that two clocked comparators gate, and on gates sit at VGON, which a bandgap-referenced shunt clamp holds near 1.81 V at high supply. A break-before-make sequencer, clocked by the 10 MHz bench clock, chooses the arms and asserts BOOST for 16 cycles after each throw change. The block works from one supply of 1.62 to 1.98 V, from -40 to 85 C. The switch core is drawn in Magic, and every whole-circuit bench simulates it from its extracted layout.
 
 ```
  CLK ──┬───────────────────► throw_sequencer (SystemVerilog, d_cosim) ──CTL[7:0], BOOST──┐
@@ -16,18 +16,18 @@ The datasheet is doc/datasheet.rst.
 
 ## 1. Results
 
-The table below holds every row of the specification. Its figures come from `signoff run signoff/gemthrow.toml` in the clean-clone CI run of commit 1151c7d (`.ci/run`), with the whole circuit as transistors and the sequencer co-simulated in Icarus. sw_core is simulated from the project's merged-finger extraction of its layout (section 2), and every other analog block from its schematic. signoff's own table calls such a run "on the schematic", because the blocks around the core have no layout. Figures at tt and the worst of tt, ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -40 C) and ff_hot (1.98 V, 85 C) are given.
+The table below holds every row of the specification. Its figures come from `signoff run signoff/gemthrow.toml` in the clean-clone CI run of commit 531ed10 (`.ci/run`), with the whole circuit as transistors and the sequencer co-simulated in Icarus. sw_core is simulated from the project's merged-finger extraction of its layout (section 2), and every other analog block from its schematic. signoff's own table calls such a run "on the schematic", because the blocks around the core have no layout. Figures at tt and the worst of tt, ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -40 C) and ff_hot (1.98 V, 85 C) are given.
 
 | row | limit | tt | worst (corner) | source | status |
 |---|---|---|---|---|---|
-| insertion loss at 2.0 GHz, worst throw | at most 1.2 dB | 1.185 dB | 1.452 dB (ss_hot) | extracted core, sparams | missed at ss_hot, ss_cold and ff_hot, listed open |
+| insertion loss at 2.0 GHz, worst throw | at most 1.2 dB | 1.185 dB | 1.450 dB (ss_hot) | extracted core, sparams | missed at ss_hot, ss_cold and ff_hot, listed open |
 | isolation ANT to an off throw at 2.0 GHz | at least 25 dB | 32.2 dB | 30.7 dB (ss_hot) | extracted core, sparams | met |
 | return loss at ANT, 0.5 to 3 GHz | at least 10 dB | 9.26 dB | 8.47 dB (ss_hot) | extracted core, sparams | missed at every corner, listed open |
 | gain change at 20 dBm, 1.9 GHz, slow mode | -0.1 to 0.1 dB | -0.004 dB | -0.013 dB (ss_hot) | extracted core, compression | met |
 | fast-mode wake-up | at most 5 us | 2.46 us | 2.95 us (ss_cold) | extracted core, wakeup | met |
 | slow-mode start-up from supply ramp | at most 25 us | 11.7 us | 13.7 us (ss_cold) | extracted core, startup | met |
 | VNEG ripple in slow mode, settled | at most 50 mV | 8.7 mV | 8.8 mV (ff_hot) | extracted core, startup | met |
-| slow-mode supply current, 1.8 V, 27 C | at most 60 uA | 9.8 uA | tt only | extracted core, idle | met |
+| slow-mode supply current, 1.8 V, 27 C | at most 60 uA | 10.8 uA | tt only | extracted core, idle | met |
 | function at typical | 4 throws | 4 | tt only | extracted core, throws | met |
 | function at every corner | 4 throws | 4 | 4 (all corners) | extracted core, throws | met |
 | function over 8 mismatch samples, ss_cold | 4 throws | | 4 (every sample) | extracted core, throws | met |
@@ -46,21 +46,28 @@ The project adds its own rows, which the same run judges at every corner. They a
 
 | project row | limit | tt | worst (corner) | bench |
 |---|---|---|---|---|
-| largest gate-source voltage of a core FET at 20 dBm | at most 1.95 V | 1.84 V | 1.84 V (tt) | compression |
-| largest gate-drain voltage of a core FET at 20 dBm | at most 1.95 V | 1.88 V | 1.89 V (ff_hot) | compression |
+| largest gate-source voltage of a core FET at 20 dBm | at most 1.95 V | 1.84 V | 1.87 V (ff_hot) | compression |
+| largest gate-drain voltage of a core FET at 20 dBm | at most 1.95 V | 1.88 V | 1.91 V (ff_hot) | compression |
 | largest drain-source voltage of a core FET at 20 dBm | at most 1.95 V | 1.44 V | 1.46 V (ss_cold) | compression |
 | least off-FET margin below a 0.4 V threshold | at least 0.2 V | 0.57 V | 0.49 V (ss_cold) | compression |
 | lowest on-arm deep n-well at 20 dBm | at least 0.1 V | 0.40 V | 0.18 V (ss_cold) | compression |
-| VNEG under the 20 dBm tone against the slow-mode level | at most 2% | 0.95% | 1.66% (ff_hot) | compression |
-| VNEG when the AC levels are taken against the slow-mode level | at most 2% | 0.24% | 0.29% (ss_cold) | sparams |
-| on-arm body drift per 100 ns at the end of the 20 dBm tone | at most 50 mV | 3.8 mV | 12.6 mV (ss_hot) | compression |
-| off-arm gate drift per 100 ns | at most 20 mV | 2.4 mV | 18.6 mV (ff_hot) | compression |
-| off-arm body drift per 100 ns | at most 150 mV | 1.8 mV | 9.2 mV (ff_hot) | compression |
-| VNEG overshoot beyond the slow-mode level after a throw change | at most 5% | 0.99% | 1.63% (ff_hot) | throws |
-| recovery within 2% after a throw change | at most 2 us | 1.15 us | 1.35 us (ff_hot) | throws |
+| VNEG under the 20 dBm tone against the slow-mode level | at most 2% | 0.22% | 1.66% (ff_hot) | compression |
+| VNEG when the AC levels are taken against the slow-mode level | at most 2% | 0.21% | 0.30% (ss_cold) | sparams |
+| on-arm body drift per 100 ns at the end of the 20 dBm tone | at most 50 mV | 3.2 mV | 13.1 mV (ss_hot) | compression |
+| off-arm gate drift per 100 ns | at most 20 mV | 2.1 mV | 18.6 mV (ff_hot) | compression |
+| off-arm body drift per 100 ns | at most 150 mV | 1.9 mV | 9.3 mV (ss_hot) | compression |
+| VNEG overshoot beyond the slow-mode level after a throw change | at most 5% | 0.73% | 0.91% (ss_hot) | throws |
+| recovery within 2% after a throw change | at most 2 us | 1.15 us | 1.45 us (ff_hot) | throws |
 | coarse trip short of the fine trip, 8 mismatch samples, ss_cold and ff_hot | at least 2% | | 3.21% (ss_cold, sample 8) | vneg_sense |
+| VGON of the on-gate supply alone, VDD held at 1.98 V | at most 1.84 V | 1.809 V | 1.810 V (ss_hot) | gate_supply |
+| the same, 8 mismatch samples at tt and ff_hot | at most 1.84 V | | 1.835 V (tt, sample 7) | gate_supply |
+| VGON below VDD at the corner's supply, clamp off (tt, ss_hot, ss_cold) | at most 20 mV | 12.9 mV | 12.9 mV (tt) | gate_supply |
+| supply current of the on-gate supply, clamp off | at most 5 uA | 2.23 uA | tt only | gate_supply |
+| on-gate supply start-up from a 1 us supply ramp, to within 1% | at most 5 us | 2.87 us | 3.24 us (ss_hot) | gate_supply_startup |
+| phase margin of the clamp loop, VDD held at 1.88 and 1.98 V | at least 45 deg | 54.5 deg | 52.8 deg (ff_hot) | gate_supply_loop |
+| unity-gain frequency of the clamp loop, the same | at least 0.1 MHz | 0.23 MHz | 0.18 MHz (ss_hot) | gate_supply_loop |
 
-In the first run of this configuration (commit 56ec00d) the on FETs of the drawn core reached 1.956 V gate to drain at ff_hot, so the clamp of gate_supply was widened to hold the on gates at 1.76 V there (doc/notes/gate-supply.rst). The off-arm gate drift at ff_hot sits close to its bound, and that bound only catches a gate that runs away.
+In the first run of this configuration (commit 56ec00d) the on FETs of the drawn core reached 1.956 V gate to drain at ff_hot, so the clamp of gate_supply was widened to hold the on gates at 1.76 V there (doc/notes/gate-supply.rst). That diode clamp followed process and temperature, up to 1.98 V at -40 C, and it has since been replaced by a bandgap-referenced clamp that holds VGON at 1.80 to 1.81 V at 1.98 V at every process and temperature (doc/notes/gate-supply-cold.rst). The off-arm gate drift at ff_hot sits close to its bound, and that bound only catches a gate that runs away.
 
 The compression bench also reports the share of the ANT swing and the harmonics at 20 dBm, over the last 10 periods of the tone, in the same run. The share is that of each FET of the off series arm of throw 2, FET 1 nearest ANT.
 
@@ -68,10 +75,10 @@ The compression bench also reports the share of the ANT swing and the harmonics 
 |---|---|---|---|---|
 | share of FETs 1 to 4 | 38.6, 23.1, 17.6, 20.6% | 40.0, 22.7, 16.8, 20.4% | 39.7, 22.8, 17.0, 20.5% | 37.1, 23.5, 18.5, 21.0% |
 | second harmonic | -47.1 dBc | -44.2 dBc | -44.9 dBc | -50.0 dBc |
-| third harmonic | -57.6 dBc | -53.4 dBc | -56.3 dBc | -58.3 dBc |
-| slow-mode VNEG | -0.97 V | -0.88 V | -0.88 V | -1.05 V |
-| on-gate level (VGON) | 1.785 V | 1.604 V | 1.620 V | 1.763 V |
-| net core current into VNEG under RF, one slice's capacity | 0.01, 16.7 uA | 0.03, 16.7 uA | 0.03, 16.6 uA | -0.10, 16.4 uA |
+| third harmonic | -57.6 dBc | -53.5 dBc | -56.2 dBc | -58.4 dBc |
+| slow-mode VNEG | -0.97 V | -0.87 V | -0.87 V | -1.05 V |
+| on-gate level (VGON) | 1.787 V | 1.608 V | 1.610 V | 1.803 V |
+| net core current into VNEG under RF, one slice's capacity | 0.02, 16.5 uA | -0.08, 16.9 uA | 0.03, 16.9 uA | -0.10, 16.4 uA |
 
 ## 2. Drawn core
 
@@ -122,27 +129,28 @@ Each planted fault is a patch in tests/faults/ whose first lines say it is a del
 | well_tie_shorted: every series arm's deep n-well tied to VDD by metal (schematic arm) | signoff/gemthrow.toml | not caught, listed open: return_loss_ant already fails on the drawn core, so signoff judges the fault unable to catch anything; run by hand (sparams at tt, run wts_sp_tt), signoff also finds the drawn core no longer an extraction of the patched arm and simulates no RF row |
 | series_half_width: every series FET drawn and netlisted at 260 um instead of 520 um (arm, both views) | signoff/sw_core.toml | caught by core_loss_2g0, 1.53 to 1.87 dB on the RC extraction at every corner |
 
-Three other slips were tried by hand and are not planted faults, because no row caught them: a single clamp device in gate_supply raised the slow-mode current at tt to 58.8 uA (limit 60 uA), the level-shifter slip above raised it to 16.3 uA, and series FET 1 without its drain-gate MIM in both views left the largest Vgd at 1.89 V at tt and 1.90 V at ff_hot (compression, extracted core, runs mim_tt and mim_ff_hot).
+Three other slips were tried by hand and are not planted faults, because no row caught them: with the earlier diode clamp, a single clamp device in gate_supply raised the slow-mode current at tt to 58.8 uA (limit 60 uA), the level-shifter slip above raised it to 16.3 uA, and series FET 1 without its drain-gate MIM in both views left the largest Vgd at 1.89 V at tt and 1.90 V at ff_hot (compression, extracted core, runs mim_tt and mim_ff_hot).
 
 ## 6. Benches
 
-Every bench is a plain ngspice deck or a command in benches/ and flow/, run by `signoff`. The clean-clone run of `.ci/run` on commit 1151c7d took 2392 s (40 minutes) of wall time on 8 cores, with eight runs sharing the machine. The table below gives the wall time of each bench's runs in that CI run, taken from the times of its run files, so each figure is close to its CPU time under CI's load.
+Every bench is a plain ngspice deck or a command in benches/ and flow/, run by `signoff`. The clean-clone run of `.ci/run` on commit 531ed10 took 2940 s (49 minutes) of wall time on 8 cores, with eight runs sharing the machine (2392 s on commit 1151c7d). The table below gives the wall time of each bench's runs in that CI run, taken from the times of its run files, so each figure is close to its CPU time under CI's load.
 
 | bench | rows | runs | wall time of all runs | longest run |
 |---|---|---|---|---|
-| sparams | loss, isolation, return loss, settled rail | 4 | 643 s | 169 s |
-| compression | compression, stress, margin, well level, drift, rail under RF | 4 | 1403 s | 359 s |
-| wakeup | fast wake-up from three starting levels, against a slow-mode run | 4 | 1131 s | 308 s |
-| startup | slow start-up, ripple | 4 | 1274 s | 347 s |
-| idle | slow-mode current | 1 | 115 s | 115 s |
-| throws | function at tt, every corner, 8 mismatch samples at ss_cold; throw-change overshoot and recovery | 12 | 5052 s | 485 s |
-| vneg_sense | coarse margin over 8 mismatch samples at ss_cold and ff_hot | 16 | 168 s | 12 s |
-| model | model agreement, P0.1dB and spur | 4 | 97 s | 26 s |
+| sparams | loss, isolation, return loss, settled rail | 4 | 932 s | 248 s |
+| compression | compression, stress, margin, well level, drift, rail under RF | 4 | 2043 s | 531 s |
+| wakeup | fast wake-up from three starting levels, against a slow-mode run | 4 | 1515 s | 412 s |
+| startup | slow start-up, ripple | 4 | 1773 s | 478 s |
+| idle | slow-mode current | 1 | 119 s | 119 s |
+| throws | function at tt, every corner, 8 mismatch samples at ss_cold; throw-change overshoot and recovery | 12 | 6899 s | 626 s |
+| vneg_sense | coarse margin over 8 mismatch samples at ss_cold and ff_hot | 16 | 133 s | 9 s |
+| gate_supply, gate_supply_startup, gate_supply_loop | on-gate level, over 8 mismatch samples at tt and ff_hot, drop, current, start-up, loop margin and bandwidth | 28 | 7 s | under 1 s |
+| model | model agreement, P0.1dB and spur | 4 | 75 s | 22 s |
 | sequencer | logic bench and reset test | 1 | 1 s | 1 s |
-| flow | sequencer through the stock flow | 1 | 76 s | 76 s |
-| core_loss | loss of the drawn core alone (signoff/sw_core.toml) | 4 | 195 s for the spec check | |
+| flow | sequencer through the stock flow | 1 | 70 s | 70 s |
+| core_loss | loss of the drawn core alone (signoff/sw_core.toml) | 4 | 267 s for the spec check | |
 
-The fault checks took 650 s (gemthrow) and 177 s (sw_core) in the same run, and pytest passed 75 tests. The block benches fet_ron, arm_nodes, width_sweep, cp_slice, level_shifter, gate_supply and mode_changes are run by hand with `make bench BENCH=name CORNER=corner`.
+The fault checks took 634 s (gemthrow) and 200 s (sw_core) in the same run, and pytest passed 75 tests. The block benches fet_ron, arm_nodes, width_sweep, cp_slice, level_shifter and mode_changes are run by hand with `make bench BENCH=name CORNER=corner`.
 
 ## 7. Blocks
 
@@ -158,7 +166,7 @@ Each block is one file. The arms are xschem leaf cells, netlisted at build time,
 | cp_slice | spice/cp_slice.spice | cross-coupled negative pump slice, two 1 pF cap_mim_m3_1 flying capacitors and their drivers |
 | cp_clock | spice/cp_clock.spice | CLK buffer, per-slice toggle that freezes a stopped slice in its phase, non-overlapping plate drive; slices 1 to 3 run on COARSE while FAST or BOOST is high |
 | vneg_sense | spice/vneg_sense.spice | res_high_po divider from an EN-fed VDD to VNEG (fine trip at VNEG = -0.545 to -0.549 VDD, coarse tap 26 um below the midpoint, 6.3 to 7.5% short), fine and coarse StrongARM comparators with an 8/1 um input pair |
-| gate_supply | spice/gate_supply.spice | res_high_po feed from VDD, clamp of two 240/1 um diode-connected PMOS and 20 pF of decoupling, the high level of the level shifters' outputs |
+| gate_supply | spice/gate_supply.spice | res_high_po feed from VDD, 20 pF of decoupling, and a shunt clamp: a Kuijk bandgap cell (1 : 24 pnp_05v5) hung from VGON, an error amplifier from VDD and a 32/1 um NMOS shunt; the high level of the level shifters' outputs |
 | neg_level_shifter | spice/neg_level_shifter.spice | input buffer, cross-coupled g5v0d10v5 latch from VDD to VNEG, output inverters from VGON to VNEG |
 | gemthrow | spice/gemthrow.spice | top: core, wells, wires, 4 slices, 100 pF C_OUT, clock, sense, gate supply, 8 level shifters |
 | throw_sequencer | rtl/throw_sequencer.sv | break-before-make throw control, DEAD = 3 cycles, BOOST for 16 cycles after each make, reset to all-off |
@@ -188,7 +196,7 @@ make test
 
 `make test` netlists the arms, compiles the sequencer, draws the core in Magic and extracts it, runs `signoff run` on signoff/sw_core.toml and then on signoff/gemthrow.toml, and last the pytest cases: the known-answer cases of the S-parameter, spectrum and model code, the plot generator's failure cases, the check of the layout script's strap resistances against the RC extraction, and the check of sw_wells' junction sizes against the layout's report. The project needs ngspice (with XSPICE and its Icarus co-simulation), xschem, Magic, netgen, KLayout, Icarus Verilog, Yosys and OpenROAD with the kit's stock OpenROAD-flow-scripts in FLOW_HOME, and `signoff`, the sign-off command installed on the machine. Only a last line of SIGNOFF PASS from `signoff` is a sign-off. signoff/sw_core.toml ends in SIGNOFF PASS, and while rows remain in signoff/pending the verdict of signoff/gemthrow.toml is SIGNOFF OPEN. The Python packages are numpy, scipy, scikit-rf, matplotlib and pytest. The SKY130 kit is found through PDK_ROOT. The sparams post also writes one Touchstone file per throw state and corner (build/touchstone/gemthrow_CORNER_throwN.s5p). `make plots RUNS=build/signoff/gemthrow NAME="..."` redraws the datasheet's plots from a finished run with doc/plots/make_plots.py, and `make layout-png` redraws doc/plots/sw_core.png with layout/plot_core.py.
 
-`signoff run signoff/gemthrow.toml --release` was tried in the clone of the CI run of 983b464, after that run. With the release bars no pending row may stand, so every open item fails, and its last line was:
+`signoff run signoff/gemthrow.toml --release` was tried in the clone of the CI run of 983b464, after that run, and has not been run again on later commits. With the release bars no pending row may stand, so every open item fails, and its last line was:
 
 ```
 SIGNOFF FAIL gemthrow (not signed off): 1 passed; failed: spec, faults; not applicable: logic, liberty, arcs, reference, rebuilt, goals
@@ -196,4 +204,4 @@ SIGNOFF FAIL gemthrow (not signed off): 1 passed; failed: spec, faults; not appl
 
 ## 9. Open items
 
-signoff/pending lists every row that is not met. On the drawn core, loss misses 1.2 dB at ss_hot, ss_cold and ff_hot and return loss misses 10 dB at every corner, after three recorded attempts at the series width. The P0.1dB stretch row reads 23.8 dBm at ss_cold (model, CI run). The planted fault well_tie_shorted no longer reaches a simulated circuit. Smaller open items are the comparator offset over mismatch, where one of 8 ff_hot samples recovers from a throw change in 2.99 us against 2 us because the throws bench takes its slow-mode level before that sample's rail has settled (run thr26_ff_hot), and the on-gate clamp's process dependence at the crossings. Design failures met so far, with their causes and fixes, are in doc/notes/, the crossing runs are in doc/notes/crossings.rst, and doc/design_review.rst records the review findings and the runs that cover them.
+signoff/pending lists every row that is not met. On the drawn core, loss misses 1.2 dB at ss_hot, ss_cold and ff_hot and return loss misses 10 dB at every corner, after three recorded attempts at the series width. The P0.1dB stretch row reads 23.8 dBm at ss_cold (model, CI run). The planted fault well_tie_shorted no longer reaches a simulated circuit. The bandgap-referenced on-gate clamp engages slowly from off: a supply step from 1.62 to 1.98 V with an edge of 1 us or less takes VGON to about 1.96 V for up to 1.9 us (gate_supply_transient, doc/notes/gate-supply-cold.rst, section 6). Design failures met so far, with their causes and fixes, are in doc/notes/, the crossing runs are in doc/notes/crossings.rst, and doc/design_review.rst records the review findings and the runs that cover them.
