@@ -11,12 +11,12 @@ Gemthrow whole circuit: throws 1 to 4 routed in turn, break before make
 * level, and EN starts the pump in fast mode. Slow mode then holds the rail
 * alone for 2.3 us, and its last 0.5 us give the regulated level. Reset is
 * released with throw 1 requested, and each later throw change happens in
-* slow mode.
-* Over mismatch the coarse trip can stop fast mode up to 11% short of the
-* fine trip, and slice 0 alone then takes up to about 2 us to reach it, so
-* a shorter slow-mode hold reads a level that is still settling. BOOST ends about 2.2 us after a change of SEL, so changes 3 us
+* slow mode. BOOST ends about 2.2 us after a change of SEL, so changes 3 us
 * apart leave slow-mode regulation between them. Each throw gets a short
 * tone once its gates and the rail have settled, never while the arms move.
+* Over mismatch the coarse trip can stop fast mode up to 11% short of the
+* fine trip, and slice 0 alone then takes up to about 2 us to reach it, so
+* a shorter slow-mode hold reads a level that is still settling.
 .param t_en    = 100n
 .param t_fast  = 1.5u
 .param t_reset = 3.8u
