@@ -21,3 +21,14 @@ core, run dw_compression_ss_cold). signoff took a figure that far under its
 bound for one printed without its unit prefix and reported the row as not
 measured. The figure is printed in mV by the bench, so the compression
 bench now lists drift_off_body_mv in as_printed, and the bound is unchanged.
+
+3. Clamp loop rows without a reason
+-----------------------------------
+
+The first clean-clone CI run with the referenced on-gate clamp (commit
+d4ab5e3) ended its spec check in an error for gate_supply_phase_margin and
+gate_supply_unity_gain: the loop bench holds VDD at 1.88 and 1.98 V and
+never uses the corner's supply, and signoff asks such a row to say why.
+`signoff sim` had judged both rows without complaint. The rows now give
+the reason (531ed10), and the next clean-clone CI run judged them met at
+every corner, with 52.8 to 57.4 degrees and 0.18 to 0.28 MHz.
