@@ -1,4 +1,4 @@
-Gemthrow throw-change charge: VNEG and VGON charge of one series and one shunt arm
+Gemthrow throw-change charge: VNEG and VGON charge of two throws at 520 and 730 um
 * ------------------------------------------------------------------------------
 * charge_throw.sp    Rail charge of one throw change
 * ------------------------------------------------------------------------------
@@ -10,8 +10,8 @@ Gemthrow throw-change charge: VNEG and VGON charge of one series and one shunt a
 * Levels and timing
 * ------------------------------------------------------------------------------
 
-* The rails are held by ideal sources at the slow-mode level (about 0.545 VDD
-* at every corner) and at the on-gate level that the widened arm is planned
+* The rails are held by ideal sources at the slow-mode level (0.545 VDD, the
+* divider ratio) and at the on-gate level that the widened arm is planned
 * with. The third copy runs the present arm at the present on-gate level,
 * which follows VDD less the feed drop and is clamped near 1.80 V.
 .param vneg_level  = {-0.545*vdd}
@@ -28,10 +28,10 @@ Gemthrow throw-change charge: VNEG and VGON charge of one series and one shunt a
 .param t_end   = 1.4u
 .param t_rest  = 100n
 
-.csparam t_break = {t_break}
-.csparam t_make  = {t_make}
-.csparam t_end   = {t_end}
-.csparam t_rest  = {t_rest}
+.csparam t_break    = {t_break}
+.csparam t_make     = {t_make}
+.csparam t_end      = {t_end}
+.csparam t_rest     = {t_rest}
 .csparam vgon_level = {vgon_level}
 .csparam vneg_level = {vneg_level}
 
@@ -135,8 +135,8 @@ tran 0.2n $&t_end
 * The static current before the break is subtracted over the whole change,
 * so the figures hold only the change's own charge. The body of the arm that
 * turns off follows its gate through the body diode for microseconds, and
-* the tail current that is left at the end is printed. Charge into VNEG is positive
-* into the source's positive node; charge out of VGON leaves it.
+* the tail current left at the end is printed. Charge into VNEG enters the
+* source's positive node, and charge out of VGON leaves it.
 let rest_from = t_break - t_rest
 let rest_end = t_end - t_rest
 let tail_worst_na = 0
