@@ -110,8 +110,12 @@ Only the coarse part depends on the throw's charge. The fine tail takes
 (coarse gap - 2%) of the level at slice 0's rate, whatever the charge was.
 The whole-circuit runs of section 5 show slice 0 moving VNEG by 0.58%
 (6.3 mV) a cycle at ff_hot and 0.63% (5.5 mV) a cycle at ss_cold in the
-tail, under half of what the 16.5 uA slice capacity (1.65 pC a cycle into
-about 100 pF) would give. The fine tail therefore lasts up to
+tail, under half of what the slice capacity would give (16.4 uA at ff_hot
+and 16.6 uA at ss_cold, as the compression_vgon_high runs of
+doc/notes/vgon-ceiling.rst print it, or about 1.65 pC a cycle). The divider
+(about 1 uA) and the tail current of section 3 take a small part of it.
+The rest of the difference lies in the slice's own transfer, which was not
+examined here. At that rate the fine tail lasts up to
 (7.5 - 2)/0.58, about 9.5 cycles, at ff_hot.
 
 The widened arm's extra 2.6 to 2.8 pC is about 2.5% of the level on
