@@ -133,6 +133,11 @@ cx4_2 xdut.xcore.xs4.g2 vss {c_extra}
 cx4_3 xdut.xcore.xs4.g3 vss {c_extra}
 cx4_4 xdut.xcore.xs4.g4 vss {c_extra}
 
+* Stand-in for fewer C_OUT plates, 0 by default: a negative capacitor on
+* VNEG. One plate is 5.59 pF at ff_hot, on the kit's low capacitor corner.
+.param c_out_trim = 0
+ctrim xdut.vneg vss {c_out_trim}
+
 * The comparators resolve a few mV at the divider within a nanosecond, and
 * at the default tolerance the time step alone moved the regulated level
 * by up to 10%.

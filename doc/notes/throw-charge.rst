@@ -142,9 +142,11 @@ and raise the ripple, the spur and the rail error under the 20 dBm tone
 (1.66% against 2% at ff_hot), so C_OUT is not changed for this arm.
 
 The BOOST count (16) and C_OUT (100 pF in 16 plates) therefore stay as they
-are, and the whole-circuit check of section 5 leaves 0.45 us of the 2 us
-recovery and 4.1 points of the 5% overshoot at the worst corner. Neither
-rtl/throw_sequencer.sv nor spice/gemthrow.spice is changed.
+are, and the nominal whole-circuit check of section 5 leaves 0.45 us of
+the 2 us recovery and 4.1 points of the 5% overshoot at the worst corner.
+Over mismatch that margin is gone (section 5.1), for a reason that neither
+parameter reaches. Neither rtl/throw_sequencer.sv nor spice/gemthrow.spice
+is changed.
 
 5. Whole-circuit check
 ----------------------
@@ -214,15 +216,67 @@ rejection). The tones come 2.4 us after each change, after the recovery, so
 the rail figures are not affected, but the loss of these runs says nothing
 about the widened arm.
 
+5.1 Over mismatch at ff_hot
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The same check was run over 8 fixed-seed mismatch samples at ff_hot, the
+corner of the slowest nominal recovery::
+
+    signoff sim signoff/gemthrow.toml charge_throws --corner ff_hot --at c_extra=0.24p --samples 8 -j 2 --out build/sim-hchg-scaled-mc-ff_hot
+
+The table below gives the worst of the four changes in each sample.
+
+========  ===============  =============  ============  ==========  ==============  ========
+sample    slow-mode level  overshoot      recovery      VGON droop  VGON within 2%  throws
+                                                                                    routed
+========  ===============  =============  ============  ==========  ==============  ========
+nominal   -1.0812 V        0.81%          1.55 us       0.272 V     1.95 us         4
+1         -1.1048 V        0.61%          1.55 us       0.273 V     1.93 us         4
+2         -1.0907 V        0.81%          1.85 us       0.274 V     1.98 us         4
+3         -1.1165 V        0.47%          1.95 us       0.279 V     2.05 us         4
+4         -1.0619 V        0.65%          0.85 us       0.270 V     1.93 us         4
+5         -1.0338 V        0.70%          1.05 us       0.270 V     2.00 us         4
+6         -1.1210 V        0.29%          2.05 us       0.275 V     1.95 us         4
+7         -1.0847 V        0.63%          1.45 us       0.272 V     1.94 us         4
+8         -1.0760 V        0.90%          1.25 us       0.274 V     1.99 us         4
+========  ===============  =============  ============  ==========  ==============  ========
+
+The nominal row is run build/sim-hchg-scaled-ff_hot, and sample N is folder
+ff_hot_c_extra_0.24p_sample_N of build/sim-hchg-scaled-mc-ff_hot.
+
+Every sample routes all four throws with no series overlap, and the
+overshoot stays under 1% against 5%. The recovery misses 2 us in sample 6
+(2.05 us) and leaves 0.05 and 0.15 us in samples 3 and 2. VGON is back
+within 2% after 1.93 to 2.05 us, so sample 3 also misses the on-gate
+supply's 2 us budget with the present gate_supply. With the present
+charge the throws bench recovered within 1.45 us in all 8 samples at ff_hot
+(run thr38_ff_hot of doc/notes/rail-level-mismatch.rst, section 9), but on
+an earlier tree whose slow-mode levels differ from these samples', so the
+two sets cannot be compared sample by sample. No run of the present charge
+was made over these samples.
+
+The cause is the coarse trip's spread over mismatch, 3.2 to 10.9% short of
+the fine trip at ff_hot in the vneg_sense bench. In samples 2, 3 and 6 the
+widened change leaves VNEG 9.0 to 9.7% short after the make, inside that
+sample's coarse gap, so the coarse decision does not run and slice 0 alone
+closes about 7% of the level at about 0.55% a cycle. In the nominal run
+with the present charge VNEG stopped 7.1% short after the make.
+Neither BOOST nor C_OUT moves this case much. BOOST is high throughout, and
+a smaller C_OUT shortens the tail only where the change then reaches the
+coarse gap (section 6).
+
 6. Open items
 -------------
 
-The fine tail is set by the coarse gap, and over mismatch the coarse trip
-can stop up to 11% short of the fine one. At ff_hot that tail would be
-about (11 - 2)/0.58, or 15.5 cycles, and the recovery about 2.1 us. The
-throw_change_recovery row judges the nominal run only, and no mismatch
-run of the throws bench at ff_hot was made here. The lever is the coarse
-gap in vneg_sense (or the rate of slice 0), not BOOST or the throw charge.
+The throw_change_recovery row judges the nominal run only, and it holds
+with 0.45 us to spare at ff_hot. Over mismatch at ff_hot the widened
+arm's charge takes one of 8 samples to 2.05 us (section 5.1). The lever is
+the coarse trip's spread in vneg_sense (a worst sample within about 7.5% of
+the fine trip would bound the tail at the nominal run's 1.55 us) or a faster
+slice 0, both outside this change. A smaller C_OUT shortens the tail in
+proportion only once the change's step reaches the coarse gap, at the cost
+of ripple, spur and the rail error under the 20 dBm tone (1.66% against 2%
+at ff_hot).
 
 VGON's droop and recovery above come from the present gate_supply (a
 res_high_po feed from VDD with the clamp), not from the planned doubler.
