@@ -141,7 +141,7 @@ xwref vss wref bref1 bref2 bref3 bref4
 * ------------------------------------------------------------------------------
 
 * An ideal source through 1 ohm overrides the on-gate supply of the switch and
-* of the lone on arm, and sinks the clamp's current above its own level.
+* of the lone on arm, and supplies what the clamp draws above its own level.
 .param vgon_hold = 1.84
 vgonhold gon_src 0 {vgon_hold}
 rgonhold gon_src xdut.vgon 1

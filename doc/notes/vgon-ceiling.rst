@@ -20,10 +20,10 @@ benches/compression_vgon_high.sp is a copy of the compression bench in
 which an ideal 1.84 V source drives the on-gate node of the switch
 (``xdut.vgon``) through 1 ohm, and a second one the on-gate node of the lone
 reference arm. Everything else, including the tones, windows, time-step
-grid and figures, is that of the compression bench. The source also sinks
-the current of the on-gate clamp above its own level and, with VDD at
-1.62 V, feeds the res_high_po path from VGON back to VDD. It printed a mean
-of 144 uA at
+grid and figures, is that of the compression bench. The source also
+supplies the current that the on-gate clamp draws above its own level and,
+with VDD at 1.62 V, the current that flows from VGON back to VDD through the
+res_high_po feed. It printed a mean of 144 uA at
 ff_hot, 260 uA at ss_hot and 469 uA at ss_cold (vgon_hold_current_ua), which
 moves no stress figure. The bench is run by hand, outside CI::
 
