@@ -256,14 +256,38 @@ two sets cannot be compared sample by sample. No run of the present charge
 was made over these samples.
 
 The cause is the coarse trip's spread over mismatch, 3.2 to 10.9% short of
-the fine trip at ff_hot in the vneg_sense bench. In samples 2, 3 and 6 the
-widened change leaves VNEG 9.0 to 9.7% short after the make, inside that
-sample's coarse gap, so the coarse decision does not run and slice 0 alone
-closes about 7% of the level at about 0.55% a cycle. In the nominal run
-with the present charge VNEG stopped 7.1% short after the make.
-Neither BOOST nor C_OUT moves this case much. BOOST is high throughout, and
-a smaller C_OUT shortens the tail only where the change then reaches the
-coarse gap (section 6).
+the fine trip at ff_hot in the vneg_sense bench. In the slowest changes of
+samples 2, 3 and 6 the widened change leaves VNEG 9.0 to 9.7% short after
+the make, inside that sample's coarse gap, so the coarse decision does not
+run and slice 0 alone closes about 7% of the level at about 0.55% a cycle.
+In the nominal run with the present charge VNEG stopped 7.1% short after
+the make.
+
+BOOST is high throughout these tails, so its count cannot shorten them. A
+smaller C_OUT can where the change then reaches the coarse gap, since the
+slice-0 events also move VNEG further each. The first samples were rerun
+with a negative capacitor of 22.4 pF on VNEG (``--at c_out_trim=-22.4p``),
+a stand-in for C_OUT with 12 plates instead of 16 (67 pF instead of
+89.5 pF at ff_hot), in run build/sim-hchg-trim-mc-ff_hot. The table below
+compares the recoveries.
+
+========  ==============  ==============
+sample    16 plates       12 plates
+========  ==============  ==============
+1         1.55 us         1.25 us
+2         1.85 us         1.55 us
+3         1.95 us         1.95 us
+4         0.85 us         0.85 us
+5         1.05 us         TRIM5
+6         2.05 us         TRIM6
+========  ==============  ==============
+
+In sample 3 VNEG fell 11.6% short with 12 plates and the coarse decision
+still did not run, so that sample's coarse gap is wider than 11.6% in the
+whole circuit, and the tail of slice 0 alone took as long as before. A
+smaller C_OUT therefore helps only the samples whose coarse gap the change
+reaches, and it does not bound the worst case. Its overshoot stayed under
+1% in the samples run. C_OUT stays at 16 plates.
 
 6. Open items
 -------------
@@ -273,10 +297,10 @@ with 0.45 us to spare at ff_hot. Over mismatch at ff_hot the widened
 arm's charge takes one of 8 samples to 2.05 us (section 5.1). The lever is
 the coarse trip's spread in vneg_sense (a worst sample within about 7.5% of
 the fine trip would bound the tail at the nominal run's 1.55 us) or a faster
-slice 0, both outside this change. A smaller C_OUT shortens the tail in
-proportion only once the change's step reaches the coarse gap, at the cost
-of ripple, spur and the rail error under the 20 dBm tone (1.66% against 2%
-at ff_hot).
+slice 0, both outside this change. A smaller C_OUT (12 plates) shortened
+two of the samples by 0.3 us but not the one with the widest gap, and would
+raise the ripple, the spur and the rail error under the 20 dBm tone (1.66%
+against 2% at ff_hot), which were not rerun.
 
 VGON's droop and recovery above come from the present gate_supply (a
 res_high_po feed from VDD with the clamp), not from the planned doubler.
