@@ -278,16 +278,17 @@ sample    16 plates       12 plates
 2         1.85 us         1.55 us
 3         1.95 us         1.95 us
 4         0.85 us         0.85 us
-5         1.05 us         TRIM5
-6         2.05 us         TRIM6
+5         1.05 us         1.05 us
+6         2.05 us         1.95 us
 ========  ==============  ==============
 
 In sample 3 VNEG fell 11.6% short with 12 plates and the coarse decision
 still did not run, so that sample's coarse gap is wider than 11.6% in the
-whole circuit, and the tail of slice 0 alone took as long as before. A
-smaller C_OUT therefore helps only the samples whose coarse gap the change
-reaches, and it does not bound the worst case. Its overshoot stayed under
-1% in the samples run. C_OUT stays at 16 plates.
+whole circuit, and the tail of slice 0 alone took as long as before.
+Sample 6 gained one cycle and still leaves only 0.05 us. A smaller C_OUT
+therefore helps only the samples whose coarse gap the change reaches, and
+it does not bound the worst case. The overshoot stayed at or under 1.03%
+with 12 plates. C_OUT stays at 16 plates.
 
 6. Open items
 -------------
@@ -298,7 +299,8 @@ arm's charge takes one of 8 samples to 2.05 us (section 5.1). The lever is
 the coarse trip's spread in vneg_sense (a worst sample within about 7.5% of
 the fine trip would bound the tail at the nominal run's 1.55 us) or a faster
 slice 0, both outside this change. A smaller C_OUT (12 plates) shortened
-two of the samples by 0.3 us but not the one with the widest gap, and would
+two of the samples by 0.3 us and the failing one by 0.1 us, but not the one
+with the widest gap, and would
 raise the ripple, the spur and the rail error under the 20 dBm tone (1.66%
 against 2% at ff_hot), which were not rerun.
 
