@@ -300,9 +300,9 @@ the coarse trip's spread in vneg_sense (a worst sample within about 7.5% of
 the fine trip would bound the tail at the nominal run's 1.55 us) or a faster
 slice 0, both outside this change. A smaller C_OUT (12 plates) shortened
 two of the samples by 0.3 us and the failing one by 0.1 us, but not the one
-with the widest gap, and would
-raise the ripple, the spur and the rail error under the 20 dBm tone (1.66%
-against 2% at ff_hot), which were not rerun.
+with the widest gap. It would also raise the ripple, the spur and the rail
+error under the 20 dBm tone (1.66% against 2% at ff_hot), which were not
+rerun with it.
 
 VGON's droop and recovery above come from the present gate_supply (a
 res_high_po feed from VDD with the clamp), not from the planned doubler.
