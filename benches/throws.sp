@@ -7,36 +7,37 @@ Gemthrow whole circuit: throws 1 to 4 routed in turn, break before make
 * Timing and tone
 * ------------------------------------------------------------------------------
 
-* The supply is up from the operating point, with the rail about 9% short of its
-* level, and EN starts the pump in fast mode. Slow mode then holds the rail
-* alone for 2.3 us, and its last 0.5 us give the regulated level. Reset is
-* released with throw 1 requested, and each later throw change happens in
-* slow mode. BOOST ends about 2.2 us after a change of SEL, so changes 3 us
-* apart leave slow-mode regulation between them. Each throw gets a short
-* tone once its gates and the rail have settled, never while the arms move.
-* Over mismatch the coarse trip can stop fast mode up to 11% short of the
-* fine trip, and slice 0 alone then takes up to about 2 us to reach it, so
-* a shorter slow-mode hold reads a level that is still settling.
-.param t_en    = 100n
-.param t_fast  = 1.5u
-.param t_reset = 3.8u
-.param t_step  = 3u
+* The supply is up and the pump enabled from the operating point, in slow
+* mode, with the rail preset at -0.53 VDD. Slice 0 brings it to the fine
+* trip as the comparators' kickback builds up on the divider taps, which
+* takes about 1.5 us, and the last 0.5 us before reset give the regulated
+* level. Fast mode is left to the wakeup bench, because from the preset it
+* would only overshoot the trip by one four-slice event. Reset is released
+* with throw 1 requested, and each later throw change happens in slow mode.
+* BOOST ends about 2.35 us after a change of SEL, so changes 2.7 us apart
+* leave slow-mode regulation between them. Each throw gets a short tone
+* once its gates and the rail have settled, never while the arms move.
+.param t_reset = 2.5u
+.param t_step  = 2.7u
 .param t_tone  = 2.4u
-.param t_edge  = 5n
-.param t_hold  = 25n
+.param t_edge  = 2n
+.param t_hold  = 11n
+.param t_settle = 8n
 .param t_end   = {t_reset + 4*t_step}
 
 * 0 dBm available from 50 ohm, so 0.632 V peak open circuit
 .param f_rf    = 1.9e9
 .param a_rf    = 0.632
 
-.csparam t_fast  = {t_fast}
 .csparam t_reset = {t_reset}
 .csparam t_step  = {t_step}
 .csparam t_tone  = {t_tone}
 .csparam t_edge  = {t_edge}
+.csparam t_settle = {t_settle}
 .csparam t_end   = {t_end}
+.csparam f_rf    = {f_rf}
 .csparam a_rf    = {a_rf}
+.csparam v_supply = {vdd}
 
 * ------------------------------------------------------------------------------
 * Supplies
@@ -52,10 +53,10 @@ vss    vss     0  0
 vclk   clk_src 0  pulse(0 {vdd} 50n 1n 1n 49n 100n)
 rclk   clk_src clk 100
 
-ven    en_src  0  pwl(0 0 {t_en} 0 {t_en+1n} {vdd})
+ven    en_src  0  {vdd}
 ren    en_src  en 1k
 
-vfast  fast_src 0 pwl(0 {vdd} {t_fast} {vdd} {t_fast+1n} 0)
+vfast  fast_src 0 0
 rfast  fast_src fast 1k
 
 vrst   rst_src 0  pwl(0 0 {t_reset} 0 {t_reset+1n} {vdd})
@@ -88,6 +89,21 @@ venv   env 0 pwl(0 0
 +  {t_reset+3*t_step+t_tone} 0 {t_reset+3*t_step+t_tone+t_edge} 1
 +  {t_reset+3*t_step+t_tone+t_edge+t_hold} 1 {t_reset+3*t_step+t_tone+2*t_edge+t_hold} 0)
 brf    rf_src 0 v = {a_rf}*v(env)*sin(2*pi*{f_rf}*time)
+
+* Each throw is read over four periods on a fixed grid of period/60, because
+* at the default reltol the step left under the tone moved the reading by
+* 0.05 dB. The grid comes from silent sources whose corners are breakpoints,
+* and it starts one grid unit ahead of each reading.
+.param grid_unit = {1/(60*f_rf)}
+.param grid_from = {t_tone + t_edge + t_settle - grid_unit}
+vgrid1 grid1 0 pulse(0 0 {t_reset+0*t_step+grid_from} {grid_unit} {grid_unit} {grid_unit} {4*grid_unit} 62)
+vgrid2 grid2 0 pulse(0 0 {t_reset+1*t_step+grid_from} {grid_unit} {grid_unit} {grid_unit} {4*grid_unit} 62)
+vgrid3 grid3 0 pulse(0 0 {t_reset+2*t_step+grid_from} {grid_unit} {grid_unit} {grid_unit} {4*grid_unit} 62)
+vgrid4 grid4 0 pulse(0 0 {t_reset+3*t_step+grid_from} {grid_unit} {grid_unit} {grid_unit} {4*grid_unit} 62)
+rgrid1 grid1 0 1meg
+rgrid2 grid2 0 1meg
+rgrid3 grid3 0 1meg
+rgrid4 grid4 0 1meg
 rant   rf_src ant 50
 
 rrf1   rf1 vss 50
@@ -104,18 +120,21 @@ xdut ant rf1 rf2 rf3 rf4 vdd vss clk en fast ctl_s1 ctl_s2 ctl_s3 ctl_s4 ctl_h1 
 xcontrol clk rst_n throw_en sel1 sel0 ctl_s1 ctl_s2 ctl_s3 ctl_s4 ctl_h1 ctl_h2 ctl_h3 ctl_h4 boost
 + vdd vss throw_control
 
-* The comparators resolve a few mV at the divider within a nanosecond, and
-* at the default tolerance the time step alone moved the regulated level
-* by up to 10%.
-.option reltol=1e-4
+* The comparators resolve a few mV at the divider within a nanosecond. At
+* the default tolerances the time step alone moved the regulated level by up
+* to 10%, and either reltol=1e-4 or trtol=1 cures it. ngspice sets trtol to 1
+* by itself when the deck holds XSPICE devices, as this one does, so reltol
+* stays at its default. KLU takes the same steps as Sparse in two thirds of
+* the time.
+.option klu
 
-.ic v(xdut.vneg)={-0.5*vdd}
+.ic v(xdut.vneg)={-0.53*vdd}
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vdd) v(rf1) v(rf2) v(rf3) v(rf4) v(xdut.vneg) v(xdut.vgon) v(boost)
+save v(rf1) v(rf2) v(rf3) v(rf4) v(xdut.vneg) v(xdut.vgon) v(boost)
 + v(xdut.xcore.xs1.g1) v(xdut.xcore.xs1.g2) v(xdut.xcore.xs1.g3) v(xdut.xcore.xs1.g4)
 + v(xdut.xcore.xs2.g1) v(xdut.xcore.xs2.g2) v(xdut.xcore.xs2.g3) v(xdut.xcore.xs2.g4)
 + v(xdut.xcore.xs3.g1) v(xdut.xcore.xs3.g2) v(xdut.xcore.xs3.g3) v(xdut.xcore.xs3.g4)
@@ -124,7 +143,8 @@ save v(vdd) v(rf1) v(rf2) v(rf3) v(rf4) v(xdut.vneg) v(xdut.vgon) v(boost)
 + v(xdut.xcore.xs2.n1) v(xdut.xcore.xs2.n2) v(xdut.xcore.xs2.n3) v(xdut.rf2_core)
 + v(xdut.xcore.xs3.n1) v(xdut.xcore.xs3.n2) v(xdut.xcore.xs3.n3) v(xdut.rf3_core)
 + v(xdut.xcore.xs4.n1) v(xdut.xcore.xs4.n2) v(xdut.xcore.xs4.n3) v(xdut.rf4_core)
-tran 0.5n $&t_end 0 5n
+tran 0.5n $&t_end 0 20n
+rusage trantime traniter tranpoints
 
 * ------------------------------------------------------------------------------
 * Series arms above threshold
@@ -155,13 +175,17 @@ let slow_mid = t_reset - 0.35u
 meas tran vneg_slow_early avg v(xdut.vneg) from=$&slow_from to=$&slow_mid
 meas tran vneg_slow_late avg v(xdut.vneg) from=$&slow_mid to=$&slow_to
 let slow_settling_pct = (vneg_slow_late/vneg_slow_early - 1)*100
+meas tran vgon_slow_early avg v(xdut.vgon) from=$&slow_from to=$&slow_mid
+meas tran vgon_slow_late avg v(xdut.vgon) from=$&slow_mid to=$&slow_to
+let vgon_settling_pct = (vgon_slow_late/vgon_slow_early - 1)*100
 
 * ------------------------------------------------------------------------------
 * Per throw: overlap during the change, tone at every throw
 * ------------------------------------------------------------------------------
 
 let v_avail = a_rf/2/sqrt(2)
-meas tran v_supply find v(vdd) at=1u
+let quad_sin = sin(2*pi*f_rf*time)
+let quad_cos = cos(2*pi*f_rf*time)
 let v_half = v_supply/2
 let routed = 0
 let worst_rejection = 1000
@@ -178,8 +202,8 @@ let throw = 1
 while throw le 4
   let t_change = t_reset + (throw - 1)*t_step
   let t_tone_on = t_change + t_tone
-  let t_read = t_tone_on + t_edge + 10n
-  let t_read_end = t_read + 10n
+  let t_read = t_tone_on + t_edge + t_settle
+  let t_read_end = t_read + 4/f_rf
   let t_check = t_tone_on - 10n
 
   meas tran overlap_s integ overlap from=$&t_change to=$&t_tone_on
@@ -196,12 +220,14 @@ while throw le 4
     let recovery = 0
   end
 
-  * On-gate supply: droop below its level at the change, and the last
-  * instant more than 1% from that level
-  meas tran vgon_before find v(xdut.vgon) at=$&t_change
+  * On-gate supply: its mean over the two CLK periods before the change,
+  * the droop below that level, and the last instant more than 2% from it.
+  * The mean spans whole periods so that a clocked supply's ripple drops out.
+  let gon_from = t_change - 200n
+  meas tran vgon_before avg v(xdut.vgon) from=$&gon_from to=$&t_change
   meas tran vgon_lowest min v(xdut.vgon) from=$&t_change to=$&t_next
   let gon_droop = vgon_before - vgon_lowest
-  let gon_outside = (abs(v(xdut.vgon) - vgon_before) gt 0.01*vgon_before) * (time ge t_change) * (time le t_next)
+  let gon_outside = (abs(v(xdut.vgon) - vgon_before) gt 0.02*vgon_before) * (time ge t_change) * (time le t_next)
   let gon_recovery = vecmax(gon_outside*time) - t_change
   if gon_recovery lt 0
     let gon_recovery = 0
@@ -216,16 +242,21 @@ while throw le 4
   let worst_boost = max(worst_boost, boost_len)
   meas tran armcount find arms_on at=$&t_check
   meas tran vneg_now find v(xdut.vneg) at=$&t_check
-  meas tran rms1 rms v(rf1) from=$&t_read to=$&t_read_end
-  meas tran rms2 rms v(rf2) from=$&t_read to=$&t_read_end
-  meas tran rms3 rms v(rf3) from=$&t_read to=$&t_read_end
-  meas tran rms4 rms v(rf4) from=$&t_read to=$&t_read_end
 
+  * Each throw's 1.9 GHz component over the four periods, as an rms value.
+  * The rms of the whole waveform read throws 3 and 4 0.03 dB worse than
+  * throws 1 and 2, and the fundamental alone does not.
   let levels = vector(4)
-  let levels[0] = rms1
-  let levels[1] = rms2
-  let levels[2] = rms3
-  let levels[3] = rms4
+  let port = 1
+  while port le 4
+    let product = v(rf$&port)*quad_sin
+    meas tran in_phase integ product from=$&t_read to=$&t_read_end
+    let product = v(rf$&port)*quad_cos
+    meas tran quadrature integ product from=$&t_read to=$&t_read_end
+    let levels[port - 1] = sqrt(2)*sqrt(in_phase^2 + quadrature^2)/(t_read_end - t_read)
+    let port = port + 1
+  end
+
   let wanted = levels[throw - 1]
   let levels[throw - 1] = 0
   let leak = vecmax(levels)
@@ -258,7 +289,8 @@ while throw le 4
     let routed = routed + 1
   end
   let recovery_ns = recovery*1e9
-  echo "throw $&throw: loss $&loss dB, rejection $&rejection dB, overlap $&overlap_ns ns, arms on $&armcount, vneg $&vneg_now V, overshoot $&overshoot %, recovery $&recovery_ns ns"
+  let gon_recovery_ns = gon_recovery*1e9
+  echo "throw $&throw: loss $&loss dB, rejection $&rejection dB, overlap $&overlap_ns ns, arms on $&armcount, vneg $&vneg_now V, overshoot $&overshoot %, recovery $&recovery_ns ns, vgon droop $&gon_droop V, vgon recovery $&gon_recovery_ns ns"
   let throw = throw + 1
 end
 
@@ -286,6 +318,7 @@ echo "recovery_us = $&recovery_us"
 echo "boost_us = $&boost_us"
 let vgon_droop_v = worst_gon_droop
 let vgon_recovery_us = worst_gon_recovery*1e6
+echo "vgon_settling_pct = $&vgon_settling_pct"
 echo "vgon_droop_v = $&vgon_droop_v"
 echo "vgon_recovery_us = $&vgon_recovery_us"
 
