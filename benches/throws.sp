@@ -14,11 +14,11 @@ Gemthrow whole circuit: throws 1 to 4 routed in turn, break before make
 * level. Fast mode is left to the wakeup bench, because from the preset it
 * would only overshoot the trip by one four-slice event. Reset is released
 * with throw 1 requested, and each later throw change happens in slow mode.
-* BOOST ends about 2.35 us after a change of SEL, so changes 2.7 us apart
+* BOOST ends about 2.35 us after a change of SEL, so changes 2.6 us apart
 * leave slow-mode regulation between them. Each throw gets a short tone
 * once its gates and the rail have settled, never while the arms move.
 .param t_reset = 2.5u
-.param t_step  = 2.7u
+.param t_step  = 2.6u
 .param t_tone  = 2.4u
 .param t_edge  = 2n
 .param t_hold  = 11n
@@ -90,16 +90,16 @@ venv   env 0 pwl(0 0
 +  {t_reset+3*t_step+t_tone+t_edge+t_hold} 1 {t_reset+3*t_step+t_tone+2*t_edge+t_hold} 0)
 brf    rf_src 0 v = {a_rf}*v(env)*sin(2*pi*{f_rf}*time)
 
-* Each throw is read over four periods on a fixed grid of period/60, because
+* Each throw is read over four periods on a fixed grid of period/30, because
 * at the default reltol the step left under the tone moved the reading by
 * 0.05 dB. The grid comes from silent sources whose corners are breakpoints,
 * and it starts one grid unit ahead of each reading.
-.param grid_unit = {1/(60*f_rf)}
+.param grid_unit = {1/(30*f_rf)}
 .param grid_from = {t_tone + t_edge + t_settle - grid_unit}
-vgrid1 grid1 0 pulse(0 0 {t_reset+0*t_step+grid_from} {grid_unit} {grid_unit} {grid_unit} {4*grid_unit} 62)
-vgrid2 grid2 0 pulse(0 0 {t_reset+1*t_step+grid_from} {grid_unit} {grid_unit} {grid_unit} {4*grid_unit} 62)
-vgrid3 grid3 0 pulse(0 0 {t_reset+2*t_step+grid_from} {grid_unit} {grid_unit} {grid_unit} {4*grid_unit} 62)
-vgrid4 grid4 0 pulse(0 0 {t_reset+3*t_step+grid_from} {grid_unit} {grid_unit} {grid_unit} {4*grid_unit} 62)
+vgrid1 grid1 0 pulse(0 0 {t_reset+0*t_step+grid_from} {grid_unit} {grid_unit} {grid_unit} {4*grid_unit} 32)
+vgrid2 grid2 0 pulse(0 0 {t_reset+1*t_step+grid_from} {grid_unit} {grid_unit} {grid_unit} {4*grid_unit} 32)
+vgrid3 grid3 0 pulse(0 0 {t_reset+2*t_step+grid_from} {grid_unit} {grid_unit} {grid_unit} {4*grid_unit} 32)
+vgrid4 grid4 0 pulse(0 0 {t_reset+3*t_step+grid_from} {grid_unit} {grid_unit} {grid_unit} {4*grid_unit} 32)
 rgrid1 grid1 0 1meg
 rgrid2 grid2 0 1meg
 rgrid3 grid3 0 1meg
