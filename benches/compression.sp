@@ -82,6 +82,10 @@ rfine2  fine2 0 1meg
 .param vneg_settled = {-0.54*vdd}
 .ic v(xdut.vneg) = {vneg_settled}
 
+* The frozen doubler of the operating point would leave VGON at VDD less a
+* threshold, so both on-gate supplies start at their regulated level.
+.ic v(xdut.vgon) = 1.80 v(refgon) = 1.80
+
 * ------------------------------------------------------------------------------
 * Supplies and control inputs
 * ------------------------------------------------------------------------------

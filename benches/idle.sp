@@ -42,6 +42,10 @@ rctlon  vdd     ctl_on 1k
 * within a microsecond instead of pumping up from 0 V
 .ic v(xdut.vneg)={-0.53*vdd}
 
+* VGON likewise starts at its regulated level, not where the frozen doubler
+* of the operating point leaves it
+.ic v(xdut.vgon)=1.80
+
 .control
 set num_threads=1
 save v(vdd) v(xdut.vneg) v(xdut.pump) i(vdd)

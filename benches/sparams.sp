@@ -29,6 +29,10 @@ Gemthrow sparams: S-parameters of the switch core, every throw
 .csparam t_tran_end  = {t_tran_end}
 .ic v(xdut.vneg) = {-0.545*vdd}
 
+* The frozen doubler of the operating point would leave VGON at VDD less a
+* threshold, so it starts at its regulated level.
+.ic v(xdut.vgon) = 1.80
+
 * The comparators resolve a few mV at the divider within a nanosecond, and
 * at the default tolerance the time step alone moves the regulated level
 * by several percent.

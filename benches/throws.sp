@@ -130,6 +130,10 @@ xcontrol clk rst_n throw_en sel1 sel0 ctl_s1 ctl_s2 ctl_s3 ctl_s4 ctl_h1 ctl_h2 
 
 .ic v(xdut.vneg)={-0.53*vdd}
 
+* The frozen doubler of the operating point would leave VGON at VDD less a
+* threshold, so it starts at its regulated level.
+.ic v(xdut.vgon)=1.80
+
 .control
 set num_threads=1
 set wr_singlescale

@@ -45,6 +45,12 @@ rctlon  vdd     ctl_on 1k
 .param vshort=0
 .ic v(xdut.vneg)={vstart - vshort*vdd}
 
+* The on-gate supply runs from CLK whatever EN, so VGON is up before EN
+* rises. It starts at its regulated level, since from the operating point
+* the frozen doubler would leave it at VDD less a threshold. Its start-up
+* from the supply ramp is judged by startup and gate_supply_startup.
+.ic v(xdut.vgon)=1.80
+
 * The comparators resolve a few mV at the divider within a nanosecond, and
 * at the default tolerance the time step alone moved the regulated level
 * by up to 10%.

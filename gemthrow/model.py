@@ -21,6 +21,9 @@ from dataclasses import dataclass, fields
 from pathlib import Path
 
 import numpy as np
+from scipy.signal.windows import flattop
+
+from gemthrow.wrdata import TableError, read_table, vector
 
 
 class ModelError(ValueError):
@@ -360,10 +363,57 @@ class Pump:
         return min(self.load_a / self.event_charge, self.clock_hz)
 
 
-def spur_dbm(pump, coupling):
-    """Ripple spur at ANT: the sawtooth's fundamental (p-p / pi) on the off
-    gates, times V(ANT) / V(off gates) at the event rate."""
-    return dbm(pump.ripple_v / math.pi * abs(coupling))
+def sawtooth_line(ripple_v):
+    """Fundamental of a sawtooth of this peak-to-peak step."""
+    return need(ripple_v, "ripple_v") / math.pi
+
+
+def spur_dbm(line_v, coupling):
+    """Ripple spur at ANT: a ripple line of this amplitude on a set of gates,
+    times V(ANT) / V(gates) at the line's frequency."""
+    return dbm(need(line_v, "line_v") * abs(coupling))
+
+
+# ----------------------------------------------------------------------------
+# On-gate supply
+# ----------------------------------------------------------------------------
+
+@dataclass
+class GateSupply:
+    """VGON in slow mode: its mean level, its peak-to-peak ripple, and the
+    largest line of its spectrum with that line's frequency."""
+
+    level_v: float
+    ripple_v: float
+    line_v: float
+    line_hz: float
+
+    def __post_init__(self):
+        for field in fields(self):
+            need(getattr(self, field.name), field.name, positive=True)
+
+    @classmethod
+    def from_waveform(cls, time, volts, lowest_cycles=2):
+        """From VGON on a uniform grid. A flat-top window keeps the line's
+        amplitude within a few hundredths of a dB wherever it falls between
+        bins. Lines slower than lowest_cycles over the window are settling,
+        not ripple."""
+        time, volts = np.asarray(time, float), np.asarray(volts, float)
+        if time.size < 64 or time.size != volts.size:
+            raise ModelError("the VGON waveform needs at least 64 samples")
+        steps = np.diff(time)
+        if not np.all(steps > 0) or np.ptp(steps) > 1e-6 * steps.mean():
+            raise ModelError("the VGON waveform must lie on a uniform, rising time grid")
+        if not np.all(np.isfinite(volts)):
+            raise ModelError("the VGON waveform holds a value that is not finite")
+        ripple = float(np.ptp(volts))
+        if ripple <= 0:
+            raise ModelError("VGON is flat, so no doubler event ran in the window")
+        window = flattop(volts.size, sym=False)
+        spectrum = np.abs(np.fft.rfft((volts - volts.mean()) * window)) * 2 / window.sum()
+        hertz = np.fft.rfftfreq(volts.size, steps.mean())
+        line = lowest_cycles + int(np.argmax(spectrum[lowest_cycles:]))
+        return cls(float(volts.mean()), ripple, float(spectrum[line]), float(hertz[line]))
 
 
 # ----------------------------------------------------------------------------
@@ -578,6 +628,58 @@ ac lin 1 1e6 1e6
 
 
 # ----------------------------------------------------------------------------
+# On-gate supply deck
+# ----------------------------------------------------------------------------
+
+GON_END    = 10e-6
+GON_WINDOW = 4e-6
+GON_TABLE  = "model_gate_supply.txt"
+
+
+def gon_deck(supply):
+    """gate_supply alone on CLK with BOOST low, and VGON over the settled
+    window on a 1 ns grid."""
+    start = GON_END - GON_WINDOW
+    body = f"""
+vvdd   vdd      0     {supply}
+vclk   clk_src  0     pulse(0 {supply} 50n 1n 1n 49n 100n)
+rclk   clk_src  clk   100
+vboost boost    0     0
+xgon   clk boost vdd vgon 0 gate_supply
+
+* The frozen doubler of the operating point would leave VGON at VDD less a
+* threshold, so it starts at its regulated level. The clocked comparator
+* resolves a few mV at the sense nodes.
+.ic v(vgon)=1.80
+.option reltol=1e-4
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(vgon)
+tran 1n {GON_END:g} {start:g}
+linearize v(vgon)
+wrdata {GON_TABLE} v(vgon)
+meas tran gon_mean avg v(vgon) from={start:g} to={GON_END:g}
+{figure_lines([("gon_mean_v", "gon_mean")])}
+.endc
+"""
+    return body, ["gon_mean_v"]
+
+
+def gon_from(folder):
+    """The on-gate supply's sawtooth from the deck's table."""
+    path = Path(folder) / GON_TABLE
+    try:
+        time, vectors = read_table(path)
+        volts = vector(vectors, "v(vgon)", path)
+    except TableError as problem:
+        raise ModelError(str(problem)) from None
+    return GateSupply.from_waveform(time, volts)
+
+
+# ----------------------------------------------------------------------------
 # Core deck
 # ----------------------------------------------------------------------------
 
@@ -603,11 +705,12 @@ def core_wells():
     return nodes
 
 
-def core_circuit(supply, level, change=False):
-    """sw_core and its wells with 50 ohm ports and throw 1 on, its bodies
-    floating at their leakage-settled level. With change, gs1 and gh2 fall to
-    the rail at 10 ns."""
-    gates = {f"gs{t}": (supply if t == 1 else level) for t in THROWS} | {f"gh{t}": (level if t == 1 else supply) for t in THROWS}
+def core_circuit(supply, level, on_level, change=False):
+    """sw_core and its wells with 50 ohm ports and throw 1 on, on gates at
+    on_level and off gates at the rail, its bodies floating at their
+    leakage-settled level. With change, gs1 and gh2 fall to the rail at 10 ns."""
+    gates = ({f"gs{t}": (on_level if t == 1 else level) for t in THROWS}
+             | {f"gh{t}": (level if t == 1 else on_level) for t in THROWS})
     lines = ["xcore ant rf1 rf2 rf3 rf4 gs1 gs2 gs3 gs4 gh1 gh2 gh3 gh4 vdd 0 " + " ".join(core_wells()) + " sw_core",
              "xwells 0 " + " ".join(core_wells()) + " sw_wells",
              f"vsup vdd 0 {supply}"]
@@ -623,15 +726,15 @@ def core_circuit(supply, level, change=False):
     return lines
 
 
-def core_deck(supply, level, spur_hz, step):
+def core_deck(supply, level, on_level, spur_hz, on_spur_hz, step):
     """The core with throw 1 on, for its ports, on-resistances, throw change
-    and spur coupling.
+    and the spur coupling of the off gates and of the on gates.
 
     For the all-off state the bodies settle again and are then held through
     1 Mohm, so that the DC steps of C(V) move the arm and not its bodies.
     """
     bodies = core_bodies()
-    lines = core_circuit(supply, level, change=True)
+    lines = core_circuit(supply, level, on_level, change=True)
 
     control = ["set num_threads=1", "op"]
 
@@ -645,6 +748,9 @@ def core_deck(supply, level, spur_hz, step):
     control += [f"alter v{gate} acmag = 1" for gate in ("gs2", "gs3", "gs4", "gh1")]
     control += [f"ac lin 1 {spur_hz:.6g} {spur_hz:.6g}", complex_lines("coupling", "v(ant)")]
     control += [f"alter v{gate} acmag = 0" for gate in ("gs2", "gs3", "gs4", "gh1")]
+    control += [f"alter v{gate} acmag = 1" for gate in ("gs1", "gh2", "gh3", "gh4")]
+    control += [f"ac lin 1 {on_spur_hz:.6g} {on_spur_hz:.6g}", complex_lines("coupling_on", "v(ant)")]
+    control += [f"alter v{gate} acmag = 0" for gate in ("gs1", "gh2", "gh3", "gh4")]
 
     # Port admittances, ports held by the sources
     control += [f"alter rp{port} = 1e-3" for port in PORTS]
@@ -665,7 +771,7 @@ def core_deck(supply, level, spur_hz, step):
                 f"meas tran q_series integ i(vgs1) from=0 to={window}",
                 f"meas tran q_shunt integ i(vgh2) from=0 to={window}",
                 f"meas tran tail_series find i(vgs1) at={CHANGE_WINDOW * 1e9 - 1:.0f}n",
-                figure_lines([("q_change", "q_series + q_shunt"), ("c_gate_series", f"q_series/{supply - level:.5f}"),
+                figure_lines([("q_change", "q_series + q_shunt"), ("c_gate_series", f"q_series/{on_level - level:.5f}"),
                               ("tail_a", "abs(tail_series)")])]
 
     # Every series arm off, bodies settled again and held
@@ -681,7 +787,7 @@ def core_deck(supply, level, spur_hz, step):
 
     body = "\n".join(lines) + "\n\n.control\n" + "\n".join(control) + "\n.endc\n"
     wanted = ["tr_il_db", "tr_iso_db", "tr_rl_db", "on_series", "on_shunt", "q_change", "c_gate_series", "tail_a"]
-    wanted += complex_names("coupling", "off_minus", "off_middle", "off_plus", "thru")
+    wanted += complex_names("coupling", "coupling_on", "off_minus", "off_middle", "off_plus", "thru")
     wanted += complex_names(*(f"y_{port}_{driven}" for port in PORTS[:3] for driven in ("ant", "rf1", "rf2")))
     return body, wanted
 
@@ -697,7 +803,7 @@ SHUNT_STACK  = ["rf1"] + [f"xcore.xh1.n{k}" for k in range(1, SHUNT_BODIES)]
 SHUNT_GATES  = [f"xcore.xh1.g{k}" for k in range(1, SHUNT_BODIES + 1)]
 
 
-def stack_deck(supply, level):
+def stack_deck(supply, level, on_level):
     """The core with throw 1 on, ANT driven at 1.9 GHz through its 50 ohm.
 
     The off series arm of throw 2 carries ANT into its throw, which its on
@@ -713,7 +819,7 @@ def stack_deck(supply, level):
         for k, net in enumerate(nets, 0 if prefix.endswith("_n") else 1):
             names.append(f"{prefix}{k}")
             control.append(complex_lines(names[-1], f"v({net})"))
-    body = "\n".join(core_circuit(supply, level)) + "\n\n.control\n" + "\n".join(control) + "\n.endc\n"
+    body = "\n".join(core_circuit(supply, level, on_level)) + "\n\n.control\n" + "\n".join(control) + "\n.endc\n"
     return body, complex_names(*names)
 
 
@@ -775,11 +881,16 @@ def run_bench(folder, supply, top, core):
     body, wanted, clock = pump_deck(supply, level, c_out_plates(top))
     slice_run = run_deck(folder, "pump", "one slice into a held rail", body, wanted, core)
 
+    # The on gates sit at VGON, and its spur falls at the doubler's event rate.
+    body, wanted = gon_deck(supply)
+    run_deck(folder, "gate_supply", "gate_supply alone on its clock", body, wanted, core)
+    gon = gon_from(folder)
+
     # The spur falls at the event rate, which the pump sets before the core runs.
     rough = Pump(0.0, -slice_run["low_a"], level, -slice_run["high_a"], clock, slice_run["c_out"],
                  0.0, divider, supply, level, coarse)
     step = 0.2
-    body, wanted = core_deck(supply, level, rough.event_hz, step)
+    body, wanted = core_deck(supply, level, gon.level_v, rough.event_hz, gon.line_hz, step)
     ports = run_deck(folder, "core", "sw_core with throw 1 on", body, wanted, core)
     if ports["tail_a"] * CHANGE_WINDOW > 0.02 * abs(ports["q_change"]):
         raise ModelError(f"the gate current is still {ports['tail_a']:.3g} A at the end of the throw change")
@@ -806,7 +917,7 @@ def run_bench(folder, supply, top, core):
 
     # Off stacks at 20 dBm: the off series arms carry ANT, and the off shunt
     # arm carries the on throw.
-    body, wanted = stack_deck(supply, level)
+    body, wanted = stack_deck(supply, level, gon.level_v)
     arms = run_deck(folder, "stack", "off arms of sw_core at 1.9 GHz", body, wanted, core)
     shares, stacks = off_stacks(switch, arms)
     emf_peak = 2 * math.sqrt(2 * Z0 * 0.1)
@@ -840,7 +951,15 @@ def run_bench(folder, supply, top, core):
             notes.append(f"{name} is not given: {problem}")
     figures["ripple_mv"] = pump.ripple_v * 1e3
     figures["event_khz"] = pump.event_hz / 1e3
-    figures["spur_dbm"] = spur_dbm(pump, complex_of(ports, "coupling"))
+    figures["spur_vneg_dbm"] = spur_dbm(sawtooth_line(pump.ripple_v), complex_of(ports, "coupling"))
+
+    # On-gate supply
+    figures["vgon_level_v"] = gon.level_v
+    figures["vgon_ripple_mv"] = gon.ripple_v * 1e3
+    figures["vgon_line_mv"] = gon.line_v * 1e3
+    figures["vgon_line_khz"] = gon.line_hz / 1e3
+    figures["spur_vgon_dbm"] = spur_dbm(gon.line_v, complex_of(ports, "coupling_on"))
+    figures["spur_dbm"] = max(figures["spur_vneg_dbm"], figures["spur_vgon_dbm"])
     return figures, notes
 
 

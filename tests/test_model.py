@@ -5,6 +5,7 @@
 import math
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from gemthrow import model
@@ -144,7 +145,7 @@ def core_stacks():
 
 def test_stacks_from_the_core_deck():
     values = stack_values(*core_stacks())
-    assert set(values) == set(model.stack_deck(1.8, -0.9)[1])
+    assert set(values) == set(model.stack_deck(1.8, -0.9, 1.8)[1])
 
     nodes, gates = model.stack_from(values, "series", 4, grounded=False)
     assert model.stack_shares(nodes) == pytest.approx((0.5, 0.25, 1 / 6, 1 / 12), abs=1e-9)
@@ -174,7 +175,8 @@ def test_off_stacks_at_their_tops():
 
 
 def test_stack_deck_reads_the_core_arms():
-    body, wanted = model.stack_deck(1.8, -0.9)
+    body, wanted = model.stack_deck(1.62, -0.9, 1.8)
+    assert "vsup vdd 0 1.62" in body
     assert " sw_core" in body and "sw_series_arm" not in body and "sw_shunt_arm" not in body
     for net in ("ant", "xcore.xs2.n3", "rf2", "xcore.xs2.g4", "rf1", "xcore.xh1.n5", "xcore.xh1.g6"):
         assert f"v({net})" in body
@@ -197,12 +199,12 @@ def test_stack_refuses_missing_or_garbled_figures(change):
 def test_stack_log_of_the_drawn_core():
     """ss_hot, run m3_ss_hot. FET 1 takes |0.20843 - 0.05255j| / |0.51246 - 0.13394j|
     of the arm, and its gate swings |-0.12284 + 0.03239j| against ANT's 0.53080."""
-    values = model.read_log((CASES / "stack.log").read_text(), model.stack_deck(1.62, -0.88291)[1])
+    values = model.read_log((CASES / "stack.log").read_text(), model.stack_deck(1.62, -0.88291, 1.62)[1])
     nodes, gates = model.stack_from(values, "series", 4, grounded=False)
     assert model.stack_shares(nodes)[0] == pytest.approx(0.40582, abs=1e-4)
     assert model.gate_swings(nodes, gates)[0] == pytest.approx(0.23933, abs=1e-4)
     with pytest.raises(ModelError):
-        model.read_log((CASES / "stack.log").read_text().replace("shunt_g6_im", "shunt_g6"), model.stack_deck(1.62, -0.88291)[1])
+        model.read_log((CASES / "stack.log").read_text().replace("shunt_g6_im", "shunt_g6"), model.stack_deck(1.62, -0.88291, 1.62)[1])
 
 
 def test_capacitance_curve_and_harmonic_slopes():
@@ -264,7 +266,62 @@ def test_spur_from_event_rate_and_coupling():
     assert rail.load_a == pytest.approx(1e-6)
     assert rail.event_hz == pytest.approx(1e6)
     amplitude = rail.ripple_v / math.pi * 1e-3
-    assert model.spur_dbm(rail, 1e-3j) == pytest.approx(10 * math.log10(amplitude ** 2 / 100 / 1e-3), abs=1e-9)
+    assert model.spur_dbm(model.sawtooth_line(rail.ripple_v), 1e-3j) == pytest.approx(10 * math.log10(amplitude ** 2 / 100 / 1e-3), abs=1e-9)
+
+
+def sawtooth(events_hz, ripple, level=1.8, span=4e-6, step=1e-9, rise=2e-9):
+    """VGON stepping up by the ripple at each event, drooping linearly between."""
+    time = np.arange(0, span, step)
+    phase = (time * events_hz) % 1
+    jump = np.clip(phase * (1 / events_hz) / rise, 0, 1)
+    return time, level + ripple * (jump - phase)
+
+
+@pytest.mark.parametrize("events_hz", [2.5e6, 3.3e6, 5e6])
+def test_gate_supply_sawtooth_has_its_line(events_hz):
+    time, volts = sawtooth(events_hz, 4e-3)
+    supply = model.GateSupply.from_waveform(time, volts)
+    assert supply.line_hz == pytest.approx(events_hz, rel=0.07)
+    assert supply.line_v == pytest.approx(model.sawtooth_line(4e-3), rel=0.03)
+    assert supply.ripple_v == pytest.approx(4e-3, rel=0.02)
+    assert supply.level_v == pytest.approx(1.8, abs=3e-3)
+
+
+def test_gate_supply_line_beside_slow_settling():
+    time, volts = sawtooth(5e6, 2e-3)
+    volts = volts + 2e-3 * time / time[-1] + 3e-3 * np.sin(2 * np.pi * 1.25e6 * time)
+    supply = model.GateSupply.from_waveform(time, volts)
+    assert supply.line_hz == pytest.approx(1.25e6, rel=0.1)
+    assert supply.line_v == pytest.approx(3e-3, rel=0.03)
+
+
+def test_vgon_spur_from_its_line_and_coupling():
+    coupling = 10 ** (-52 / 20)
+    amplitude = 7e-3 / math.pi * coupling
+    assert model.spur_dbm(model.sawtooth_line(7e-3), coupling) == pytest.approx(10 * math.log10(amplitude ** 2 / 100 / 1e-3), abs=1e-9)
+    assert model.spur_dbm(model.sawtooth_line(14e-3), coupling) == pytest.approx(model.spur_dbm(model.sawtooth_line(7e-3), coupling) + 6.0206, abs=1e-3)
+
+
+@pytest.mark.parametrize("garble", ["flat", "short", "backwards", "uneven", "nan"])
+def test_gate_supply_refuses_garbled_waveforms(garble):
+    time, volts = sawtooth(5e6, 4e-3)
+    if garble == "flat":
+        volts = np.full_like(time, 1.8)
+    elif garble == "short":
+        time, volts = time[:10], volts[:10]
+    elif garble == "backwards":
+        time = time[::-1]
+    elif garble == "uneven":
+        time = time ** 1.01
+    else:
+        volts[10] = float("nan")
+    with pytest.raises(model.ModelError):
+        model.GateSupply.from_waveform(time, volts)
+
+
+def test_gate_supply_table_must_exist(tmp_path):
+    with pytest.raises(model.ModelError):
+        model.gon_from(tmp_path)
 
 
 @pytest.mark.parametrize("change", [
