@@ -130,7 +130,7 @@ xdut ant out rf2 rf3 rf4 vdd vss clk en fast ctl_on ctl_off ctl_off ctl_off ctl_
 * One series arm with its gate at the on-gate level and both ends at 0 V,
 * with its own wells and gate supply. It stays at its operating point, which
 * is the leakage-settled body level that the small tone must meet.
-xrefgon vdd refgon vss gate_supply
+xrefgon clk vss vdd refgon vss gate_supply
 xref vss vss refgon vdd vss wref bref1 bref2 bref3 bref4 sw_series_arm
 xwref vss wref bref1 bref2 bref3 bref4
 + vdd 0 0 0 0  vdd 0 0 0 0  vdd 0 0 0 0

@@ -1,18 +1,20 @@
 Gemthrow on-gate supply: loop gain of the clamp
 
 * ------------------------------------------------------------------------------
-* Supply, broken loop and load
+* Supply, feed, broken loop and load
 * ------------------------------------------------------------------------------
 
-* The clamp only acts above about 1.8 V, so the loop is measured with VDD held
-* at 1.98 V and at 1.88 V, at the corner's process and temperature, whatever
-* the corner's own supply.
+* The doubler cannot sit in an AC analysis, so a bench current source feeds
+* VGON in its place, 2 uA against the cell's 1.1 uA, and the clamp sinks the
+* rest. The loop is measured with VDD at 1.62, 1.80 and 1.98 V at the
+* corner's process and temperature.
 .param vloop=1.98
 vdd    vdd      0     {vloop}
+ifeed  vdd      vgon  2u
 
 * Middlebrook's double injection at the wire from the amplifier to the shunt
 * gate. vinj carries no DC, so the operating point is that of the closed loop.
-xsense vdd      vgon  amp   0  gate_supply_sense
+xsense vdd      vgon  amp   ref   0  gate_supply_sense
 vinj   shunt    amp   dc 0  ac 1
 iinj   0        shunt dc 0  ac 0
 xrail  vdd      vgon  shunt 0  gate_supply_rail
@@ -21,29 +23,32 @@ xrail  vdd      vgon  shunt 0  gate_supply_rail
 * is 4 gates of about 1 pF, each behind its 39 kohm res_high_po, the 3 on
 * shunt arms 18 gates of about 0.15 pF behind 59 kohm. The 16 pull-up
 * junctions and the wiring add about 0.5 pF.
-rlseries  vgon   lseries  10k
+rlseries  vgon   lseries 10k
 clseries  lseries 0       4p
 rlshunt   vgon   lshunt   3.3k
 clshunt   lshunt 0        2.7p
 clwiring  vgon   0        0.5p
 
-* The whole block beside it, closed, to show that the break keeps the
-* operating point
+* The whole block beside it, closed, with its clock stopped, to show that
+* the break keeps the operating point
 vclosed   vdd_closed 0    {vloop}
-xclosed   vdd_closed vgon_closed 0 gate_supply
+ifeedc    vdd_closed vgon_closed 2u
+xclosed   0 0 vdd_closed vgon_closed 0 gate_supply
 
 .control
 set num_threads=1
 save all @m.xrail.xshunt.msky130_fd_pr__nfet_01v8[id]
 
-foreach vs 1.98 1.88
+set pm_all = 180
+set ugf_all = 1e3
+set offset_all = 0
+foreach vs 1.62 1.80 1.98
   alter vdd dc=$vs
   alter vclosed dc=$vs
   op
   let clamp = @m.xrail.xshunt.msky130_fd_pr__nfet_01v8[id]*1e6
   let offset = abs(v(vgon) - v(vgon_closed))*1e3
   echo "supply $vs: VGON $&v(vgon) V, closed $&v(vgon_closed) V, clamp $&clamp uA"
-  set clamp_now = $&clamp
   set offset_now = $&offset
 
   * Voltage injection
@@ -67,18 +72,15 @@ foreach vs 1.98 1.88
   meas ac dc_gain find loop_db at=100
   let pm = 180 + phase_ugf
   let ugf_mhz = ugf/1e6
-  if $vs = 1.98
-    set pm_hi = $&pm
-    set ugf_hi = $&ugf_mhz
-    set gain_hi = $&dc_gain
-    set clamp_hi = $clamp_now
-    set offset_hi = $offset_now
-  else
-    set pm_lo = $&pm
-    set ugf_lo = $&ugf_mhz
-    set gain_lo = $&dc_gain
-    set clamp_lo = $clamp_now
-    set offset_lo = $offset_now
+  echo "supply $vs: phase margin $&pm deg, unity gain $&ugf_mhz MHz, gain at 100 Hz $&dc_gain dB"
+  if pm lt $pm_all
+    set pm_all = $&pm
+  end
+  if ugf_mhz lt $ugf_all
+    set ugf_all = $&ugf_mhz
+  end
+  if offset gt $offset_all
+    set offset_all = $&offset
   end
 end
 
@@ -87,17 +89,9 @@ end
 * ------------------------------------------------------------------------------
 
 setplot const
-let phase_margin_deg = min($pm_hi, $pm_lo)
-let unity_gain_mhz = min($ugf_hi, $ugf_lo)
-let break_offset_mv = max($offset_hi, $offset_lo)
-echo "pm_198_deg = $pm_hi"
-echo "ugf_198_mhz = $ugf_hi"
-echo "loop_dc_198_db = $gain_hi"
-echo "clamp_198_ua = $clamp_hi"
-echo "pm_188_deg = $pm_lo"
-echo "ugf_188_mhz = $ugf_lo"
-echo "loop_dc_188_db = $gain_lo"
-echo "clamp_188_ua = $clamp_lo"
+let phase_margin_deg = $pm_all
+let unity_gain_mhz = $ugf_all
+let break_offset_mv = $offset_all
 echo "break_offset_mv = $&break_offset_mv"
 echo "phase_margin_deg = $&phase_margin_deg"
 echo "unity_gain_mhz = $&unity_gain_mhz"

@@ -4,24 +4,29 @@ Gemthrow on-gate supply: start-up from a supply ramp
 * Supply ramp and device under test
 * ------------------------------------------------------------------------------
 
-* From 0 V to the corner's supply in 1 us, with no load on VGON
-vdd    vdd      0     pwl(0 0 1u {vdd})
-xdut   vdd      vgon  0  gate_supply
+* From 0 V to the corner's supply in 1 us, with no load on VGON. The clock
+* runs throughout and swings to the supply.
+vdd    vdd       0      pwl(0 0 1u {vdd})
+vshape shape     0      pulse(0 1 50n 1n 1n 49n 100n)
+bclk   clk_src   0      v = v(vdd)*v(shape)
+rclk   clk_src   clk    100
+vboost boost     0      0
+xdut   clk boost vdd vgon 0 gate_supply
 
 .control
 set num_threads=1
 save v(vdd) v(vgon) v(xdut.gate) v(xdut.xsense.sense_a) v(xdut.xsense.tail)
-tran 5n 20u
+tran 5n 25u
 
 * ------------------------------------------------------------------------------
 * Settled levels
 * ------------------------------------------------------------------------------
 
-meas tran vgon_end avg v(vgon) from=18u to=20u
-meas tran gate_end avg v(xdut.gate) from=18u to=20u
-meas tran cell_end avg v(xdut.xsense.sense_a) from=18u to=20u
-meas tran tail_end avg v(xdut.xsense.tail) from=18u to=20u
-meas tran vgon_peak max v(vgon) from=0 to=20u
+meas tran vgon_end avg v(vgon) from=22u to=25u
+meas tran gate_end avg v(xdut.gate) from=22u to=25u
+meas tran cell_end avg v(xdut.xsense.sense_a) from=22u to=25u
+meas tran tail_end avg v(xdut.xsense.tail) from=22u to=25u
+meas tran vgon_peak max v(vgon) from=0 to=25u
 
 * ------------------------------------------------------------------------------
 * Start-up time

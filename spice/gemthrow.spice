@@ -44,7 +44,7 @@ xlsh3 CTL_H3 gh3 ghb3 VDD vgon vneg VSS neg_level_shifter
 xlsh4 CTL_H4 gh4 ghb4 VDD vgon vneg VSS neg_level_shifter
 
 * On-gate level, held below VDD at high supply for the on FETs' gate range
-xgon VDD vgon VSS gate_supply
+xgon CLK BOOST VDD vgon VSS gate_supply
 
 * ------------------------------------------------------------------------------
 * Negative rail
