@@ -47,8 +47,8 @@ xp a pg b vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 
 
 * Bandgap cell
 * VGON balances at VEB (1 + R_A/R_D) + (R_A/R_1) VT ln 24. The branches take
-* 1.1 uA from VGON, which drops 13 mV across the feed at 1.8 V. R_D sets the
-* 1.5 times scale and R_1 the temperature slope.
+* 1.1 uA from VGON, which the doubler supplies. R_D sets the 1.5 times scale
+* and R_1 the temperature slope.
 xra  VGON     sense_a  VSS sky130_fd_pr__res_high_po w=0.35 l=2138
 xrb  VGON     sense_b  VSS sky130_fd_pr__res_high_po w=0.35 l=2138
 xrda sense_a  VSS      VSS sky130_fd_pr__res_high_po w=0.35 l=4690
@@ -169,10 +169,10 @@ xcgon16 VGON VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 * the latch's offset on to VGON doubled. The pair is low-threshold because
 * its inputs sit at 0.5 to 0.8 V, which a standard pair at ss, -40 C and
 * 1.62 V cannot resolve.
-.subckt gate_supply_comparator ck IN REF OUT VDD VSS win=2 wref=2 lin=1
+.subckt gate_supply_comparator ck IN REF OUT VDD VSS win=2 lin=1
 xtail tail ck VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
 xinm xdn IN  tail tail sky130_fd_pr__pfet_01v8_lvt w={win} l={lin} ad={0.29*win} as={0.29*win} pd={2*(win+0.29)} ps={2*(win+0.29)} nrd={0.29/win} nrs={0.29/win}
-xinp xup REF tail tail sky130_fd_pr__pfet_01v8_lvt w={wref} l={lin} ad={0.29*wref} as={0.29*wref} pd={2*(wref+0.29)} ps={2*(wref+0.29)} nrd={0.29/wref} nrs={0.29/wref}
+xinp xup REF tail tail sky130_fd_pr__pfet_01v8_lvt w={win} l={lin} ad={0.29*win} as={0.29*win} pd={2*(win+0.29)} ps={2*(win+0.29)} nrd={0.29/win} nrs={0.29/win}
 
 * regeneration
 xlpdn dn up xdn VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905

@@ -86,6 +86,29 @@ shunt takes only 0.62 to 0.73 uA of the excess, VGON rises to 2.02 to
 2.15 V, and the unity gain is 0.006 to 0.011 MHz. The clamp is too weak for
 the rows as the bench stands.
 
+The gate_supply bench over fixed-seed samples at tt (run sim-gs-f4-mm-tt,
+``--samples 8 -j 2``) gives the levels below.
+
+=======  ============  ============  ============  ==========
+sample   lowest VGON   highest VGON  VGON, 1.98 V  ripple
+=======  ============  ============  ============  ==========
+1        1.685 V       1.794 V       1.694 V       33.7 mV
+2        1.723 V       1.825 V       1.796 V       12.1 mV
+3        1.846 V       1.916 V       1.888 V       17.2 mV
+4        1.792 V       1.806 V       1.793 V       14.2 mV
+5        1.869 V       1.881 V       1.869 V       25.4 mV
+6        1.800 V       1.825 V       1.814 V       26.2 mV
+7        1.648 V       1.789 V       1.789 V       14.0 mV
+8        1.771 V       1.926 V       1.797 V       25.3 mV
+=======  ============  ============  ============  ==========
+
+Six of the eight samples leave the 1.78 to 1.83 V range, and samples 3 and
+5 break the 1.84 V of gate_supply_high_mismatch. The level now also carries
+the comparator's offset, doubled by the amplifier's gain of about 0.5 V/V,
+and the mismatch of the load and reference resistors, on top of the
+amplifier's own 10.6 mV of sigma. At 1.62 or 1.98 V some samples had not
+settled in 20 us (samples 1 and 7).
+
 3. Failures on the way
 ----------------------
 
@@ -131,10 +154,14 @@ made each ``signoff sim`` start eight ngspice runs at once. Those runs
 4. Open items
 -------------
 
-- Ripple is 15 mV at tt and 29 mV at ff_hot against 7 mV. The decisions
-  depend on the comparator's kickback and on the slow part of GATE, and a
-  boost event after eight pump decisions in a row still fires while
-  regulating.
+- Ripple is 15 mV at tt and 29 mV at ff_hot against 7 mV. About half of
+  it at ff_hot is boost events that fire while regulating after eight pump
+  decisions in a row. With COARSE tied low the same block and load give
+  12.9 mV at ff_hot (scratch run s25f, from the operating point, 20 to
+  25 us). From there a 1 Mohm or a 4 Mohm amplifier load gave 17.7 and
+  24.1 mV (s26f, s27f), a 31 x 31 um feedforward capacitor 14.5 mV (s28f)
+  and a 4/1 um comparator pair 16.1 mV (s29f), so the rest follows the
+  event size and the droop on the reservoir.
 - Start-up takes 12.6 us at tt, and at ss_cold the cell's undefined region
   below about 1.0 V holds the doubler back. A defined answer needs a start-up
   bias of the cell or a stronger feed that still cannot pull VGON down.
@@ -143,3 +170,6 @@ made each ``signoff sim`` start eight ngspice runs at once. Those runs
   measured at a shunt current that the doubler can reach.
 - The boost doubler's last events after a throw change overshoot to
   1.850 V at ff_hot.
+- The level spreads over 1.65 to 1.93 V with mismatch at tt. The
+  comparator's offset must reach VGON divided by a gain well above one,
+  for example with a larger amplifier load behind a clamp on GATE's swing.
