@@ -5,16 +5,17 @@ Gemthrow on-gate supply: loop gain of the clamp
 * ------------------------------------------------------------------------------
 
 * The doubler cannot sit in an AC analysis, so a bench current source feeds
-* VGON in its place, 2 uA against the cell's 1.1 uA, and the clamp sinks the
-* rest. The loop is measured with VDD at 1.62, 1.80 and 1.98 V at the
-* corner's process and temperature.
+* VGON in its place, 12 uA against the load of about 1.4 uA from the cell
+* and preamplifier, about the boost doubler's whole current, and the clamp
+* sinks the rest. The loop is measured with VDD at 1.62, 1.80 and 1.98 V at
+* the corner's process and temperature.
 .param vloop=1.98
 vdd    vdd      0     {vloop}
-ifeed  vdd      vgon  2u
+ifeed  vdd      vgon  12u
 
 * Middlebrook's double injection at the wire from the amplifier to the shunt
 * gate. vinj carries no DC, so the operating point is that of the closed loop.
-xsense vdd      vgon  amp   ref   0  gate_supply_sense
+xsense vdd      vgon  amp   outa  outb  0  gate_supply_sense
 vinj   shunt    amp   dc 0  ac 1
 iinj   0        shunt dc 0  ac 0
 xrail  vdd      vgon  shunt 0  gate_supply_rail
@@ -32,12 +33,12 @@ clwiring  vgon   0        0.5p
 * The whole block beside it, closed, with its clock stopped, to show that
 * the break keeps the operating point
 vclosed   vdd_closed 0    {vloop}
-ifeedc    vdd_closed vgon_closed 2u
+ifeedc    vdd_closed vgon_closed 12u
 xclosed   0 0 vdd_closed vgon_closed 0 gate_supply
 
 .control
 set num_threads=1
-save all @m.xrail.xshunt.msky130_fd_pr__nfet_01v8[id]
+save all @m.xrail.xshunt.msky130_fd_pr__nfet_01v8_lvt[id]
 
 set pm_all = 180
 set ugf_all = 1e3
@@ -46,7 +47,7 @@ foreach vs 1.62 1.80 1.98
   alter vdd dc=$vs
   alter vclosed dc=$vs
   op
-  let clamp = @m.xrail.xshunt.msky130_fd_pr__nfet_01v8[id]*1e6
+  let clamp = @m.xrail.xshunt.msky130_fd_pr__nfet_01v8_lvt[id]*1e6
   let offset = abs(v(vgon) - v(vgon_closed))*1e3
   echo "supply $vs: VGON $&v(vgon) V, closed $&v(vgon_closed) V, clamp $&clamp uA"
   set offset_now = $&offset
@@ -79,8 +80,8 @@ foreach vs 1.62 1.80 1.98
   if ugf_mhz lt $ugf_all
     set ugf_all = $&ugf_mhz
   end
-  if offset gt $offset_all
-    set offset_all = $&offset
+  if $offset_now gt $offset_all
+    set offset_all = $offset_now
   end
 end
 

@@ -2,21 +2,20 @@
 * gate_supply.spice    On-gate supply: clocked doubler and bandgap clamp
 * ------------------------------------------------------------------------------
 
-* A Kuijk bandgap cell hung from VGON is both reference and divider. Its
-* error amplifier is also the preamplifier of a clocked comparator, which
-* compares the amplifier's output with the amplifier's own mirror node once
-* each CLK cycle and lets one small doubler event through while VGON is
-* low. The megohm cell nodes thus never see a latch's kickback. The shunt
-* on the amplifier's output rests just below conduction while the doubler
-* regulates, and takes the excess when VGON rises above the cell's balance.
+* A Kuijk bandgap cell hung from VGON is both reference and divider. A
+* static preamplifier on its sense nodes feeds a clocked comparator, which
+* lets one small doubler event through each CLK cycle while VGON is low. The
+* cell's error amplifier drives only the shunt clamp, whose level lies a
+* little above the doubler's, so the shunt rests just below conduction
+* while the doubler regulates.
 
 * ------------------------------------------------------------------------------
 * Gates
 * ------------------------------------------------------------------------------
 
-.subckt gate_supply_inv in out vdd vss wn=0.42 wp=0.84
-xn out in vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)} nrd={0.29/wn} nrs={0.29/wn}
-xp out in vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)} nrd={0.29/wp} nrs={0.29/wp}
+.subckt gate_supply_inv in out vdd vss wn=0.42 wp=0.84 len=0.15
+xn out in vss vss sky130_fd_pr__nfet_01v8 w={wn} l={len} ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)} nrd={0.29/wn} nrs={0.29/wn}
+xp out in vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l={len} ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)} nrd={0.29/wp} nrs={0.29/wp}
 .ends gate_supply_inv
 
 .subckt gate_supply_nand2 a b out vdd vss wn=0.84 wp=0.84
@@ -40,10 +39,10 @@ xp a pg b vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 
 .ends gate_supply_pass
 
 * ------------------------------------------------------------------------------
-* Sense: bandgap cell and error amplifier
+* Sense: bandgap cell, preamplifier and error amplifier
 * ------------------------------------------------------------------------------
 
-.subckt gate_supply_sense VDD VGON GATE REF VSS wff=22 lload=2045
+.subckt gate_supply_sense VDD VGON GATE OUTA OUTB VSS wff=22 lpre=2150 wm4=36.5 wout=5 lfol=6000
 
 * Bandgap cell
 * VGON balances at VEB (1 + R_A/R_D) + (R_A/R_1) VT ln 24. The branches take
@@ -89,37 +88,46 @@ xq2_24 VSS VSS emitter sky130_fd_pr__pnp_05v5_W3p40L3p40
 * restores sense_b's share of VGON at high frequency.
 xcb  VGON sense_b sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 
-* Error amplifier
-* A resistor tail needs no bias branch and no start-up. It gives 0.9 uA at
-* 1.8 V and falls to 0.2 uA at 1.62 V, sf and -40 C.
-xrt  VDD  tail VSS sky130_fd_pr__res_high_po w=0.35 l=561
+* Preamplifier
+* A resistor-loaded copy of the error amplifier's pair, so the comparator's
+* offset reaches the cell divided by the pair's gain. The tail is fed from
+* VGON, because from VDD the outputs followed VDD and the pair went into
+* triode at 1.98 V. The 1% longer OUTB load centres the doubler's level.
+xrpt VGON ptail VSS sky130_fd_pr__res_high_po w=0.35 l=1670
+xp1  preoutb sense_b ptail ptail sky130_fd_pr__pfet_01v8_lvt w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58 nrd=0.009 nrs=0.009
+xp2  preouta sense_a ptail ptail sky130_fd_pr__pfet_01v8_lvt w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58 nrd=0.009 nrs=0.009
+xrla preouta VSS VSS sky130_fd_pr__res_high_po w=0.35 l={lpre}
+xrlb preoutb VSS VSS sky130_fd_pr__res_high_po w=0.35 l={1.01*lpre}
 
-* Low-threshold pair in an n-well at the tail, because the inputs sit at VEB
-* (0.54 to 0.78 V). The pair and mirror set most of the spread of VGON, and
-* their area is sized for 10.6 mV of sigma (gate-supply-cold.rst).
+* Followers
+* The comparator's kickback left a residue on the megohm loads that acted
+* as hysteresis at VGON. The followers' sources take the kick at a much
+* lower impedance.
+xrfa VDD  OUTA VSS sky130_fd_pr__res_high_po w=0.35 l={lfol}
+xrfb VDD  OUTB VSS sky130_fd_pr__res_high_po w=0.35 l={lfol}
+xfa  VSS  preouta OUTA OUTA sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
+xfb  VSS  preoutb OUTB OUTB sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
+xcoa OUTA VSS sky130_fd_pr__cap_mim_m3_1 w={wout} l={wout}
+xcob OUTB VSS sky130_fd_pr__cap_mim_m3_1 w={wout} l={wout}
+
+* Error amplifier
+* The mirror sits on a diode of 72 times the shunt's W/L that carries the
+* tail. While VGON is below the clamp's level GATE rests just above that
+* node, so the shunt leaks a small part of the tail. The wider output device
+* lifts the clamp's level above the doubler's. The mirror and foot are
+* low-threshold to leave the pair headroom.
+xrt  VDD  tail VSS sky130_fd_pr__res_high_po w=0.35 l=2400
 xm1  mirror sense_b tail tail sky130_fd_pr__pfet_01v8_lvt w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58 nrd=0.009 nrs=0.009
 xm2  GATE   sense_a tail tail sky130_fd_pr__pfet_01v8_lvt w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58 nrd=0.009 nrs=0.009
-xm3  mirror mirror  VSS  VSS  sky130_fd_pr__nfet_01v8     w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.018 nrs=0.018
-xm4  GATE   mirror  VSS  VSS  sky130_fd_pr__nfet_01v8     w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.018 nrs=0.018
+xm3  mirror mirror  foot VSS  sky130_fd_pr__nfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 nrd=0.009 nrs=0.009
+xm4  GATE   mirror  foot VSS  sky130_fd_pr__nfet_01v8_lvt w={wm4} l=4 ad={0.29*wm4} as={0.29*wm4} pd={2*(wm4+0.29)} ps={2*(wm4+0.29)} nrd={0.29/wm4} nrs={0.29/wm4}
+xfoot foot  foot    VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=90 l=0.25 ad=26.1 as=26.1 pd=180.58 ps=180.58 nrd=0.0032 nrs=0.0032
 
 * Feedforward
 * VGON has no resistive feed, so its own pole lies near DC. The capacitor
-* from VGON gives GATE a proportional share of VGON, which is the clamp
-* loop's zero, and gives the comparator each doubler event at once. The
-* amplifier alone would pass it only after microseconds.
+* from VGON gives the shunt gate a proportional share of VGON, which is the
+* clamp loop's zero.
 xcff VGON GATE sky130_fd_pr__cap_mim_m3_1 w={wff} l={wff}
-
-* Load to the mirror node
-* Sets the amplifier's gain at about 0.5 V of GATE per V of VGON and keeps
-* it from winding up while VGON is far from its level. It carries no
-* current at the amplifier's balance, so it does not move the level.
-xrload GATE mirror VSS sky130_fd_pr__res_high_po w=0.35 l={lload}
-
-* Comparator reference
-* The mirror node seen through the same resistance and capacitance as GATE,
-* so that the comparator's kickback shifts both of its inputs alike.
-xrref  REF  mirror VSS sky130_fd_pr__res_high_po w=0.35 l={lload}
-xcref  REF  VSS  sky130_fd_pr__cap_mim_m3_1 w={wff} l={wff}
 
 .ends gate_supply_sense
 
@@ -127,35 +135,38 @@ xcref  REF  VSS  sky130_fd_pr__cap_mim_m3_1 w={wff} l={wff}
 * Rail: feed, shunt and reservoir
 * ------------------------------------------------------------------------------
 
-.subckt gate_supply_rail VDD VGON GATE VSS
+.subckt gate_supply_rail VDD VGON GATE VSS wres=71
 
 * Diode feed
 * Starts VGON and the cell up to about VDD less one threshold, and turns
 * off once the doubler lifts VGON above that.
-xfeed VDD VDD VGON VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+xfeed VDD VDD VGON VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
 
 * Shunt
-* A tenth of the mirror's W/L, so that at the amplifier's balance, where its
-* gate sits at the mirror's level, it takes about 50 nA.
-xshunt VGON GATE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905
+* Strong enough to sink the whole boost doubler with its gate near 1 V. Its
+* leak in regulation follows GATE's rest above the foot exponentially, so
+* its W/L is a small fraction of the foot diode's.
+xshunt VGON GATE VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0.116 nrs=0.116
 
 * Reservoir
-xcgon1 VGON VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xcgon2 VGON VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xcgon3 VGON VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xcgon4 VGON VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xcgon5 VGON VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xcgon6 VGON VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xcgon7 VGON VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xcgon8 VGON VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xcgon9 VGON VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xcgon10 VGON VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xcgon11 VGON VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xcgon12 VGON VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xcgon13 VGON VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xcgon14 VGON VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xcgon15 VGON VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xcgon16 VGON VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+* About 160 pF, twice the first cut's, to halve the step of each event
+* and the droop between them
+xcgon1 VGON VSS sky130_fd_pr__cap_mim_m3_1 w={wres} l={wres}
+xcgon2 VGON VSS sky130_fd_pr__cap_mim_m3_1 w={wres} l={wres}
+xcgon3 VGON VSS sky130_fd_pr__cap_mim_m3_1 w={wres} l={wres}
+xcgon4 VGON VSS sky130_fd_pr__cap_mim_m3_1 w={wres} l={wres}
+xcgon5 VGON VSS sky130_fd_pr__cap_mim_m3_1 w={wres} l={wres}
+xcgon6 VGON VSS sky130_fd_pr__cap_mim_m3_1 w={wres} l={wres}
+xcgon7 VGON VSS sky130_fd_pr__cap_mim_m3_1 w={wres} l={wres}
+xcgon8 VGON VSS sky130_fd_pr__cap_mim_m3_1 w={wres} l={wres}
+xcgon9 VGON VSS sky130_fd_pr__cap_mim_m3_1 w={wres} l={wres}
+xcgon10 VGON VSS sky130_fd_pr__cap_mim_m3_1 w={wres} l={wres}
+xcgon11 VGON VSS sky130_fd_pr__cap_mim_m3_1 w={wres} l={wres}
+xcgon12 VGON VSS sky130_fd_pr__cap_mim_m3_1 w={wres} l={wres}
+xcgon13 VGON VSS sky130_fd_pr__cap_mim_m3_1 w={wres} l={wres}
+xcgon14 VGON VSS sky130_fd_pr__cap_mim_m3_1 w={wres} l={wres}
+xcgon15 VGON VSS sky130_fd_pr__cap_mim_m3_1 w={wres} l={wres}
+xcgon16 VGON VSS sky130_fd_pr__cap_mim_m3_1 w={wres} l={wres}
 
 .ends gate_supply_rail
 
@@ -164,11 +175,8 @@ xcgon16 VGON VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 * ------------------------------------------------------------------------------
 
 * PMOS-input StrongARM latch, as in vneg_sense. It resets while ck is high
-* and decides on the falling edge. OUT is high while IN is above REF. Its
-* inputs follow the amplifier, whose gain of about 0.5 V/V from VGON passes
-* the latch's offset on to VGON doubled. The pair is low-threshold because
-* its inputs sit at 0.5 to 0.8 V, which a standard pair at ss, -40 C and
-* 1.62 V cannot resolve.
+* and decides on the falling edge. OUT is high while IN is above REF. The
+* pair is low-threshold because its inputs sit near 0.3 V.
 .subckt gate_supply_comparator ck IN REF OUT VDD VSS win=2 lin=1
 xtail tail ck VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
 xinm xdn IN  tail tail sky130_fd_pr__pfet_01v8_lvt w={win} l={lin} ad={0.29*win} as={0.29*win} pd={2*(win+0.29)} ps={2*(win+0.29)} nrd={0.29/win} nrs={0.29/win}
@@ -198,7 +206,9 @@ xdrv qn OUT VDD VSS gate_supply_inv
 * ------------------------------------------------------------------------------
 
 * Rising-edge toggle flip-flop. With en low it reloads its own state, so a
-* stopped doubler keeps its phase.
+* stopped doubler keeps its phase. The keepers are long, because with
+* minimum keepers the slave's old state wrote back into the master through
+* the clock skew and the toggle missed edges at 1.98 V.
 .subckt gate_supply_toggle ck ckb en enb q qb vdd vss
 xnext qb d en enb vdd vss gate_supply_pass
 xhold q d enb en vdd vss gate_supply_pass
@@ -206,29 +216,17 @@ xhold q d enb en vdd vss gate_supply_pass
 * master, open while ck is low
 xmin d m1 ckb ck vdd vss gate_supply_pass
 xminv m1 m2 vdd vss gate_supply_inv
-xmfb m2 m3 vdd vss gate_supply_inv wn=0.42 wp=0.42
+xmfb m2 m3 vdd vss gate_supply_inv wn=0.42 wp=0.42 len=1
 xmkeep m3 m1 ck ckb vdd vss gate_supply_pass
 
 * slave, open while ck is high
 xsin m2 s1 ck ckb vdd vss gate_supply_pass
 xsinv s1 q vdd vss gate_supply_inv
-xsfb q s3 vdd vss gate_supply_inv wn=0.42 wp=0.42
+xsfb q s3 vdd vss gate_supply_inv wn=0.42 wp=0.42 len=1
 xskeep s3 s1 ckb ck vdd vss gate_supply_pass
 
 xqb q qb vdd vss gate_supply_inv
 .ends gate_supply_toggle
-
-* Rising-edge D flip-flop
-.subckt gate_supply_dff ck ckb d q vdd vss
-xmin d m1 ckb ck vdd vss gate_supply_pass
-xminv m1 m2 vdd vss gate_supply_inv
-xmfb m2 m3 vdd vss gate_supply_inv wn=0.42 wp=0.42
-xmkeep m3 m1 ck ckb vdd vss gate_supply_pass
-xsin m2 s1 ck ckb vdd vss gate_supply_pass
-xsinv s1 q vdd vss gate_supply_inv
-xsfb q s3 vdd vss gate_supply_inv wn=0.42 wp=0.42
-xskeep s3 s1 ckb ck vdd vss gate_supply_pass
-.ends gate_supply_dff
 
 * Both bottom plates are low during the gap, so the falling plate moves
 * first and neither output switch is on while its top plate falls below
@@ -283,12 +281,46 @@ xwbo wellb topb VGON wellb sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 a
 .ends gate_supply_doubler
 
 * ------------------------------------------------------------------------------
+* Start-up and run detectors
+* ------------------------------------------------------------------------------
+
+* START is high while VGON is below about two thresholds, where the cell's
+* answer is not yet defined. The diode's sink is on only while START is
+* high, so once released sdx rises to near VGON, which gives hysteresis and
+* no static current. The sink is long so that the diode can carry it from
+* about 1.3 V. A short sink held START high at 1.70 V.
+.subckt gate_supply_start VGON START STARTB VDD VSS
+xsda VGON VGON sdx VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905
+xsdk1 sdx  START sink VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905
+xsdk2 sink START VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905
+
+* Holds sdx against the inverter's coupling as VDD ramps, which otherwise
+* lifted sdx above VGON and released START at once
+xsdc sdx VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+xsdn START sdx VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905
+xsdp START sdx VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905
+xstb START STARTB VDD VSS gate_supply_inv
+.ends gate_supply_start
+
+* RUN rises after a long run of pump decisions (an RC of about 5 us to half
+* VDD) and falls at the first skip. Sixteen decisions fired it in
+* regulation at ff_hot.
+.subckt gate_supply_run PUMP PUMPB RUN VDD VSS wtimer=16
+xrr  PUMP timer VSS sky130_fd_pr__res_high_po w=0.35 l=9000
+xrc  timer VSS sky130_fd_pr__cap_mim_m3_1 w={wtimer} l={wtimer}
+xrst timer PUMPB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905
+xrn  runb timer VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905
+xrp  runb timer VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905
+xrb  runb RUN VDD VSS gate_supply_inv
+.ends gate_supply_run
+
+* ------------------------------------------------------------------------------
 * On-gate supply
 * ------------------------------------------------------------------------------
 
-.subckt gate_supply CLK BOOST VDD VGON VSS
-xsense VDD VGON gate ref VSS gate_supply_sense
-xrail  VDD VGON gate VSS gate_supply_rail
+.subckt gate_supply CLK BOOST VDD VGON VSS win=1 lin=1 wout=5 wtimer=16 wres=71
+xsense VDD VGON gate outa outb VSS gate_supply_sense wout={wout}
+xrail  VDD VGON gate VSS gate_supply_rail wres={wres}
 
 * clock buffer
 xckin CLK clkn VDD VSS gate_supply_inv
@@ -296,43 +328,34 @@ xck   clkn ck VDD VSS gate_supply_inv
 xckb  ck ckb VDD VSS gate_supply_inv
 
 * Decision
-* PUMP is high while the amplifier's output sits below its mirror node,
-* that is while VGON is below the cell's balance.
-xcmp ck ref gate pump VDD VSS gate_supply_comparator
+* PUMP is high while the preamplifier's OUTB is above OUTA, that is while
+* VGON is below the cell's balance. START forces it.
+xcmp   ck outb outa pump VDD VSS gate_supply_comparator win={win} lin={lin}
 xpumpb pump pumpb VDD VSS gate_supply_inv
+xstart VGON start startb VDD VSS gate_supply_start
+xforce pumpb startb moreup VDD VSS gate_supply_nand2 wn=0.42 wp=0.42
 
-* Coarse
-* Eight decisions to pump in a row mean that VGON is well below its level,
-* at start-up or after a throw change, and run the boost doubler too.
-xhist1 ck ckb pump  past1 VDD VSS gate_supply_dff
-xhist2 ck ckb past1 past2 VDD VSS gate_supply_dff
-xhist3 ck ckb past2 past3 VDD VSS gate_supply_dff
-xhist4 ck ckb past3 past4 VDD VSS gate_supply_dff
-xhist5 ck ckb past4 past5 VDD VSS gate_supply_dff
-xhist6 ck ckb past5 past6 VDD VSS gate_supply_dff
-xhist7 ck ckb past6 past7 VDD VSS gate_supply_dff
-xrun12 past1 past2 run12b VDD VSS gate_supply_nand2 wn=0.42 wp=0.42
-xrun34 past3 past4 run34b VDD VSS gate_supply_nand2 wn=0.42 wp=0.42
-xrun56 past5 past6 run56b VDD VSS gate_supply_nand2 wn=0.42 wp=0.42
-xrun14 run12b run34b run14 VDD VSS gate_supply_nor2
-xrun7  past7 past7b VDD VSS gate_supply_inv
-xrun57 run56b past7b run57 VDD VSS gate_supply_nor2
-xrun   run14 run57 coarseb VDD VSS gate_supply_nand2 wn=0.42 wp=0.42
-xrunb  coarseb coarse VDD VSS gate_supply_inv
+* Below the cell's defined region the amplifier may read VGON as high, so
+* START holds the shunt off.
+xclampoff gate start VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905
+xmoreb moreup moreupb VDD VSS gate_supply_inv
 
-xboostor BOOST coarse boostorb VDD VSS gate_supply_nor2
-xboostin boostorb boostor VDD VSS gate_supply_inv
-xboostn pump boostor boostenb VDD VSS gate_supply_nand2 wn=0.42 wp=0.42
+* Boost
+* With BOOST, after a long run of pump decisions, or at start-up
+xrun     pump pumpb run VDD VSS gate_supply_run wtimer={wtimer}
+xboostor BOOST run boostorb VDD VSS gate_supply_nor2
+xbooststart boostorb startb boostor VDD VSS gate_supply_nand2 wn=0.42 wp=0.42
+xboostn  moreup boostor boostenb VDD VSS gate_supply_nand2 wn=0.42 wp=0.42
 xboosten boostenb boosten VDD VSS gate_supply_inv
 
 * Small doubler, one event a decision
-xtog ck ckb pump pumpb q qb VDD VSS gate_supply_toggle
+xtog ck ckb moreup moreupb q qb VDD VSS gate_supply_toggle
 xph  q qb bota botb pa pb VDD VSS gate_supply_phase
-xdbl bota botb pa pb VDD VGON VSS gate_supply_doubler cside=9 wsw=0.5
+xdbl bota botb pa pb VDD VGON VSS gate_supply_doubler cside=8.2 wsw=0.5
 
-* Boost doubler, five times the charge, while BOOST or COARSE is high
+* Boost doubler, about 0.5 pF a side
 xtogbst ck ckb boosten boostenb qbst qbbst VDD VSS gate_supply_toggle
 xphbst  qbst qbbst botabst botbbst pabst pbbst VDD VSS gate_supply_phase
-xdblbst botabst botbbst pabst pbbst VDD VGON VSS gate_supply_doubler cside=20 wsw=2
+xdblbst botabst botbbst pabst pbbst VDD VGON VSS gate_supply_doubler cside=16 wsw=2
 
 .ends gate_supply

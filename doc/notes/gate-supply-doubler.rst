@@ -4,172 +4,222 @@ On-gate supply from a clocked doubler
 1. Design
 ---------
 
-VGON is now fed by a clocked doubler from CLK and regulated by the
-bandgap cell of the earlier clamp (gate-supply-cold.rst). The cell and its
-error amplifier are unchanged but for the amplifier's load. The amplifier
-is also the preamplifier of a clocked comparator, which compares its output
-(GATE) with its mirror node on each falling CLK edge. While GATE is below
-the mirror node, the next rising edge toggles the small doubler once. The
-shunt on GATE stays as the fast limit and sits just below conduction while
-the doubler regulates. The parts are listed below.
+VGON is fed by a clocked doubler from CLK and regulated by the bandgap
+cell of the earlier clamp (gate-supply-cold.rst). A static preamplifier on
+the cell's sense nodes drives a StrongARM comparator through two source
+followers. On each falling CLK edge the comparator decides, and while
+VGON is below the preamplifier's balance the next rising edge toggles the
+small doubler once. The cell's error amplifier now drives only the shunt
+clamp. Its level lies above the doubler's, so its output rests just above
+the foot diode of its mirror and the shunt leaks a small part of the tail.
+The parts are listed below.
 
-============  ==================================================  ==================================
-part          device                                              role
-============  ==================================================  ==================================
-feed          nfet_01v8 2/0.5 um, diode from VDD                  starts VGON and the cell, off once
-                                                                  VGON is above VDD less a threshold
-cell          as before, R_A and R_B 2138 um                      reference and divider, 1.1 uA
-amplifier     as before, with 2 Mohm from GATE to its mirror      preamplifier, about 0.5 V of GATE
-              node in place of the 460 fF                         per V of VGON
-feedforward   cap_mim_m3_1 22 x 22 um from VGON to GATE           each event reaches the comparator
-                                                                  at once, clamp loop zero
-comparator    StrongARM, pfet_01v8_lvt pair 2/1 um                one decision each CLK cycle
-reference     the mirror node through 2 Mohm and 22 x 22 um       same kickback on both inputs
-doubler       2 x cap_mim_m3_1 9 x 9 um, 5 V switches 0.5/0.5 um  one event a decision
-boost         2 x cap_mim_m3_1 20 x 20 um, 5 V switches 2/0.5 um  with BOOST, or after eight pump
-                                                                  decisions in a row
-shunt         nfet_01v8 0.42/2 um                                 about 50 nA at the balance
-reservoir     16 x cap_mim_m3_1 50 x 50 um, about 80 pF           VGON to VSS
-============  ==================================================  ==================================
+==============  ====================================================  ======================================
+part            device                                                role
+==============  ====================================================  ======================================
+feed            nfet_01v8_lvt 4/0.5 um, diode from VDD                starts VGON, off once VGON is above
+                                                                      VDD less a threshold
+cell            as before, R_A and R_B 2138 um                        reference and divider, 1.1 uA
+preamplifier    pfet_01v8_lvt pair 32/8 um, tail res_high_po          comparator offset divided by its gain,
+                1670 um from VGON, loads 2150 um (OUTB 1% longer)     sized for about 0.3 uA
+followers       pfet_01v8_lvt 4/4 um, res_high_po 6000 um from VDD,   take the comparator's kickback at a
+                5 x 5 um to VSS                                       low impedance, sized for 0.1 uA each
+comparator      StrongARM, pfet_01v8_lvt pair 1/1 um                  one decision each CLK cycle
+error amp.      pair as before, lvt mirror 32/4 and 36.5/4 um on a    clamp only, level above the doubler's
+                foot nfet_01v8_lvt 90/0.25 um, tail 2400 um from VDD
+feedforward     cap_mim_m3_1 22 x 22 um from VGON to GATE             clamp loop zero
+shunt           nfet_01v8_lvt 2.5/0.5 um                              sinks the loop bench's 10 to 11 uA
+small doubler   2 x cap_mim_m3_1 8.2 x 8.2 um, 5 V switches 0.5/0.5   one event a decision
+boost doubler   2 x cap_mim_m3_1 16 x 16 um, 5 V switches 2/0.5 um    with BOOST, RUN or START
+start detector  diode nfet_01v8 0.42/1 um into an inverter, sink of   START high below about 1.3 V (design
+                two 0.42/8 um in series gated by START, 6 x 6 um      value): forces pump and boost, holds
+                                                                      GATE low
+run detector    res_high_po 9000 um from PUMP into 16 x 16 um,        RUN after a long run of pump
+                reset at each skip                                    decisions
+reservoir       16 x cap_mim_m3_1 71 x 71 um, about 160 pF            VGON to VSS
+==============  ====================================================  ======================================
 
-VGON sits well below 2 VDD, so a top plate that has dumped into VGON cannot
-drive the other side's charging switch as in a plain cross-coupled
-doubler. Each doubler therefore has a small unloaded cross-coupled pair
-(3 x 3 um) that makes the charging switches' gates, and its output PMOS
-take their gates from the phase logic. The output PMOS sit in n-wells held
-at the higher of top plate and VGON by two well selectors. The phase logic
-is that of cp_clock: a toggle flip-flop that reloads its own state, so a
-stopped doubler keeps its phase, and non-overlapping phases in which both
-bottom plates are low during the gap.
+The doubler, its well selectors, the charging gates from an unloaded pair
+and the phase logic are those of the first cut. The toggle flip-flops now
+have long keepers (see section 4).
+
+At start-up the cell's two sense nodes are equal dividers below about
+1.0 V, and the error amplifier may read VGON as high and turn the shunt
+on. START therefore forces pumping and boost and holds GATE at VSS until
+VGON exceeds about two thresholds. Its diode's sink is on only while START
+is high, so START has hysteresis and no static current once released.
 
 2. Results
 ----------
 
 All figures are from the schematic of gate_supply (the block is not drawn),
-run with ``signoff sim signoff/gemthrow.toml BENCH --corner CORNER -j 1``
-and ``--samples 0`` for gate_supply. The runs are named after their --out
-folder.
+run with ``signoff sim signoff/gemthrow.toml BENCH --corner CORNER
+--samples 0 -j 1``. The runs are named after their --out folder. The level
+bench starts each supply from an operating point with VGON held at
+1.80 V and averages over the last 3.5 us of 5 us (runs sim-gs-L-CORNER).
 
-=====================================  ================  ================  ================  ==============
-figure                                 tt                ss_hot            ff_hot            budget
-=====================================  ================  ================  ================  ==============
-VGON at 1.62 V                         1.802 V           1.809 V           1.798 V
-VGON at 1.80 V                         1.806 V           1.808 V           1.800 V
-VGON at 1.98 V                         1.811 V           1.813 V           1.806 V           1.78 to 1.83 V
-ripple, worst of the three supplies    15.2 mV           16.3 mV           28.6 mV           7 mV
-supply current at the corner's supply  5.83 uA           4.86 uA           8.84 uA           5 uA at tt
-run                                    sim-gs-f2-tt      sim-gs-f3-ss_hot  sim-gs-f2-ff_hot
-=====================================  ================  ================  ================  ==============
+==================================  ==========  ==========  ==========  ==========  ================
+figure                              tt          ss_hot      ss_cold     ff_hot      budget
+==================================  ==========  ==========  ==========  ==========  ================
+VGON at 1.62 V                      1.806 V     1.791 V     1.807 V     1.786 V     1.78 to 1.83 V
+VGON at 1.80 V                      1.819 V     1.806 V     1.779 V     1.800 V     1.78 to 1.83 V
+VGON at 1.98 V                      1.810 V     1.817 V     1.800 V     1.806 V     1.78 to 1.83 V
+supply current at 1.80 V            6.13 uA     5.66 uA     1.47 uA     7.22 uA     5 uA at tt
+shunt current at 1.80 V             0.13 uA     0.07 uA     0.12 uA     0.09 uA
+==================================  ==========  ==========  ==========  ==========  ================
 
-The events bench gives the figures below (runs sim-gs-f2-ev-tt and
-sim-gs-f3-ev-ff_hot). The diode feed is off above VDD less a threshold, so
-a supply step no longer lifts VGON.
+The level window holds only a few periods of the doubler's limit cycle,
+so the supply current is not a settled average. Over the three supplies
+it reads 1.47 to 8.36 uA (same runs).
+At ss_cold and 1.80 V the window fell in a falling part of the cycle
+(1.47 uA, below the cell's own need), which also gives the 1.779 V.
 
-=======================================  ========  ========  ========
-figure                                   tt        ff_hot    budget
-=======================================  ========  ========  ========
-peak, supply step with a 10 ns edge      1.807 V   1.819 V   1.84 V
-peak, supply step with a 1 us edge       1.803 V   1.805 V   1.84 V
-lowest VGON after the 8.6 pC draw        1.730 V   1.705 V
-highest VGON after the draw              1.830 V   1.850 V   1.84 V
-back within 2% after the draw            0.35 us   1.85 us   2 us
-=======================================  ========  ========  ========
+The events, start-up and loop benches give the figures below (runs
+sim-gs-LEV-CORNER, sim-gs-LSU-CORNER and sim-gs-MLP-CORNER). Ripple is
+taken over the last 3 us of 6 us at each supply.
 
-After the draw at ff_hot the boost doubler overshoots to 1.850 V, above
-the 1.84 V that the on FETs allow at 20 dBm. The start-up bench at tt (run sim-gs-f2-su-tt)
-takes 12.6 us to within 1%, with a peak of 1.823 V. At ss_cold and 1.62 V
-VGON was still at 1.734 V after 25 us (run sim-gs-f2-ss_cold, stopped after
-its first supply).
+====================================  ==========  ==========  ==========  ==========  ================
+figure                                tt          ss_hot      ss_cold     ff_hot      budget
+====================================  ==========  ==========  ==========  ==========  ================
+ripple at 1.62 V                      16.9 mV     13.1 mV     3.7 mV      10.8 mV     7 mV
+ripple at 1.80 V                      6.6 mV      10.0 mV     11.3 mV     2.7 mV      7 mV
+ripple at 1.98 V                      8.0 mV      7.4 mV      3.6 mV      7.3 mV      7 mV
+peak, supply steps 1.62 to 1.98 V     1.815 V     1.816 V     1.820 V     1.824 V     1.84 V
+lowest VGON after the 12 pC draw      1.744 V     1.727 V     1.746 V     1.744 V
+highest VGON after the draw           1.829 V     1.798 V     1.815 V     1.822 V     1.84 V
+back within 2% after the draw         0.75 us     0.96 us     0.76 us     0.56 us     2 us
+start-up to within 1%                 11.6 us     21.6 us     16.2 us     19.6 us     5 us
+loop phase margin, least              75.4 deg    74.7 deg    81.3 deg    70.6 deg    45 deg
+loop unity gain, least                0.127 MHz   0.104 MHz   0.132 MHz   0.130 MHz   0.1 MHz
+====================================  ==========  ==========  ==========  ==========  ================
 
-The loop bench at tt (run sim-gs-f3-loop-tt) feeds VGON from 2 uA. The
-shunt takes only 0.62 to 0.73 uA of the excess, VGON rises to 2.02 to
-2.15 V, and the unity gain is 0.006 to 0.011 MHz. The clamp is too weak for
-the rows as the bench stands.
+The loop bench feeds VGON from 12 uA, about the boost doubler's whole
+current, and the shunt takes 9.9 to 10.8 uA with VGON at 1.84 to 1.91 V.
+The clamp's level is therefore well above 1.84 V at that current, and the
+supply steps and the draw stay under 1.84 V because the doubler stops, not
+because the clamp acts.
 
-The gate_supply bench over fixed-seed samples at tt (run sim-gs-f4-mm-tt,
-``--samples 8 -j 2``) gives the levels below.
+The gate_supply bench over fixed-seed samples (runs sim-gs-Lmm-tt and
+sim-gs-Lmm-ff_hot, ``--samples 8 -j 2``) gives the levels below.
 
-=======  ============  ============  ============  ==========
-sample   lowest VGON   highest VGON  VGON, 1.98 V  ripple
-=======  ============  ============  ============  ==========
-1        1.685 V       1.794 V       1.694 V       33.7 mV
-2        1.723 V       1.825 V       1.796 V       12.1 mV
-3        1.846 V       1.916 V       1.888 V       17.2 mV
-4        1.792 V       1.806 V       1.793 V       14.2 mV
-5        1.869 V       1.881 V       1.869 V       25.4 mV
-6        1.800 V       1.825 V       1.814 V       26.2 mV
-7        1.648 V       1.789 V       1.789 V       14.0 mV
-8        1.771 V       1.926 V       1.797 V       25.3 mV
-=======  ============  ============  ============  ==========
+=======  =======================  =======================
+sample   tt: 1.62, 1.80, 1.98 V   ff_hot: 1.62, 1.80, 1.98 V
+=======  =======================  =======================
+1        1.785, 1.783, 1.775 V    1.777, 1.771, 1.795 V
+2        1.815, 1.818, 1.812 V    1.804, 1.801, 1.815 V
+3        1.819, 1.843, 1.828 V    1.808, 1.822, 1.830 V
+4        1.805, 1.791, 1.788 V    1.776, 1.773, 1.770 V
+5        1.781, 1.788, 1.789 V    1.774, 1.787, 1.792 V
+6        1.784, 1.788, 1.773 V    1.779, 1.781, 1.770 V
+7        1.810, 1.810, 1.809 V    1.800, 1.809, 1.800 V
+8        1.799, 1.820, 1.833 V    1.803, 1.824, 1.840 V
+=======  =======================  =======================
 
-Six of the eight samples leave the 1.78 to 1.83 V range, and samples 3 and
-5 break the 1.84 V of gate_supply_high_mismatch. The level now also carries
-the comparator's offset, doubled by the amplifier's gain of about 0.5 V/V,
-and the mismatch of the load and reference resistors, on top of the
-amplifier's own 10.6 mV of sigma. At 1.62 or 1.98 V some samples had not
-settled in 20 us (samples 1 and 7).
+The spread is 1.773 to 1.843 V at tt and 1.770 to 1.840 V at ff_hot, with
+a sigma of about 20 mV (signoff's summary of the same runs). The 1.84 V
+row at 1.98 V is met at both (1.833 and 1.8396 V), but four samples at tt
+and five at ff_hot leave 1.78 to 1.83 V. The sigma is about twice the
+10.6 mV of one 32/8 um pair, so the preamplifier pair, the followers and
+the comparator each add to the cell's own spread.
 
-3. Failures on the way
-----------------------
+3. CPU time
+-----------
 
-The runs below are scratch runs of an uncommitted deck, a 20 to 25 us
-transient of the block alone at the corner's supply (schematic, run folders
-build/sim-gs-sN, with f for ff_hot and c for ss_cold).
+The CPU time of each bench alone is listed below (user time of one
+``signoff sim`` run with one ngspice thread, on the shared machine).
 
-=====  =========================================  =========================================  ==========================================
-run    failure                                    cause                                      fix
-=====  =========================================  =========================================  ==========================================
-s1     VGON 1.25 V after 20 us with every         top plates reached only 2.3 V, and the     gates of the charging switches from an
-       event running                              cross-coupled NMOS charged them to 1.5 V   unloaded boost pair, output PMOS gates
-                                                                                             from the phase logic (s2)
-s3     limit cycle from 1.66 to 1.87 V, 15 us     comparator on the amplifier's output,      capacitor from VGON to GATE (s5, 1.786 V,
-       period                                     which integrates on 460 fF at 0.1 V/us     ripple 12 mV)
-s4     sense nodes pumped to -0.4 V, VGON         StrongARM with a 16/4 um lvt pair          comparator moved off the sense nodes
-       0.77 V, 39.6 uA                            directly on the megohm sense nodes; the
-                                                  kick is rectified by the PNPs
-s8f    1.856 V after start-up at ff_hot           amplifier wound up to the floor and took   2 Mohm load to the mirror node in place
-                                                  microseconds to return                     of the floor follower (s9)
-s9     COARSE stuck high at tt, ripple 31 mV      floor follower from the tail node          floor removed, COARSE from a run of pump
-       (s10f: never high at ff_hot)                 tracked the mirror node poorly             decisions (s12)
-s12    boost events in regulation, ripple 28 mV   four pump decisions in a row also occur    eight in a row (s19), 80 pF and a
-       (tt), 16.6 mV with six (s13)               while regulating                           162 fF small doubler (s15)
-s13    VGON 1.815 V at tt, GATE 6.5 mV above      kickback left GATE and the mirror node at  reference node with the same resistance
-       the mirror node                            different DC levels                        and capacitance as GATE (s14, 1.807 V)
-s20c   VGON ran away to 2.78 V at ss_cold         standard-threshold comparator pair cannot  pfet_01v8_lvt pair (s21c)
-                                                  resolve 0.58 against 0.75 V at 1.62 V
-                                                  and -40 C, and answered pump
-s21c   start-up at ss_cold over 20 us             below about 1.0 V at -40 C the two sense   open
-                                                  nodes are equal dividers and the
-                                                  comparator's answer is undefined; the
-                                                  diode feed reaches only 0.83 V
-s22    VGON 1.85 V at tt                          a 20% wider reference device to bias the   reverted
-                                                  start-up answer moved the level 45 mV
-=====  =========================================  =========================================  ==========================================
+=====================  ================================  ===========
+bench                  runs                              CPU time
+=====================  ================================  ===========
+gate_supply            sim-gs-L-CORNER                   15 to 18 s
+gate_supply_events     sim-gs-LEV-CORNER                 46 to 63 s
+gate_supply_startup    sim-gs-LSU-CORNER                 31 to 36 s
+gate_supply_loop       sim-gs-MLP-CORNER                 3.6 to 7.0 s
+=====================  ================================  ===========
 
-During the first corner runs of gate_supply the bench's rows with samples
-made each ``signoff sim`` start eight ngspice runs at once. Those runs
-(sim-gs-b2 and sim-gs-f1) were stopped, and the later ones pass ``-j 1`` and
-``--samples 0``.
+4. Attempts
+-----------
 
-4. Open items
+Attempt 1 is the first cut (commits 7c88439 and 899b131): the error
+amplifier as the comparator's preamplifier, a 0.42/2 um shunt and an
+80 pF reservoir. Its figures are those of the task (VGON 1.798 to 1.813 V
+at the corners, 1.648 to 1.926 V over mismatch at tt, ripple 15.2 and
+28.6 mV, 5.83 uA, start-up 12.6 and 23.2 us, 1.850 V after the draw, unity
+gain 0.006 to 0.011 MHz, no start-up at ss_cold).
+
+Attempt 2 added the preamplifier, returned the error amplifier to the
+clamp, and fixed the toggle flip-flop, with the 80 pF reservoir and the
+comparator directly on the preamplifier's loads. It held the levels
+(1.780 to 1.816 V over the corners and supplies, runs sim-gs-a9-CORNER,
+2 us windows) and 4.78 uA at tt and 1.80 V, but gave 15.7 mV of ripple at
+tt and 11.4 mV at ff_hot, a peak of 1.853 V after the supply steps at
+ff_hot, 1.860 and 1.862 V after the draw and a recovery of 2.49 and
+2.09 us (runs sim-gs-e4-tt and sim-gs-e4-ff_hot). The doubler ran a limit
+cycle of five to six pumps and as many skips (scratch run sim-gs-x23-tt),
+from the delay of the comparator path and a hysteresis left by the
+comparator's kickback on the megohm loads.
+
+Attempt 3, the design above, added the followers and doubled the
+reservoir. At 1.80 V the followers brought the tt ripple from 13.3 mV
+(scratch run sim-gs-x22-tt) to 10.3 mV (sim-gs-x24-tt), and the 160 pF
+reservoir to 3.5 mV at tt and 8.0 mV at ff_hot and 1.98 V (sim-gs-x25-tt,
+sim-gs-x25-ff_hot).
+It meets the corner levels (but for the window at ss_cold and 1.80 V), the
+steps, the draw and the clamp loop, and misses the ripple, the supply
+current, the start-up and the levels over mismatch.
+
+The scratch runs of attempts 2 and 3 that failed are listed below (a
+transient of the block alone from 1.80 V, or a DC sweep of the sense block,
+build/sim-gs-NAME).
+
+=======  =============================================  =============================================  =============================================
+run      failure                                        cause                                          fix
+=======  =============================================  =============================================  =============================================
+a1       shunt took 25 uA, VGON 1.14 to 1.35 V          mirror on the foot diode left the error        low-threshold mirror and foot (a3)
+                                                        amplifier's pair 20 mV of drain headroom (x1)
+a2       shunt leaked 0.8 to 1.2 uA                     GATE rests about 0.1 V above the foot (triode  shunt W/L a small part of the foot's (a3,
+                                                        of the output device in weak inversion), and   0.10 to 0.23 uA)
+                                                        the leak is exponential
+x4       level 1.765 V at tt                            kickback residue on the 1.4 Mohm preamplifier  larger loads, smaller comparator pair (x6,
+                                                        loads                                          1.804 V)
+a7       level 1.746 to 1.767 V at ff_hot               preamplifier tail from VDD: at 1.98 V its      tail from VGON, shorter loads (DC sweep y2:
+                                                        outputs reached the tail and the pair went     balance 1.807 to 1.814 V at all corners)
+                                                        into triode
+x10f     comparator never pumped, VGON fell to 1.71 V   13 mV of kickback offset on the preamplifier   0.5/0.5 um pair and 0.2 pF on the outputs
+                                                        outputs                                        (x12f, 1.798 V)
+x20      VGON fell at 1.98 V with PUMP always high      toggle flip-flop missed edges: through the     long keepers (x21, 1.813 V)
+                                                        clock skew the slave's old state wrote back
+                                                        into the master past the minimum keepers
+lp1      VGON 2.05 to 3.42 V with a 10 uA feed          0.42/2 um shunt too weak                       2.5/0.5 um shunt on a 90/0.25 um foot (lp4,
+                                                                                                       73.6 to 79.3 deg, 0.111 MHz)
+su1      VGON stuck at 0.91 V at ss_cold                amplifier reads high below the cell's defined  START holds GATE low
+                                                        region, and the shunt sank the doubler
+x28c     START low at 5 us, VGON 0.76 V, sdx 0.92 V     VDD's ramp coupled sdx above VGON              sink gated by START, 72 fF on sdx (x29c)
+HSU      VGON held at 1.70 V at tt, GATE at VSS         0.42/4 um sink stronger than the diode can     two 0.42/8 um in series (K2: 11.6 us at tt,
+                                                        feed at the threshold                          16.2 us at ss_cold)
+J        model not found                                0.42/40 um sink, outside the kit's bins        as for HSU
+K0, K1   operating point failed at ss_cold              0.42/20 um sink, two in series or alone        as for HSU
+=======  =============================================  =============================================  =============================================
+
+5. Open items
 -------------
 
-- Ripple is 15 mV at tt and 29 mV at ff_hot against 7 mV. About half of
-  it at ff_hot is boost events that fire while regulating after eight pump
-  decisions in a row. With COARSE tied low the same block and load give
-  12.9 mV at ff_hot (scratch run s25f, from the operating point, 20 to
-  25 us). From there a 1 Mohm or a 4 Mohm amplifier load gave 17.7 and
-  24.1 mV (s26f, s27f), a 31 x 31 um feedforward capacitor 14.5 mV (s28f)
-  and a 4/1 um comparator pair 16.1 mV (s29f), so the rest follows the
-  event size and the droop on the reservoir.
-- Start-up takes 12.6 us at tt, and at ss_cold the cell's undefined region
-  below about 1.0 V holds the doubler back. A defined answer needs a start-up
-  bias of the cell or a stronger feed that still cannot pull VGON down.
-- Supply current is 5.83 uA at tt against 5 uA.
-- The clamp's shunt is too weak for the loop rows, and the loop has not been
-  measured at a shunt current that the doubler can reach.
-- The boost doubler's last events after a throw change overshoot to
-  1.850 V at ff_hot.
-- The level spreads over 1.65 to 1.93 V with mismatch at tt. The
-  comparator's offset must reach VGON divided by a gain well above one,
-  for example with a larger amplifier load behind a clamp on GATE's swing.
+- Ripple, the worst of the three supplies, is 10.8 to 16.9 mV against
+  7 mV, mostly at 1.62 V. The doubler runs
+  a limit cycle of several events, so the comparator path still holds a few
+  cycles of delay and some hysteresis. Smaller events, a faster
+  preamplifier or a larger reservoir are the next steps.
+- Supply current reads 6.1 uA at tt and 1.80 V against 5 uA, and the level
+  bench's window is too short to average the limit cycle. The split of
+  the current between the analog branches and the switching of the clock
+  buffer, comparator, flip-flops and doubler plates was not measured. The
+  RC run detector also dumps its capacitor at each skip.
+- Start-up takes 11.6 to 21.6 us against 5 us. The boost doubler is sized
+  for 15 mV at 1.98 V on 80 pF, and the reservoir is now twice that.
+- The clamp's level is 1.84 to 1.91 V at 10 uA, above the 1.84 V ceiling.
+  The clamp only limits a runaway. The steps and the draw are held by the
+  doubler stopping.
+- Over mismatch four samples at tt and five at ff_hot leave 1.78 to
+  1.83 V, with a sigma of about 20 mV. The preamplifier path's share of
+  the offset (its pair, the followers and the comparator) must come down,
+  for example with larger followers and comparator pair.
