@@ -205,10 +205,13 @@ K0, K1   operating point failed at ss_cold              0.42/20 um sink, two in 
 -------------
 
 - Ripple, the worst of the three supplies, is 10.8 to 16.9 mV against
-  7 mV, mostly at 1.62 V. The doubler runs
-  a limit cycle of several events, so the comparator path still holds a few
-  cycles of delay and some hysteresis. Smaller events, a faster
-  preamplifier or a larger reservoir are the next steps.
+  7 mV, mostly at 1.62 V. With RUN tied off (scratch run sim-gs-N1-tt, the
+  events bench at tt) the ripple was 6.2, 4.5 and 8.0 mV at 1.62, 1.80 and
+  1.98 V, so at 1.62 V the boost doubler fires in regulation after a long
+  run of pump decisions. An RC about twice as long (22 x 22 um, sim-gs-N2-tt) left
+  16.9 mV at 1.62 V. RUN needs a rule that cannot fire in regulation, and
+  the 8.0 mV at 1.98 V needs smaller events or less delay in the comparator
+  path, whose limit cycle spans several events.
 - Supply current reads 6.1 uA at tt and 1.80 V against 5 uA, and the level
   bench's window is too short to average the limit cycle. The split of
   the current between the analog branches and the switching of the clock
