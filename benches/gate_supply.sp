@@ -20,9 +20,10 @@ clshunt   lshunt  0       2.7p
 clwiring  vgon    0       0.5p
 
 * Each run starts from an operating point with VGON held at 1.80 V, near
-* its level, and takes the level over the last 3.5 us of 5 us, which holds
-* a few periods of the doubler's limit cycle. Start-up is
-* judged in gate_supply_startup.
+* its level, and takes the level over the last 8 us of 10 us. The doubler
+* runs a limit cycle of about 1 us, and a 3.5 us window read the level up
+* to 2 mV low where it caught part of one. Start-up is judged in
+* gate_supply_startup.
 .ic v(vgon)=1.80
 
 .control
@@ -37,10 +38,10 @@ set lowest = 9
 set highest = 0
 foreach supply 1.62 1.80 1.98
   alter vdd dc=$supply
-  tran 5n 5u
-  meas tran level avg v(vgon) from=1.5u to=5u
-  meas tran idd avg i(vdd) from=1.5u to=5u
-  meas tran ishunt avg @m.xdut.xrail.xshunt.msky130_fd_pr__nfet_01v8_lvt[id] from=1.5u to=5u
+  tran 5n 10u
+  meas tran level avg v(vgon) from=2u to=10u
+  meas tran idd avg i(vdd) from=2u to=10u
+  meas tran ishunt avg @m.xdut.xrail.xshunt.msky130_fd_pr__nfet_01v8_lvt[id] from=2u to=10u
   let current_now = -idd*1e6
   let clamp_now = ishunt*1e6
   echo "supply $supply: VGON $&level V, supply current $&current_now uA, clamp $&clamp_now uA"

@@ -201,6 +201,21 @@ J        model not found                                0.42/40 um sink, outside
 K0, K1   operating point failed at ss_cold              0.42/20 um sink, two in series or alone        as for HSU
 =======  =============================================  =============================================  =============================================
 
+A fourth change was tried on the merged design and not kept. A small
+doubler of 10 x 10 um plates (0.2 pF a side instead of 0.13 pF) brought the
+ripple at tt from 16.9 to 9.9 mV (9.9, 7.7 and 8.7 mV at 1.62, 1.80 and
+1.98 V) and at ff_hot to 9.8 mV, with start-up at tt 10.8 us, but raised
+it at ss_cold to 20.2 mV (events bench, runs sim-lead-ev10-CORNER, and
+sim-lead-gate_supply_startup-10-tt). The same with a run timer of twice the
+capacitance gave 9.4 and 13.6 mV at tt and ff_hot (sim-lead-ev10t23-CORNER).
+The ripple of the limit cycle therefore moves by several mV from one sizing
+to the next, and no sizing tried holds 7 mV at every corner.
+
+The level bench first read the level over the last 3.5 us of 5 us, which
+holds about three periods of the limit cycle, and at ss_cold and 1.80 V it
+read 1.779 V where it caught the falling part of one. It now runs 10 us
+and reads the last 8 us.
+
 5. Open items
 -------------
 
