@@ -333,3 +333,200 @@ before the review.
      - Falls out of the fix of GS-3.
      - Scratch bench rev_fastwave (review run fastwave_ff_hot).
      - Run. Start-up 1.87 us, within the 5 us of gate_supply_startup.
+
+5. Review of the RF path revision
+=================================
+
+The revised plan (a kit inductor at ANT, wider series arms, VGON from a
+doubler, parasitic corners and a cut in the path resistance) was read by
+hand calculation before any of it was built. The table below names the
+run for each of its findings that the on-gate supply and the throw-change
+work have reached. Figures name their runs, and "CI run" means the
+clean-clone CI run that the README quotes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 24 18 12
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - RV-1
+     - Fed from a doubler, VGON's pole falls under the clamp loop's unity
+       gain (4 to 11 degrees of margin), and the clamp's amplifier is too
+       slow and too low at its output to gate a pump or drive a follower.
+       At 1.62 V the clamp must regulate, which no loop row tested.
+     - blocks rows
+     - gate_supply is regulated by a clocked comparator behind a static
+       preamplifier on the bandgap cell, which gates one doubler event
+       each CLK cycle. BOOST enlarges the events. A diode feed from VDD
+       starts the cell and turns off above VDD less a threshold. The
+       clamp stays as the fast limit with its gate resting just below
+       conduction.
+     - gate_supply, gate_supply_events, gate_supply_startup and
+       gate_supply_loop at every corner, the levels and loop at 1.62,
+       1.80 and 1.98 V (doc/notes/gate-supply-doubler.rst).
+     - Run. Loop 70.6 to 81.3 degrees and 0.104 to 0.132 MHz, supply
+       steps 1.815 to 1.824 V, recovery after a 12 pC draw 0.56 to
+       0.96 us (runs sim-gs-MLP-CORNER, sim-gs-LEV-CORNER). Ripple, supply
+       current, start-up and the level over mismatch are missed and
+       listed in signoff/pending (section 6).
+   * - RV-2
+     - VGON above 1.843 V at any moment takes the on FETs past 1.95 V
+       gate to drain at 20 dBm and ff_hot.
+     - likely miss
+     - VGON 1.78 to 1.83 V and at most 1.84 V at any time, the ceiling
+       checked with VGON held at 1.84 V.
+     - compression_vgon_high at ff_hot, ss_hot and ss_cold, outside CI,
+       extracted core (doc/notes/vgon-ceiling.rst); rows
+       gate_supply_step_peak and gate_supply_draw_peak.
+     - Run. With VGON held at 1.84 V every stress row holds: 1.9465,
+       1.9418 and 1.9261 V gate to drain at ff_hot, ss_hot and ss_cold
+       (runs sim-hchg-vgonhigh-CORNER), so the ceiling stands and cannot
+       be raised. The step and draw peaks are met, and one mismatch
+       sample exceeds 1.84 V at 1.98 V (listed).
+   * - RV-3
+     - The kit inductor's 2.07 ohm puts the lever study's combination at
+       about 1.21 dB at ss_hot on the high extraction.
+     - likely miss
+     - Trade with the kit subcircuit on the high extraction before the
+       core is redrawn.
+     - sparams at ss_hot and ss_cold with the kit inductor on the high
+       extraction.
+     - Later. Not run.
+   * - RV-4
+     - With series arms 1.4 times wider a throw change was estimated to
+       move 16 to 17 pC into VNEG and 8.6 pC out of VGON, and the measured
+       1.45 us recovery to scale to 1.92 us.
+     - margin risk
+     - Throw charge, BOOST count and C_OUT derived again from the widened
+       arm; VGON's recovery a project row.
+     - charge_throw and charge_core at every corner, and charge_throws at
+       ss_cold and ff_hot with the widened arm's charge
+       (doc/notes/throw-charge.rst); throws in the CI run with the row
+       throw_change_vgon_recovery.
+     - Run. The widened arm moves 12.4 to 13.3 pC into VNEG and 10.8 to
+       11.7 pC out of VGON. With that charge VNEG recovers in 1.15 us at
+       ss_cold and 1.55 us at ff_hot (runs sim-hchg-scaled-CORNER), so
+       BOOST and C_OUT stay. Over 8 samples at ff_hot one recovers in
+       2.05 us (listed as throw_recovery_mismatch).
+   * - RV-5
+     - VGON's ripple reaches ANT through every on gate at about -52 dB,
+       so 20 mV of sawtooth gives -85.6 dBm against the -90 dBm spur row.
+     - margin risk (stretch row)
+     - VGON ripple at most 7 mV, and the model reports VGON's spur beside
+       VNEG's.
+     - model bench in the CI run (spur_vgon_dbm, from the largest line of
+       VGON's own spectrum in a gate_supply deck and the on gates'
+       coupling to ANT); FFT of V(ANT) in the idle bench at tt and ff_hot.
+     - Model run in CI. The ripple row is missed (listed), and the FFT in
+       the idle bench is not run (listed as vgon_spur_fft).
+
+6. Review of the on-gate doubler
+================================
+
+The doubler changed the architecture, so it was read against the
+requirements by a reviewer who had no part in it, by hand calculation from
+the kit's cards and the logs of the design runs, with no simulation. Only GD-6 has been acted on, in
+part. Each open finding is listed in signoff/pending, through the row it
+breaks or under its own key.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 24 18 12
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - GD-1
+     - Over mismatch VGON reaches 1.843 V at 1.80 V at tt and about 1.843 V
+       at 1.98 V at ff_hot with its ripple, and rises 10 to 20 mV more after
+       a draw or a supply step. Holding 1.84 V needs a sigma of about 5 mV
+       against about 20 mV.
+     - blocks a row
+     - Chop the preamplifier and comparator on alternate CLK cycles, and
+       gate boost from a coarse threshold.
+     - gate_supply_events over 8 samples at tt and ff_hot, printing the
+       highest VGON.
+     - Open. gate_supply_high_mismatch reads 1.8488 V (run sim-lead-gsw).
+   * - GD-2
+     - At 1.62 V and ff_hot the small doubler carries about 1.65 uA against
+       2.11 uA of load (the preamplifier's tail is a resistor from VGON),
+       so the run timer fires boost events in regulation. The comparator
+       path lags two to five events.
+     - blocks a row
+     - Preamplifier tail from a fixed current, the small doubler split with
+       its second half used only while VDD is below VGON, a coarse
+       threshold in place of the run timer, the event fired on the
+       decision edge.
+     - gate_supply_events at every corner with windows of 12 us or more
+       and a count of run-timer edges.
+     - Open. Ripple 10.8 to 16.9 mV (runs sim-gs-LEV-CORNER).
+   * - GD-3
+     - Start-up must move 110 to 160 pC on 8 to 15 uA, about 11 to 20 us.
+       START does not preset the run timer, and at ss_cold the boost top
+       plate charges to only about 1.42 V.
+     - blocks a row
+     - A start-up doubler of about 2 pF a side stopped by a coarse
+       threshold, the run timer preset by START, a 4 x 4 um boost
+       capacitor.
+     - gate_supply_startup at every corner with the level-shifter load.
+     - Open. 11.6 to 21.6 us (runs sim-gs-LSU-CORNER).
+   * - GD-4
+     - After a supply dropout the start detector's internal node keeps
+       about 1 V, so START may not assert on re-power and VGON can stay
+       near 0.85 V at ss_cold.
+     - likely miss
+     - A diode from that node to VDD.
+     - A start-up variant with VDD off for 20 us and VGON emptied, at
+       ss_cold and tt.
+     - Open, not run (gate_supply_restart).
+   * - GD-5
+     - The analog branches alone take 3.9 uA at tt, which leaves about
+       61 fF of switched capacitance for all the logic. The estimate is
+       5.6 to 6.0 uA against 5 uA.
+     - blocks a row
+     - Preamplifier tail from VDD through a current source, the idle boost
+       toggle's clock gated, no run-timer RC.
+     - gate_supply at tt with the current of each branch.
+     - Open. 6.09 uA (run sim-lead-gsw).
+   * - GD-6
+     - The ripple and level windows were shorter than the run timer, so
+       they could not show that it stays off.
+     - margin risk
+     - Windows of two run-timer periods and a count of its edges.
+     - gate_supply and gate_supply_events at ss_cold and tt.
+     - Partly made. The level window is now 8 us (run sim-lead-gsw),
+       the ripple window is not changed.
+   * - GD-7
+     - At ss_cold the clamp sits only 41 mV above the doubler's level at
+       10 uA, under 3 sigma of the two paths' relative offset, and no
+       mismatch run was made there. A fight would draw about 23 uA.
+     - margin risk
+     - At least 4 sigma of separation at ss_cold.
+     - gate_supply at ss_cold over 8 samples, with the clamp current.
+     - Open, not run. The 16 samples at tt and ff_hot show clamp currents
+       of 0.04 to 0.22 uA.
+   * - GD-8
+     - Junctions forward biased in normal operation at the pA level: the
+       level shifters' output PMOS sources 0.16 to 0.22 V above their VDD
+       well at 1.62 V, a dead zone of the doubler's well selectors at
+       1.98 V, and a top plate that dips to -0.11 V for a few ns.
+     - cosmetic
+     - Wells on the highest of VDD, VGON and the top plate.
+     - An operating point and one doubler cycle printing every junction's
+       bias.
+     - Open (gate_supply_junctions).
+   * - GD-9
+     - The 5 V switch widths fall between the kit's size bins, and two
+       comments give stale levels.
+     - cosmetic
+     - Binned widths, comments mended.
+     - None.
+     - Open.

@@ -175,8 +175,9 @@ xcgon16 VGON VSS sky130_fd_pr__cap_mim_m3_1 w={wres} l={wres}
 * ------------------------------------------------------------------------------
 
 * PMOS-input StrongARM latch, as in vneg_sense. It resets while ck is high
-* and decides on the falling edge. OUT is high while IN is above REF. The
-* pair is low-threshold because its inputs sit near 0.3 V.
+* and decides on the falling edge. OUT is high while IN is above REF. Its
+* inputs sit near 0.9 V, the followers' level, which leaves a standard pair
+* little overdrive at 1.62 V and -40 C, so the pair is low-threshold.
 .subckt gate_supply_comparator ck IN REF OUT VDD VSS win=2 lin=1
 xtail tail ck VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
 xinm xdn IN  tail tail sky130_fd_pr__pfet_01v8_lvt w={win} l={lin} ad={0.29*win} as={0.29*win} pd={2*(win+0.29)} ps={2*(win+0.29)} nrd={0.29/win} nrs={0.29/win}

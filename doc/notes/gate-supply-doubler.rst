@@ -21,7 +21,7 @@ feed            nfet_01v8_lvt 4/0.5 um, diode from VDD                starts VGO
                                                                       VDD less a threshold
 cell            as before, R_A and R_B 2138 um                        reference and divider, 1.1 uA
 preamplifier    pfet_01v8_lvt pair 32/8 um, tail res_high_po          comparator offset divided by its gain,
-                1670 um from VGON, loads 2150 um (OUTB 1% longer)     sized for about 0.3 uA
+                1670 um from VGON, loads 2150 um (OUTB 1% longer)     draws 0.22 to 0.67 uA
 followers       pfet_01v8_lvt 4/4 um, res_high_po 6000 um from VDD,   take the comparator's kickback at a
                 5 x 5 um to VSS                                       low impedance, sized for 0.1 uA each
 comparator      StrongARM, pfet_01v8_lvt pair 1/1 um                  one decision each CLK cycle
