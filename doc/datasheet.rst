@@ -22,9 +22,11 @@ an off stack within the 1.95 V range of nfet_01v8 at 20 dBm.
 Off gates sit at VNEG, which a four-slice cross-coupled charge pump holds at
 0.545 VDD below ground. A fine comparator runs slice 0 in slow mode, and a
 coarse comparator adds slices 1 to 3 while VNEG is more than about 6 to 7.5% short
-and FAST or BOOST is high. On gates sit at VGON, which follows VDD through
-a feed resistor and which a bandgap-referenced shunt clamp holds near
-1.81 V at high supply. A break-before-make sequencer, clocked by the 10 MHz
+and FAST or BOOST is high. On gates sit at VGON, which a clocked doubler
+regulates near 1.80 V at every supply. A bandgap cell hung from VGON, a
+preamplifier and a clocked comparator let one small doubler event through
+each CLK cycle while VGON is low, a boost doubler runs with BOOST and at
+start-up, and a shunt clamp limits VGON above its level. A break-before-make sequencer, clocked by the 10 MHz
 CLK, turns the old series arm off, waits three cycles, and then connects the
 new throw, and it asserts BOOST from each break until 16 cycles after the
 make.
@@ -243,8 +245,7 @@ fast mode, awake             10.4 uA     8.1 uA      7.8 uA      32.7 uA
 
 Once VNEG is within the coarse threshold, fast mode runs slice 0 alone, so
 its settled current stays near the slow-mode figure except at ff_hot.
-There VGON sits 0.18 V below VDD, so the gate_supply clamp sinks about
-16 uA from its feed resistor.
+How the ff_hot figure splits between the blocks was not measured.
 
 7. Wake-up and throw change
 ===========================
