@@ -108,8 +108,8 @@ ff_hot     ff       1.98 V  85 C     low
 4. Electrical characteristics
 =============================
 
-Every figure in this section comes from ``signoff run
-signoff/gemthrow.toml`` in the clean-clone CI run of commit 531ed10 unless
+Every figure in this section comes from the spec check of ``signoff run
+signoff/gemthrow.toml`` in the clean-clone CI run of commit e195939 unless
 it says otherwise. The switch core is simulated from the merged-finger
 extraction of its layout, and every other analog block from its
 schematic, with the sequencer co-simulated. Figures marked model come from
@@ -123,20 +123,21 @@ The characteristics at tt (1.80 V, 27 C) are listed below.
 ==============================================  ===========  ==============  =========
 parameter                                       value        limit           source
 ==============================================  ===========  ==============  =========
-insertion loss at 2.0 GHz, worst throw          1.185 dB     at most 1.2     extracted
-isolation to an off throw at 2.0 GHz            32.2 dB      at least 25     extracted
+insertion loss at 2.0 GHz, worst throw          1.179 dB     at most 1.2     extracted
+isolation to an off throw at 2.0 GHz            32.3 dB      at least 25     extracted
 return loss at ANT, 0.5 to 3 GHz                9.26 dB      at least 10     extracted
 gain change at 20 dBm, 1.9 GHz                  -0.004 dB    within 0.1      extracted
 input P0.1dB at 1.9 GHz                         24.4 dBm     at least 24     model
-H2 and H3 at 20 dBm, 1.9 GHz                    -47.1, -57.6 dBc             extracted
+H2 at 20 dBm, 1.9 GHz                           -47.0 dBc                    extracted
+H3 at 20 dBm, 1.9 GHz                           -57.7 dBc                    extracted
 fast-mode wake-up                               2.46 us      at most 5       extracted
 slow-mode start-up from supply ramp             11.7 us      at most 25      extracted
 VNEG in slow mode                               -0.98 V                      extracted
 VNEG ripple in slow mode                        8.7 mV       at most 50      extracted
-slow-mode supply current                        10.8 uA      at most 60      extracted
+slow-mode supply current                        13.7 uA      at most 60      extracted
 ==============================================  ===========  ==============  =========
 
-Return loss misses its limit at tt, and loss meets it with 0.015 dB to
+Return loss misses its limit at tt, and loss meets it with 0.021 dB to
 spare.
 
 4.2 Over corners
@@ -147,22 +148,24 @@ The table below gives the same parameters at every sign-off corner.
 =====================================  ==========  ==========  ==========  ==========  ===========
 parameter                              tt          ss_hot      ss_cold     ff_hot      limit
 =====================================  ==========  ==========  ==========  ==========  ===========
-insertion loss at 2.0 GHz              1.185 dB    1.450 dB    1.229 dB    1.243 dB    at most 1.2
-isolation at 2.0 GHz                   32.2 dB     30.7 dB     31.7 dB     32.0 dB     at least 25
-return loss, 0.5 to 3 GHz              9.26 dB     8.47 dB     8.61 dB     9.87 dB     at least 10
-shunt capacitance on the path          711 fF      776 fF      783 fF      640 fF
-gain change at 20 dBm                  -0.004 dB   -0.013 dB   -0.002 dB   -0.009 dB   within 0.1
+insertion loss at 2.0 GHz              1.179 dB    1.369 dB    1.168 dB    1.242 dB    at most 1.2
+isolation at 2.0 GHz                   32.3 dB     31.0 dB     32.0 dB     32.1 dB     at least 25
+return loss, 0.5 to 3 GHz              9.26 dB     8.51 dB     8.64 dB     9.88 dB     at least 10
+shunt capacitance on the path          712 fF      780 fF      787 fF      640 fF
+gain change at 20 dBm                  -0.004 dB   -0.009 dB   -0.000 dB   -0.009 dB   within 0.1
 input P0.1dB (model)                   24.4 dBm    24.0 dBm    23.8 dBm    25.0 dBm    at least 24
 fast-mode wake-up                      2.46 us     2.45 us     2.95 us     2.36 us     at most 5
-slow-mode start-up                     11.7 us     11.3 us     13.7 us     11.2 us     at most 25
+slow-mode start-up                     11.7 us     14.2 us     15.3 us     11.2 us     at most 25
 VNEG in slow mode                      -0.98 V     -0.88 V     -0.88 V     -1.08 V
 VNEG ripple                            8.7 mV      7.5 mV      7.9 mV      8.8 mV      at most 50
-on-gate level VGON                     1.787 V     1.608 V     1.610 V     1.803 V
+on-gate level VGON                     1.804 V     1.802 V     1.807 V     1.809 V
 throws routed                          4           4           4           4           4
 =====================================  ==========  ==========  ==========  ==========  ===========
 
-Loss misses 1.2 dB at ss_hot, ss_cold and ff_hot, and return loss misses
-10 dB at every corner. On the schematic core the same rows read 0.85 to
+Loss misses 1.2 dB at ss_hot and ff_hot, and return loss misses 10 dB at
+every corner. With VGON regulated near 1.80 V at 1.62 V, loss is 0.081 dB
+lower at ss_hot and 0.061 dB lower at ss_cold than with VGON at 1.61 V
+(clean-clone CI run of 531ed10). On the schematic core the same rows read 0.85 to
 1.10 dB and 10.83 to 12.07 dB (clean-clone CI run of cc913c2). The drawn
 core adds the licon contact resistance of its fingers and about 220 fF at
 ANT, and a trade of the series width on the extraction did not meet both
@@ -172,29 +175,40 @@ at ss_cold.
 4.3 On-gate supply
 ------------------
 
-The on-gate supply alone (gate_supply, gate_supply_startup and
-gate_supply_loop benches of the same run, schematic) gives the figures
-below. The level at 1.98 V is taken with VDD held there at each corner's
-process and temperature, and the loop is measured at 1.88 and 1.98 V,
-where the clamp acts.
+VGON comes from a clocked doubler gated once each CLK cycle by a comparator
+behind a bandgap cell hung from VGON. The on-gate supply alone
+(gate_supply, gate_supply_events, gate_supply_startup and gate_supply_loop
+benches of the same run, schematic) gives the figures below. Each level is
+the mean over 8 us of the doubler's limit cycle, at VDD of 1.62, 1.80 and
+1.98 V and the corner's process and temperature. The clamp loop is measured
+with a 12 uA bench source feeding VGON, because the doubler cannot sit in
+an AC analysis.
 
-=====================================  ==========  ==========  ==========  ==========  ===========
+=====================================  ==========  ==========  ==========  ==========  ==============
 parameter                              tt          ss_hot      ss_cold     ff_hot      limit
-=====================================  ==========  ==========  ==========  ==========  ===========
-VGON at the corner's supply            1.787 V     1.608 V     1.610 V     1.803 V
-VGON with VDD at 1.98 V                1.809 V     1.810 V     1.807 V     1.803 V     at most 1.84
-block current, clamp off               2.23 uA     1.86 uA     1.07 uA                 at most 5 (tt)
-start-up from a 1 us supply ramp       2.87 us     3.24 us     1.96 us     2.28 us     at most 5
-clamp loop phase margin                54.5 deg    56.8 deg    57.4 deg    52.8 deg    at least 45
-clamp loop unity-gain frequency        0.23 MHz    0.18 MHz    0.19 MHz    0.28 MHz    at least 0.1
-=====================================  ==========  ==========  ==========  ==========  ===========
+=====================================  ==========  ==========  ==========  ==========  ==============
+VGON, lowest and highest, 3 supplies   1.798,      1.793,      1.779,      1.787,      1.78 to 1.83
+                                       1.819 V     1.815 V     1.808 V     1.805 V
+VGON with VDD at 1.98 V                1.810 V     1.815 V     1.800 V     1.805 V     at most 1.84
+ripple, worst of 3 supplies            16.9 mV     13.1 mV     11.3 mV     10.8 mV     at most 7
+highest VGON over supply steps         1.815 V     1.816 V     1.820 V     1.824 V     at most 1.84
+highest VGON after a 12 pC draw        1.829 V     1.798 V     1.815 V     1.822 V     at most 1.84
+back within 2% after the draw          0.75 us     0.96 us     0.76 us     0.56 us     at most 2
+block current at 1.80 V                6.09 uA     6.37 uA     2.88 uA     7.53 uA     at most 5 (tt)
+start-up from a 1 us ramp, to 1%       11.6 us     21.6 us     16.2 us     19.6 us     at most 5
+clamp loop phase margin                75.4 deg    74.7 deg    81.3 deg    70.6 deg    at least 45
+clamp loop unity-gain frequency        0.127 MHz   0.104 MHz   0.132 MHz   0.130 MHz   at least 0.1
+=====================================  ==========  ==========  ==========  ==========  ==============
 
-Over 8 fixed-seed mismatch samples the level at 1.98 V lies between 1.792
-and 1.835 V at tt and between 1.787 and 1.830 V at ff_hot. At 1.98 V the
-level stays between 1.801 and 1.809 V at every process from -40 to 85 C
-(doc/notes/gate-supply-cold.rst). A supply step from 1.62 to 1.98 V with an
-edge of 1 us or less takes VGON to about 1.96 V for up to 1.9 us before the
-clamp engages (listed open).
+Over 8 fixed-seed mismatch samples at tt and at ff_hot the level spans 1.756
+to 1.849 V, with 7 of the 16 samples below 1.78 V or above 1.83 V at some
+supply. The ripple, the supply current, the start-up, the level over
+mismatch and the 1.779 V at ss_cold miss their limits and are listed open.
+In the whole circuit VGON is back within 2% of its level 0.75 to 0.95 us
+after a throw change, except 2.58 us after the first connection at ss_hot
+(throws bench, listed open). Held at 1.84 V, VGON leaves every on FET within
+the 1.95 V range at 20 dBm (1.9465 V gate to drain at ff_hot, extracted core,
+run sim-hchg-vgonhigh-ff_hot, doc/notes/vgon-ceiling.rst).
 
 5. Voltage share in an off stack
 ================================
@@ -211,10 +225,10 @@ FET 1                        38.6%       40.0%       39.7%       37.1%
 FET 2                        23.1%       22.7%       22.8%       23.5%
 FET 3                        17.6%       16.8%       17.0%       18.5%
 FET 4                        20.6%       20.4%       20.5%       21.0%
-largest Vgs                  1.84 V      1.67 V      1.66 V      1.87 V
-largest Vgd                  1.88 V      1.71 V      1.70 V      1.91 V
-largest Vds                  1.44 V      1.43 V      1.46 V      1.39 V
-least off-FET margin         0.57 V      0.50 V      0.49 V      0.67 V
+largest Vgs                  1.86 V      1.86 V      1.86 V      1.87 V
+largest Vgd                  1.90 V      1.91 V      1.89 V      1.91 V
+largest Vds                  1.44 V      1.44 V      1.47 V      1.39 V
+least off-FET margin         0.57 V      0.50 V      0.48 V      0.67 V
 lowest on-arm deep n-well    0.40 V      0.23 V      0.18 V      0.62 V
 ===========================  ==========  ==========  ==========  ==========
 
@@ -222,8 +236,11 @@ The margin is the least distance of an off FET's gate-source voltage below
 a 0.4 V threshold at the trough of the tone. The model bench reads the
 same arm of the drawn core in small signal at 1.9 GHz and puts 38.7, 40.1,
 39.8 and 37.2% on FET 1 at tt, ss_hot, ss_cold and ff_hot, within 0.1 point
-of the table, with a least margin at 20 dBm of 0.549, 0.477, 0.456 and
-0.646 V (model bench of the same run). The lowest on-arm deep n-well is
+of the table, with a least margin at 20 dBm of 0.549, 0.478, 0.451 and
+0.649 V (model bench of the same run). The on FETs' gate-source and
+gate-drain voltages at ss_hot and ss_cold rose by about 0.19 V against the
+CI run of 531ed10, because VGON now sits near 1.80 V there instead of
+1.61 V. The lowest on-arm deep n-well is
 the least level that the well clamp holds over the last 10 periods.
 
 6. Supply current
@@ -233,12 +250,14 @@ The supply current in each mode is listed below, with no RF applied. The
 slow-mode figure at tt is the mean over whole regulation cycles (idle
 bench). The wake-up figure is the mean from EN to the instant every gate is
 within 5% of its level, from VNEG at 0 V, and the fast-mode figure the mean
-once awake with FAST still high (wakeup bench).
+once awake with FAST still high (wakeup bench). The slow-mode figure comes
+from the clean-clone CI run of e195939 and the fast-mode figures from the
+run of 531ed10, with the earlier on-gate clamp.
 
 ===========================  ==========  ==========  ==========  ==========
 mode                         tt          ss_hot      ss_cold     ff_hot
 ===========================  ==========  ==========  ==========  ==========
-slow mode, settled           10.8 uA
+slow mode, settled           13.7 uA
 fast mode, while waking      60.9 uA     60.6 uA     49.5 uA     86.0 uA
 fast mode, awake             10.4 uA     8.1 uA      7.8 uA      32.7 uA
 ===========================  ==========  ==========  ==========  ==========
@@ -254,18 +273,20 @@ Fast-mode wake-up is timed from EN until every switch gate is within 5% of
 its slow-mode level, from VNEG at 0, -0.4 and -0.8 V, against a slow-mode
 run in the same deck. A throw change in slow mode is followed by BOOST for
 16 cycles after the make, and VNEG must stay within 5% beyond the
-slow-mode level and return within 2% of it within 2 us. The figures are
-listed below.
+slow-mode level and return within 2% of it within 2 us. The figures come from the clean-clone CI run of e195939, whose wakeup bench
+starts VGON at 1.80 V, since the on-gate supply runs from CLK whatever EN.
+They are listed below.
 
 =======================================  ==========  ==========  ==========  ==========
 figure                                   tt          ss_hot      ss_cold     ff_hot
 =======================================  ==========  ==========  ==========  ==========
 wake-up, worst of three starts           2.46 us     2.45 us     2.95 us     2.36 us
 VNEG beyond the slow level while waking  1.43%       2.34%       2.04%       1.01%
-VNEG beyond the slow level, throw change 0.73%       0.91%       0.76%       0.78%
-recovery within 2%, throw change         1.15 us     1.05 us     1.15 us     1.45 us
-break to make                            305 ns      309 ns      312 ns      304 ns
-VGON droop at a throw change             0.21 V      0.18 V      0.17 V      0.21 V
+VNEG past the slow level, throw change   0.92%       1.01%       1.10%       0.86%
+recovery within 2%, throw change         1.25 us     1.15 us     1.15 us     1.45 us
+break to make                            303 ns      299 ns      302 ns      302 ns
+VGON droop at a throw change             0.042 V     0.037 V     0.039 V     0.051 V
+VGON back within 2%, throw change        0.75 us     2.58 us     0.75 us     0.95 us
 =======================================  ==========  ==========  ==========  ==========
 
 VNEG during wake-up in fast mode at each corner is plotted below
@@ -278,10 +299,12 @@ VNEG over four throw changes in slow mode is plotted below
 
 .. image:: plots/vneg_throws.png
 
-Over 8 fixed-seed mismatch samples at ff_hot every throw was routed,
-overshoot stayed at or below 2.52%, and one sample recovered in 2.99 us
-because the bench took its slow-mode level while that sample's rail still
-settled (run thr26_ff_hot, listed open).
+Over 8 fixed-seed mismatch samples at ff_hot, with the earlier throws
+deck, every throw was routed, overshoot stayed at or below 1.32% and
+recovery at or below 1.45 us (run thr38_ff_hot). With the gate charge of
+series arms 1.4 times wider added to the present core, one of those samples
+recovers in 2.05 us (run sim-hchg-scaled-mc-ff_hot, doc/notes/throw-charge.rst,
+listed open).
 
 8. Frequency response, linearity and ripple spur
 ================================================
@@ -296,9 +319,9 @@ build/touchstone/ by every sparams run.
 Gain against input power from the model, with the transistor points of
 the compression bench at -10 and 20 dBm, is plotted below
 (doc/plots/gain.png). The model line holds the core and its wells alone
-between 50 ohm ports with the on gates at VDD, so it sits about 0.1 dB
-above the transistor points, which include the wires and the clamped on
-gates.
+between 50 ohm ports with the on gates at the level of the model's own
+gate_supply deck, while the transistor points also include the wires (plots
+from the clean-clone CI run of e195939).
 
 .. image:: plots/gain.png
 
@@ -309,13 +332,18 @@ bench of the same run). They are model figures. The compression bench's harmonic
 ==============================  ===========  ===========  ===========  ===========
 model figure                    tt           ss_hot       ss_cold      ff_hot
 ==============================  ===========  ===========  ===========  ===========
-H2 at 20 dBm                    -40.1 dBc    -36.7 dBc    -36.8 dBc    -42.5 dBc
-H3 at 20 dBm                    -45.6 dBc    -41.4 dBc    -41.2 dBc    -48.1 dBc
-slow-mode ripple spur at ANT    -107.4 dBm   -110.1 dBm   -109.5 dBm   -104.4 dBm
-model loss against transistors  0.016 dB     0.022 dB     0.022 dB     0.012 dB
+H2 at 20 dBm                    -40.1 dBc    -36.8 dBc    -36.8 dBc    -42.5 dBc
+H3 at 20 dBm                    -45.6 dBc    -41.6 dBc    -41.3 dBc    -48.1 dBc
+ripple spur at ANT from VNEG    -107.4 dBm   -110.1 dBm   -109.6 dBm   -104.4 dBm
+ripple spur at ANT from VGON    -111.0 dBm   -112.6 dBm   -114.1 dBm   -111.8 dBm
+model loss against transistors  0.016 dB     0.023 dB     0.022 dB     0.012 dB
 ==============================  ===========  ===========  ===========  ===========
 
-The spur limit is -90 dBm. The model's loss agrees with the transistors'
+The spur limit is -90 dBm, and the row takes the larger of the two spurs.
+VGON's spur comes from the largest line of VGON's spectrum in the model's
+own gate_supply deck (1.2 to 1.7 mV at 1.0 to 1.25 MHz), times the coupling
+of the four on gates to ANT. The events bench's larger ripple at the other
+supplies is not in it. The model's loss agrees with the transistors'
 within 0.2 dB at every corner, both taken on the drawn core in the same
 run.
 

@@ -32,3 +32,18 @@ never uses the corner's supply, and signoff asks such a row to say why.
 `signoff sim` had judged both rows without complaint. The rows now give
 the reason (531ed10), and the next clean-clone CI run judged them met at
 every corner, with 52.8 to 57.4 degrees and 0.18 to 0.28 MHz.
+
+4. VGON recovery at the first connection
+----------------------------------------
+
+The first clean-clone CI run with the doubler supply (commit e195939)
+failed its spec check on the new row throw_change_vgon_recovery at ss_hot,
+2.58 us against 2 us. The row had been run by hand at tt only, where it
+read 0.75 us. At ss_hot the first connection after reset (throw 1)
+drooped VGON by only 7.6 mV, yet VGON stayed more than 2% from its mean
+before the change until near the next change, so it moved above that
+level rather than below. The three later changes recovered in 0.65 us.
+The throws bench saves no VGON waveform in CI, and the cause was not
+traced. The row is listed open in signoff/pending, the run was stopped
+during its fault checks, and a second clean-clone run was started on
+commit 3714d96.

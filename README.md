@@ -1,6 +1,6 @@
 # Gemthrow
 
-Gemthrow is an SP4T antenna switch for sub-3 GHz transceivers on SKY130, with its own negative-rail controller. The antenna pin ANT connects to one of four throws (RF1 to RF4) through a series arm of four nfet_01v8 devices, and each off throw is grounded by its shunt arm of six. Every FET sits in its own isolated p-well inside a deep n-well that is tied to VDD through a res_high_po and clamped from VDD by a 5 V NMOS, which keeps the well reverse biased to the substrate at 20 dBm. A kit device from each body to its gate replaces the usual body resistor, so the body follows the gate and one level shifter drives a whole arm. FET 1 of every arm carries a small MIM from drain to gate, which keeps the off stacks within the 1.95 V range of nfet_01v8 at 20 dBm. Off gates sit at VNEG, regulated to 0.545 VDD below ground by a four-slice cross-coupled charge pump that two clocked comparators gate, and on gates sit at VGON, which a bandgap-referenced shunt clamp holds near 1.81 V at high supply. A break-before-make sequencer, clocked by the 10 MHz bench clock, chooses the arms and asserts BOOST for 16 cycles after each throw change. The block works from one supply of 1.62 to 1.98 V, from -40 to 85 C. The switch core is drawn in Magic, and every whole-circuit bench simulates it from its extracted layout.
+Gemthrow is an SP4T antenna switch for sub-3 GHz transceivers on SKY130, with its own negative-rail controller. The antenna pin ANT connects to one of four throws (RF1 to RF4) through a series arm of four nfet_01v8 devices, and each off throw is grounded by its shunt arm of six. Every FET sits in its own isolated p-well inside a deep n-well that is tied to VDD through a res_high_po and clamped from VDD by a 5 V NMOS, which keeps the well reverse biased to the substrate at 20 dBm. A kit device from each body to its gate replaces the usual body resistor, so the body follows the gate and one level shifter drives a whole arm. FET 1 of every arm carries a small MIM from drain to gate, which keeps the off stacks within the 1.95 V range of nfet_01v8 at 20 dBm. Off gates sit at VNEG, regulated to 0.545 VDD below ground by a four-slice cross-coupled charge pump that two clocked comparators gate, and on gates sit at VGON, which a clocked doubler regulates near 1.80 V at every supply. A bandgap cell hung from VGON, a preamplifier and a clocked comparator let one small doubler event through each CLK cycle while VGON is low, BOOST enlarges the events after a throw change, and a shunt clamp limits VGON above its level. A break-before-make sequencer, clocked by the 10 MHz bench clock, chooses the arms and asserts BOOST for 16 cycles after each throw change. The block works from one supply of 1.62 to 1.98 V, from -40 to 85 C. The switch core is drawn in Magic, and every whole-circuit bench simulates it from its extracted layout.
 
 ```
  CLK ──┬───────────────────► throw_sequencer (SystemVerilog, d_cosim) ──CTL[7:0], BOOST──┐
@@ -16,56 +16,65 @@ The datasheet is doc/datasheet.rst.
 
 ## 1. Results
 
-The table below holds every row of the specification. Its figures come from `signoff run signoff/gemthrow.toml` in the clean-clone CI run of commit 531ed10 (`.ci/run`), with the whole circuit as transistors and the sequencer co-simulated in Icarus. sw_core is simulated from the project's merged-finger extraction of its layout (section 2), and every other analog block from its schematic. signoff's own table calls such a run "on the schematic", because the blocks around the core have no layout. Figures at tt and the worst of tt, ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -40 C) and ff_hot (1.98 V, 85 C) are given.
+The table below holds every row of the specification. Its figures come from `signoff run signoff/gemthrow.toml` in the clean-clone CI run of commit e195939 (`.ci/run`), whose spec check ran to its end and which was then stopped during its fault checks (section 6), with the whole circuit as transistors and the sequencer co-simulated in Icarus. sw_core is simulated from the project's merged-finger extraction of its layout (section 2), and every other analog block from its schematic. signoff's own table calls such a run "on the schematic", because the blocks around the core have no layout. Figures at tt and the worst of tt, ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -40 C) and ff_hot (1.98 V, 85 C) are given.
 
 | row | limit | tt | worst (corner) | source | status |
 |---|---|---|---|---|---|
-| insertion loss at 2.0 GHz, worst throw | at most 1.2 dB | 1.185 dB | 1.450 dB (ss_hot) | extracted core, sparams | missed at ss_hot, ss_cold and ff_hot, listed open |
-| isolation ANT to an off throw at 2.0 GHz | at least 25 dB | 32.2 dB | 30.7 dB (ss_hot) | extracted core, sparams | met |
-| return loss at ANT, 0.5 to 3 GHz | at least 10 dB | 9.26 dB | 8.47 dB (ss_hot) | extracted core, sparams | missed at every corner, listed open |
-| gain change at 20 dBm, 1.9 GHz, slow mode | -0.1 to 0.1 dB | -0.004 dB | -0.013 dB (ss_hot) | extracted core, compression | met |
+| insertion loss at 2.0 GHz, worst throw | at most 1.2 dB | 1.179 dB | 1.369 dB (ss_hot) | extracted core, sparams | missed at ss_hot and ff_hot, listed open |
+| isolation ANT to an off throw at 2.0 GHz | at least 25 dB | 32.3 dB | 31.0 dB (ss_hot) | extracted core, sparams | met |
+| return loss at ANT, 0.5 to 3 GHz | at least 10 dB | 9.26 dB | 8.51 dB (ss_hot) | extracted core, sparams | missed at every corner, listed open |
+| gain change at 20 dBm, 1.9 GHz, slow mode | -0.1 to 0.1 dB | -0.004 dB | -0.009 dB (ff_hot) | extracted core, compression | met |
 | fast-mode wake-up | at most 5 us | 2.46 us | 2.95 us (ss_cold) | extracted core, wakeup | met |
-| slow-mode start-up from supply ramp | at most 25 us | 11.7 us | 13.7 us (ss_cold) | extracted core, startup | met |
+| slow-mode start-up from supply ramp | at most 25 us | 11.7 us | 15.3 us (ss_cold) | extracted core, startup | met |
 | VNEG ripple in slow mode, settled | at most 50 mV | 8.7 mV | 8.8 mV (ff_hot) | extracted core, startup | met |
-| slow-mode supply current, 1.8 V, 27 C | at most 60 uA | 10.8 uA | tt only | extracted core, idle | met |
+| slow-mode supply current, 1.8 V, 27 C | at most 60 uA | 13.7 uA | tt only | extracted core, idle | met |
 | function at typical | 4 throws | 4 | tt only | extracted core, throws | met |
 | function at every corner | 4 throws | 4 | 4 (all corners) | extracted core, throws | met |
 | function over 8 mismatch samples, ss_cold | 4 throws | | 4 (every sample) | extracted core, throws | met |
-| model loss against transistors | at most 0.2 dB | 0.016 dB | 0.022 dB (ss_cold) | model and extracted core, model | met |
+| model loss against transistors | at most 0.2 dB | 0.016 dB | 0.023 dB (ss_hot) | model and extracted core, model | met |
 | input P0.1dB (stretch) | at least 24 dBm | 24.4 dBm | 23.8 dBm (ss_cold) | model | missed at ss_cold, printed only |
-| ripple spur at ANT (stretch) | at most -90 dBm | -107.4 dBm | -104.4 dBm (ff_hot) | model | met, printed only |
+| ripple spur at ANT (stretch), the larger of VNEG's and VGON's | at most -90 dBm | -107.4 dBm | -104.4 dBm (ff_hot) | model | met, printed only |
 | sequencer self-checking bench | 0 errors | 0 | | Icarus, sequencer | met, 345,494 checks |
 | sequencer reset test | 0 unknown bits | 0 | | Icarus, sequencer | met |
 | sequencer flow: violations | 0 | 0 | | OpenROAD, flow | met |
 | sequencer flow: setup and hold slack, slow corner | not negative | 77.1 ns, 0.30 ns | | OpenROAD, flow | met |
 | sequencer flow: setup and hold slack, fast corner | not negative | 78.7 ns, 0.10 ns | | OpenROAD, flow | met |
 
-The loss and return-loss rows met on the schematic core (0.85 and 1.10 dB, 12.07 and 10.83 dB at tt and ss_hot, clean-clone CI run of cc913c2). The drawn core adds about 0.36 dB of loss, mostly licon contact resistance that the FET model does not hold, and about 220 fF at ANT, against a budget of 40 fF. sparams puts 711 fF (tt) and 776 fF (ss_hot) of shunt capacitance on the path, against 500 and 570 fF on the schematic. A width trade on the extraction did not meet both rows (section 2), so both stay listed in signoff/pending with their figures.
+With VGON regulated near 1.80 V the on arm's channel no longer follows the supply, and loss fell by 0.081 dB at ss_hot and 0.061 dB at ss_cold against the CI run of 531ed10 (1.450 and 1.229 dB), so ss_cold now meets its row. The loss and return-loss rows met on the schematic core (0.85 and 1.10 dB, 12.07 and 10.83 dB at tt and ss_hot, clean-clone CI run of cc913c2). The drawn core adds about 0.36 dB of loss, mostly licon contact resistance that the FET model does not hold, and about 220 fF at ANT, against a budget of 40 fF. sparams puts 711 fF (tt) and 776 fF (ss_hot) of shunt capacitance on the path, against 500 and 570 fF on the schematic. A width trade on the extraction did not meet both rows (section 2), so both stay listed in signoff/pending with their figures.
 
 The project adds its own rows, which the same run judges at every corner. They are listed below.
 
 | project row | limit | tt | worst (corner) | bench |
 |---|---|---|---|---|
-| largest gate-source voltage of a core FET at 20 dBm | at most 1.95 V | 1.84 V | 1.87 V (ff_hot) | compression |
-| largest gate-drain voltage of a core FET at 20 dBm | at most 1.95 V | 1.88 V | 1.91 V (ff_hot) | compression |
-| largest drain-source voltage of a core FET at 20 dBm | at most 1.95 V | 1.44 V | 1.46 V (ss_cold) | compression |
-| least off-FET margin below a 0.4 V threshold | at least 0.2 V | 0.57 V | 0.49 V (ss_cold) | compression |
+| largest gate-source voltage of a core FET at 20 dBm | at most 1.95 V | 1.86 V | 1.87 V (ff_hot) | compression |
+| largest gate-drain voltage of a core FET at 20 dBm | at most 1.95 V | 1.90 V | 1.91 V (ff_hot) | compression |
+| largest drain-source voltage of a core FET at 20 dBm | at most 1.95 V | 1.44 V | 1.47 V (ss_cold) | compression |
+| least off-FET margin below a 0.4 V threshold | at least 0.2 V | 0.57 V | 0.48 V (ss_cold) | compression |
 | lowest on-arm deep n-well at 20 dBm | at least 0.1 V | 0.40 V | 0.18 V (ss_cold) | compression |
-| VNEG under the 20 dBm tone against the slow-mode level | at most 2% | 0.22% | 1.66% (ff_hot) | compression |
-| VNEG when the AC levels are taken against the slow-mode level | at most 2% | 0.21% | 0.30% (ss_cold) | sparams |
-| on-arm body drift per 100 ns at the end of the 20 dBm tone | at most 50 mV | 3.2 mV | 13.1 mV (ss_hot) | compression |
-| off-arm gate drift per 100 ns | at most 20 mV | 2.1 mV | 18.6 mV (ff_hot) | compression |
-| off-arm body drift per 100 ns | at most 150 mV | 1.9 mV | 9.3 mV (ss_hot) | compression |
-| VNEG overshoot beyond the slow-mode level after a throw change | at most 5% | 0.73% | 0.91% (ss_hot) | throws |
-| recovery within 2% after a throw change | at most 2 us | 1.15 us | 1.45 us (ff_hot) | throws |
+| VNEG under the 20 dBm tone against the slow-mode level | at most 2% | 0.95% | 1.66% (ff_hot) | compression |
+| VNEG when the AC levels are taken against the slow-mode level | at most 2% | 0.19% | 0.49% (ss_hot) | sparams |
+| on-arm body drift per 100 ns at the end of the 20 dBm tone | at most 50 mV | 8.0 mV | 12.9 mV (ss_hot) | compression |
+| off-arm gate drift per 100 ns | at most 20 mV | 5.7 mV | 18.6 mV (ff_hot) | compression |
+| off-arm body drift per 100 ns | at most 150 mV | 2.5 mV | 8.8 mV (ff_hot) | compression |
+| VNEG overshoot beyond the slow-mode level after a throw change | at most 5% | 0.92% | 1.10% (ss_cold) | throws |
+| recovery within 2% after a throw change | at most 2 us | 1.25 us | 1.45 us (ff_hot) | throws |
+| VGON back within 2% after a throw change | at most 2 us | 0.75 us | 2.58 us (ss_hot) | throws, missed, listed open |
 | coarse trip short of the fine trip, 8 mismatch samples, ss_cold and ff_hot | at least 2% | | 3.21% (ss_cold, sample 8) | vneg_sense |
-| VGON of the on-gate supply alone, VDD held at 1.98 V | at most 1.84 V | 1.809 V | 1.810 V (ss_hot) | gate_supply |
-| the same, 8 mismatch samples at tt and ff_hot | at most 1.84 V | | 1.835 V (tt, sample 7) | gate_supply |
-| VGON below VDD at the corner's supply, clamp off (tt, ss_hot, ss_cold) | at most 20 mV | 12.9 mV | 12.9 mV (tt) | gate_supply |
-| supply current of the on-gate supply, clamp off | at most 5 uA | 2.23 uA | tt only | gate_supply |
-| on-gate supply start-up from a 1 us supply ramp, to within 1% | at most 5 us | 2.87 us | 3.24 us (ss_hot) | gate_supply_startup |
-| phase margin of the clamp loop, VDD held at 1.88 and 1.98 V | at least 45 deg | 54.5 deg | 52.8 deg (ff_hot) | gate_supply_loop |
-| unity-gain frequency of the clamp loop, the same | at least 0.1 MHz | 0.23 MHz | 0.18 MHz (ss_hot) | gate_supply_loop |
+| VGON of the on-gate supply alone, VDD held at 1.98 V | at most 1.84 V | 1.810 V | 1.815 V (ss_hot) | gate_supply |
+| the same, 8 mismatch samples at tt and ff_hot | at most 1.84 V | | 1.849 V (ff_hot, sample 8) | gate_supply, missed, listed open |
+| lowest VGON over VDD of 1.62, 1.80 and 1.98 V | at least 1.78 V | 1.798 V | 1.779 V (ss_cold) | gate_supply, missed, listed open |
+| highest VGON over the same supplies | at most 1.83 V | 1.819 V | 1.819 V (tt) | gate_supply |
+| lowest and highest VGON, 8 mismatch samples at tt and ff_hot | 1.78 to 1.83 V | | 1.756 to 1.849 V | gate_supply, missed, listed open |
+| highest VGON after supply steps from 1.62 to 1.98 V, 10 ns and 1 us edges | at most 1.84 V | 1.815 V | 1.824 V (ff_hot) | gate_supply_events |
+| highest VGON after a 12 pC draw with BOOST | at most 1.84 V | 1.829 V | 1.829 V (tt) | gate_supply_events |
+| VGON back within 2% after the 12 pC draw | at most 2 us | 0.75 us | 0.96 us (ss_hot) | gate_supply_events |
+| VGON ripple, settled, worst of 1.62, 1.80 and 1.98 V | at most 7 mV | 16.9 mV | 16.9 mV (tt) | gate_supply_events, missed, listed open |
+| supply current of the on-gate supply at 1.80 V | at most 5 uA | 6.09 uA | tt only | gate_supply, missed, listed open |
+| on-gate supply start-up from a 1 us supply ramp, to within 1% | at most 5 us | 11.6 us | 21.6 us (ss_hot) | gate_supply_startup, missed, listed open |
+| phase margin of the clamp loop, VDD held at 1.62, 1.80 and 1.98 V | at least 45 deg | 75.4 deg | 70.6 deg (ff_hot) | gate_supply_loop |
+| unity-gain frequency of the clamp loop, the same | at least 0.1 MHz | 0.127 MHz | 0.104 MHz (ss_hot) | gate_supply_loop |
+
+The on-gate supply is regulated by a clocked doubler (doc/notes/gate-supply-doubler.rst). It holds VGON at 1.78 to 1.82 V at every corner and supply, within 2 mV of the range row at ss_cold, but its limit cycle gives 10.8 to 16.9 mV of ripple, its level spreads by about 20 mV of sigma over mismatch, and it draws 6.1 uA and starts in 11.6 to 21.6 us. These rows are listed in signoff/pending after three recorded attempts, and a review of the doubler by hand calculation is recorded in doc/design_review.rst, section 6. The whole-circuit rows hold with it, because the whole-circuit benches start VGON at 1.80 V (the on-gate supply runs from CLK whatever EN) and the startup bench meets its 25 us with VGON's own start-up inside it.
 
 In the first run of this configuration (commit 56ec00d) the on FETs of the drawn core reached 1.956 V gate to drain at ff_hot, so the clamp of gate_supply was widened to hold the on gates at 1.76 V there (doc/notes/gate-supply.rst). That diode clamp followed process and temperature, up to 1.98 V at -40 C, and it has since been replaced by a bandgap-referenced clamp that holds VGON at 1.80 to 1.81 V at 1.98 V at every process and temperature (doc/notes/gate-supply-cold.rst). The off-arm gate drift at ff_hot sits close to its bound, and that bound only catches a gate that runs away.
 
@@ -74,11 +83,11 @@ The compression bench also reports the share of the ANT swing and the harmonics 
 | figure | tt | ss_hot | ss_cold | ff_hot |
 |---|---|---|---|---|
 | share of FETs 1 to 4 | 38.6, 23.1, 17.6, 20.6% | 40.0, 22.7, 16.8, 20.4% | 39.7, 22.8, 17.0, 20.5% | 37.1, 23.5, 18.5, 21.0% |
-| second harmonic | -47.1 dBc | -44.2 dBc | -44.9 dBc | -50.0 dBc |
-| third harmonic | -57.6 dBc | -53.5 dBc | -56.2 dBc | -58.4 dBc |
-| slow-mode VNEG | -0.97 V | -0.87 V | -0.87 V | -1.05 V |
-| on-gate level (VGON) | 1.787 V | 1.608 V | 1.610 V | 1.803 V |
-| net core current into VNEG under RF, one slice's capacity | 0.02, 16.5 uA | -0.08, 16.9 uA | 0.03, 16.9 uA | -0.10, 16.4 uA |
+| second harmonic | -47.0 dBc | -43.9 dBc | -44.6 dBc | -50.0 dBc |
+| third harmonic | -57.7 dBc | -54.0 dBc | -56.7 dBc | -58.4 dBc |
+| slow-mode VNEG | -0.97 V | -0.88 V | -0.88 V | -1.05 V |
+| on-gate level (VGON) | 1.804 V | 1.802 V | 1.807 V | 1.809 V |
+| net core current into VNEG under RF, one slice's capacity | 0.01, 16.7 uA | 0.03, 16.7 uA | 0.04, 16.6 uA | -0.11, 16.4 uA |
 
 ## 2. Drawn core
 
@@ -98,19 +107,21 @@ gemthrow/model.py computes loss, isolation and return loss from arm on-resistanc
 
 | model figure | tt | ss_hot | ss_cold | ff_hot |
 |---|---|---|---|---|
-| loss at 2 GHz, model and transistors (core) | 1.026, 1.042 dB | 1.273, 1.295 dB | 1.046, 1.068 dB | 1.091, 1.103 dB |
-| isolation, model | 32.2 dB | 30.6 dB | 31.7 dB | 32.1 dB |
-| return loss, model | 10.05 dB | 9.08 dB | 9.27 dB | 10.81 dB |
+| loss at 2 GHz, model and transistors (core) | 1.023, 1.040 dB | 1.204, 1.226 dB | 1.002, 1.025 dB | 1.117, 1.129 dB |
+| isolation, model | 32.2 dB | 30.9 dB | 32.0 dB | 32.0 dB |
+| return loss, model | 10.05 dB | 9.13 dB | 9.30 dB | 10.79 dB |
 | input P0.1dB | 24.4 dBm | 24.0 dBm | 23.8 dBm | 25.0 dBm |
-| least off-FET margin at 20 dBm | 0.549 V | 0.477 V | 0.456 V | 0.646 V |
-| H2 and H3 at 20 dBm | -40.1, -45.6 dBc | -36.7, -41.4 dBc | -36.8, -41.2 dBc | -42.5, -48.1 dBc |
-| ripple spur at ANT | -107.4 dBm | -110.1 dBm | -109.5 dBm | -104.4 dBm |
+| least off-FET margin at 20 dBm | 0.549 V | 0.478 V | 0.451 V | 0.649 V |
+| H2 and H3 at 20 dBm | -40.1, -45.6 dBc | -36.8, -41.6 dBc | -36.8, -41.3 dBc | -42.5, -48.1 dBc |
+| ripple spur at ANT from VNEG | -107.4 dBm | -110.1 dBm | -109.6 dBm | -104.4 dBm |
+| ripple spur at ANT from VGON | -111.0 dBm | -112.6 dBm | -114.1 dBm | -111.8 dBm |
+| VGON level, peak-to-peak ripple and largest line (gate_supply deck) | 1.811 V, 6.5 mV, 1.73 mV at 1.0 MHz | 1.813 V, 4.2 mV, 1.47 mV at 1.0 MHz | 1.807 V, 4.2 mV, 1.22 mV at 1.0 MHz | 1.807 V, 5.7 mV, 1.25 mV at 1.25 MHz |
 | coarse level short of the rail level | 7.0% | 6.6% | 6.0% | 7.4% |
-| fast wake-up | 2.80 us | 2.68 us | 2.88 us | 1.38 us |
-| throw-change recovery | 0.84 us | 0.71 us | 0.69 us | 0.46 us |
+| fast wake-up | 2.80 us | 2.68 us | 2.89 us | 1.37 us |
+| throw-change recovery | 0.84 us | 0.73 us | 0.71 us | 0.44 us |
 | slow-mode ripple | 7.1 mV | 6.6 mV | 6.4 mV | 14.6 mV |
 
-The model's harmonics read 9 to 12 dB above the compression bench's, so they are an upper bound. The model takes the rail and coarse levels from the comparators' clocked trips, on a short VNEG ramp of vneg_sense alone (doc/notes/model-rail-level.rst). At tt its level of -0.984 V lies within the startup bench's slow-mode ripple of -0.983 to -0.991 V (run startup_tt, schematic rail blocks, with the earlier 15 um coarse tap). Its stack deck reads the off arms inside the drawn core, and its voltage shares agree with the compression bench's within 0.1 point (doc/notes/model-p01db.rst).
+The model now holds the on gates at VGON as its own gate_supply deck reads it, where it held them at VDD before. It takes VGON's spur from the largest line of VGON's spectrum over 4 us of that deck (flat-top window), times the coupling of the four on gates to ANT at that line's frequency, and `spur_dbm` is the larger of the two spurs. The ripple in this deck (4.2 to 6.5 mV over 4 us at the corner's supply) is smaller than the events bench's worst of three supplies over its own window, which sets the ripple row. The model's harmonics read 9 to 12 dB above the compression bench's, so they are an upper bound. The model takes the rail and coarse levels from the comparators' clocked trips, on a short VNEG ramp of vneg_sense alone (doc/notes/model-rail-level.rst). At tt its level of -0.984 V lies within the startup bench's slow-mode ripple of -0.983 to -0.991 V (run startup_tt, schematic rail blocks, with the earlier 15 um coarse tap). Its stack deck reads the off arms inside the drawn core, and its voltage shares agree with the compression bench's within 0.1 point (doc/notes/model-p01db.rst).
 
 ## 4. Sequencer
 
@@ -118,7 +129,7 @@ rtl/throw_sequencer.sv is checked by rtl/tb/throw_sequencer_tb.sv against an ind
 
 ## 5. Planted faults
 
-Each planted fault is a patch in tests/faults/ whose first lines say it is a deliberate test bug. signoff applies it to a copy of the project and reruns the row it names. The CI run above gave the results below.
+Each planted fault is a patch in tests/faults/ whose first lines say it is a deliberate test bug. signoff applies it to a copy of the project and reruns the row it names. The CI run of e195939 was stopped before its fault checks finished, so the results below are those of the clean-clone CI run of 531ed10. A second clean-clone run, on commit 3714d96, had not reached its fault checks when this README was written.
 
 | fault | configuration | result |
 |---|---|---|
@@ -133,24 +144,26 @@ Three other slips were tried by hand and are not planted faults, because no row 
 
 ## 6. Benches
 
-Every bench is a plain ngspice deck or a command in benches/ and flow/, run by `signoff`. The clean-clone run of `.ci/run` on commit 531ed10 took 2940 s (49 minutes) of wall time on 8 cores, with eight runs sharing the machine (2392 s on commit 1151c7d). The table below gives the wall time of each bench's runs in that CI run, taken from the times of its run files, so each figure is close to its CPU time under CI's load.
+Every bench is a plain ngspice deck or a command in benches/ and flow/, run by `signoff`. The clean-clone run of `.ci/run` on commit e195939 reached the end of its spec check 2862 s after the clone, on 8 cores (the spec check of signoff/gemthrow.toml alone took 2451 s), and it was then stopped during its fault checks, because its spec check had failed on throw_change_vgon_recovery at ss_hot, which was not yet listed. Two hand runs of compression (tt and ff_hot) shared the machine for its first 10 minutes. The earlier whole runs took 2940 s (commit 531ed10) and 2392 s (commit 1151c7d). The table below gives the wall time of each bench's runs in the run of e195939, from the times of each run's own files, so each figure is close to its CPU time under CI's load. The throws bench takes 21.0% of their sum, against 51% (6899 of about 13,500 s) in the run of 531ed10.
 
 | bench | rows | runs | wall time of all runs | longest run |
 |---|---|---|---|---|
-| sparams | loss, isolation, return loss, settled rail | 4 | 932 s | 248 s |
-| compression | compression, stress, margin, well level, drift, rail under RF | 4 | 2043 s | 531 s |
-| wakeup | fast wake-up from three starting levels, against a slow-mode run | 4 | 1515 s | 412 s |
-| startup | slow start-up, ripple | 4 | 1773 s | 478 s |
-| idle | slow-mode current | 1 | 119 s | 119 s |
-| throws | function at tt, every corner, 8 mismatch samples at ss_cold; throw-change overshoot and recovery | 12 | 6899 s | 626 s |
-| vneg_sense | coarse margin over 8 mismatch samples at ss_cold and ff_hot | 16 | 133 s | 9 s |
-| gate_supply, gate_supply_startup, gate_supply_loop | on-gate level, over 8 mismatch samples at tt and ff_hot, drop, current, start-up, loop margin and bandwidth | 28 | 7 s | under 1 s |
-| model | model agreement, P0.1dB and spur | 4 | 75 s | 22 s |
-| sequencer | logic bench and reset test | 1 | 1 s | 1 s |
-| flow | sequencer through the stock flow | 1 | 70 s | 70 s |
-| core_loss | loss of the drawn core alone (signoff/sw_core.toml) | 4 | 267 s for the spec check | |
+| sparams | loss, isolation, return loss, settled rail | 4 | 1475 s | 396 s |
+| compression | compression, stress, margin, well level, drift, rail under RF | 4 | 4952 s | 1311 s |
+| wakeup | fast wake-up from three starting levels, against a slow-mode run | 4 | 2873 s | 765 s |
+| startup | slow start-up, ripple | 4 | 3843 s | 1017 s |
+| idle | slow-mode current | 1 | 301 s | 301 s |
+| throws | function at tt, every corner, 8 mismatch samples at ss_cold; throw-change overshoot and recovery of VNEG and VGON | 12 | 4071 s | 374 s |
+| vneg_sense | coarse margin over 8 mismatch samples at ss_cold and ff_hot | 16 | 226 s | 17 s |
+| gate_supply | on-gate level over three supplies, over 8 mismatch samples at tt and ff_hot, supply current | 20 | 878 s | 52 s |
+| gate_supply_events | ripple, supply steps, 12 pC draw | 4 | 244 s | 63 s |
+| gate_supply_startup, gate_supply_loop | start-up, loop margin and bandwidth | 8 | 144 s | 36 s |
+| model | model agreement, P0.1dB and spur | 4 | 285 s | 80 s |
+| sequencer | logic bench and reset test | 1 | 2 s | 2 s |
+| flow | sequencer through the stock flow | 1 | 102 s | 102 s |
+| all benches | | 83 | 19,396 s | |
 
-The fault checks took 634 s (gemthrow) and 200 s (sw_core) in the same run, and pytest passed 75 tests. The block benches fet_ron, arm_nodes, width_sweep, cp_slice, level_shifter and mode_changes are run by hand with `make bench BENCH=name CORNER=corner`.
+The throws bench was made shorter without dropping a row: the rail starts at -0.53 VDD with the pump enabled in slow mode, the four throw changes are 2.6 us apart, the tone is read as its 1.9 GHz component over four periods on a fixed grid, and the deck uses KLU at ngspice's default relative tolerance (doc/notes/throws-bench-time.rst). pytest passed 86 tests on the committed tree, run by hand, since the CI run of e195939 did not reach it. The block benches fet_ron, arm_nodes, width_sweep, cp_slice, level_shifter, mode_changes and the throw-charge and VGON-ceiling studies (charge_throw, charge_core, charge_throws, compression_vgon_high) are run by hand with `make bench BENCH=name CORNER=corner`.
 
 ## 7. Blocks
 
@@ -166,7 +179,7 @@ Each block is one file. The arms are xschem leaf cells, netlisted at build time,
 | cp_slice | spice/cp_slice.spice | cross-coupled negative pump slice, two 1 pF cap_mim_m3_1 flying capacitors and their drivers |
 | cp_clock | spice/cp_clock.spice | CLK buffer, per-slice toggle that freezes a stopped slice in its phase, non-overlapping plate drive; slices 1 to 3 run on COARSE while FAST or BOOST is high |
 | vneg_sense | spice/vneg_sense.spice | res_high_po divider from an EN-fed VDD to VNEG (fine trip at VNEG = -0.545 to -0.549 VDD, coarse tap 26 um below the midpoint, 6.3 to 7.5% short), fine and coarse StrongARM comparators with an 8/1 um input pair |
-| gate_supply | spice/gate_supply.spice | res_high_po feed from VDD, 20 pF of decoupling, and a shunt clamp: a Kuijk bandgap cell (1 : 24 pnp_05v5) hung from VGON, an error amplifier from VDD and a 32/1 um NMOS shunt; the high level of the level shifters' outputs |
+| gate_supply | spice/gate_supply.spice | cross-coupled doubler from CLK (0.13 pF flying plates, 5 V switches, well selectors) gated once each CLK cycle, a 0.5 pF boost doubler run by BOOST, by a start detector and after a long run of pump decisions, 160 pF reservoir in 16 plates of 71 x 71 um, a Kuijk bandgap cell (1 : 24 pnp_05v5) hung from VGON with a 32/8 um preamplifier, followers and a StrongARM comparator, a diode feed from VDD, and a shunt clamp on the error amplifier; the high level of the level shifters' outputs |
 | neg_level_shifter | spice/neg_level_shifter.spice | input buffer, cross-coupled g5v0d10v5 latch from VDD to VNEG, output inverters from VGON to VNEG |
 | gemthrow | spice/gemthrow.spice | top: core, wells, wires, 4 slices, 100 pF C_OUT, clock, sense, gate supply, 8 level shifters |
 | throw_sequencer | rtl/throw_sequencer.sv | break-before-make throw control, DEAD = 3 cycles, BOOST for 16 cycles after each make, reset to all-off |
@@ -183,7 +196,7 @@ The top-level ports are listed below.
 | EN | in | CMOS | enables the pump; low holds VNEG at VSS |
 | FAST | in | CMOS | 1 lets slices 1 to 3 run on the coarse decision (wake-up), 0 leaves slice 0 alone |
 | CTL_S1 to CTL_S4, CTL_H1 to CTL_H4 | in | CMOS | series and shunt arm controls from the sequencer (RST_N, THROW_EN and SEL[1:0] are its inputs) |
-| BOOST | in | CMOS | from the sequencer, lets slices 1 to 3 run on the coarse decision after a throw change |
+| BOOST | in | CMOS | from the sequencer, lets slices 1 to 3 run on the coarse decision after a throw change and runs the on-gate supply's boost doubler |
 
 ## 8. Set-up and tests
 
@@ -204,4 +217,4 @@ SIGNOFF FAIL gemthrow (not signed off): 1 passed; failed: spec, faults; not appl
 
 ## 9. Open items
 
-signoff/pending lists every row that is not met. On the drawn core, loss misses 1.2 dB at ss_hot, ss_cold and ff_hot and return loss misses 10 dB at every corner, after three recorded attempts at the series width. The P0.1dB stretch row reads 23.8 dBm at ss_cold (model, CI run). The planted fault well_tie_shorted no longer reaches a simulated circuit. The bandgap-referenced on-gate clamp engages slowly from off: a supply step from 1.62 to 1.98 V with an edge of 1 us or less takes VGON to about 1.96 V for up to 1.9 us (gate_supply_transient, doc/notes/gate-supply-cold.rst, section 6). Design failures met so far, with their causes and fixes, are in doc/notes/, the crossing runs are in doc/notes/crossings.rst, and doc/design_review.rst records the review findings and the runs that cover them.
+signoff/pending lists every row that is not met. On the drawn core, loss misses 1.2 dB at ss_hot and ff_hot (1.369 and 1.242 dB) and return loss misses 10 dB at every corner, after three recorded attempts at the series width. The on-gate supply misses its ripple, supply-current, start-up and level rows over mismatch, and its lowest level at ss_cold by 1 mV, after three recorded attempts (doc/notes/gate-supply-doubler.rst), and VGON's recovery after the first connection at ss_hot reads 2.58 us, not yet traced. The review of the doubler by hand calculation found nine faults, none mended yet (doc/design_review.rst, section 6). The P0.1dB stretch row reads 23.8 dBm at ss_cold (model). The planted fault well_tie_shorted no longer reaches a simulated circuit. With the widened series arm's charge one of 8 samples at ff_hot recovers in 2.05 us (doc/notes/throw-charge.rst). Design failures met so far, with their causes and fixes, are in doc/notes/, the crossing runs are in doc/notes/crossings.rst, and doc/design_review.rst records the review findings and the runs that cover them.
