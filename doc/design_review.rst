@@ -430,9 +430,10 @@ clean-clone CI run that the README quotes.
 
 The doubler changed the architecture, so it was read against the
 requirements by a reviewer who had no part in it, by hand calculation from
-the kit's cards and the logs of the design runs, with no simulation. Only GD-6 has been acted on, in
-part. Each open finding is listed in signoff/pending, through the row it
-breaks or under its own key.
+the kit's cards and the logs of the design runs, with no simulation. GD-4
+has since been fixed and run, and GD-6 acted on in part. Each open finding
+is listed in signoff/pending, through the row it breaks or under its own
+key.
 
 .. list-table::
    :header-rows: 1
@@ -486,7 +487,14 @@ breaks or under its own key.
      - A diode from that node to VDD.
      - A start-up variant with VDD off for 20 us and VGON emptied, at
        ss_cold and tt.
-     - Open, not run (gate_supply_restart).
+     - Run, fixed. Before the fix START never asserted at ss_cold or tt.
+       VGON read 1.004 V 29 to 37 us after re-power at ss_cold and took
+       20.0 us at tt (runs sim-rst-before-CORNER, schematic). With a diode-connected
+       nfet_01v8_lvt 0.42/1 um from sdx to VDD it reads 1.808 V at
+       ss_cold and 1.800 to 1.820 V at every corner (runs
+       sim-rst-after-CORNER, row gate_supply_restart_level). The restart
+       takes 8.1 to 28.9 us, as the cold start (listed under
+       gate_supply_restart_time).
    * - GD-5
      - The analog branches alone take 3.9 uA at tt, which leaves about
        61 fF of switched capacitance for all the logic. The estimate is

@@ -298,6 +298,13 @@ xsdk2 sink START VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218
 * Holds sdx against the inverter's coupling as VDD ramps, which otherwise
 * lifted sdx above VGON and released START at once
 xsdc sdx VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+
+* Drains sdx into VDD during a supply dropout, where the cap would hold it
+* near 1 V and keep START low on re-power. Low threshold to leave sdx under
+* the inverter's nfet threshold, minimum width for the cap's 80 fC or so, and
+* 1 um long to keep its leak from VDD small in regulation. It is reverse
+* biased as VDD ramps, so it cannot lift sdx.
+xsdr sdx sdx VDD VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905
 xsdn START sdx VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905
 xsdp START sdx VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905
 xstb START STARTB VDD VSS gate_supply_inv

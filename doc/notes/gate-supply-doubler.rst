@@ -32,8 +32,8 @@ shunt           nfet_01v8_lvt 2.5/0.5 um                              sinks the 
 small doubler   2 x cap_mim_m3_1 8.2 x 8.2 um, 5 V switches 0.5/0.5   one event a decision
 boost doubler   2 x cap_mim_m3_1 16 x 16 um, 5 V switches 2/0.5 um    with BOOST, RUN or START
 start detector  diode nfet_01v8 0.42/1 um into an inverter, sink of   START high below about 1.3 V (design
-                two 0.42/8 um in series gated by START, 6 x 6 um      value): forces pump and boost, holds
-                                                                      GATE low
+                two 0.42/8 um in series gated by START, 6 x 6 um,     value): forces pump and boost, holds
+                diode nfet_01v8_lvt 0.42/1 um to VDD                  GATE low
 run detector    res_high_po 9000 um from PUMP into 16 x 16 um,        RUN after a long run of pump
                 reset at each skip                                    decisions
 reservoir       16 x cap_mim_m3_1 71 x 71 um, about 160 pF            VGON to VSS
@@ -135,6 +135,7 @@ gate_supply            sim-gs-L-CORNER                   15 to 18 s
 gate_supply_events     sim-gs-LEV-CORNER                 46 to 63 s
 gate_supply_startup    sim-gs-LSU-CORNER                 31 to 36 s
 gate_supply_loop       sim-gs-MLP-CORNER                 3.6 to 7.0 s
+gate_supply_restart    sim-rst-after-CORNER              42 to 53 s
 =====================  ================================  ===========
 
 4. Attempts
@@ -216,7 +217,59 @@ holds about three periods of the limit cycle, and at ss_cold and 1.80 V it
 read 1.779 V where it caught the falling part of one. It now runs 10 us
 and reads the last 8 us.
 
-5. Open items
+5. Restart after a supply dropout
+---------------------------------
+
+The start detector's node sdx sits on a 6 x 6 um MIM capacitor so that
+VDD's ramp cannot couple it above VGON. In regulation sdx rises to 1.25 V
+at ss_cold and 1.38 V at tt. When VDD drops out the detector's diode from
+VGON, its sink and the inverter's gates all leave sdx floating, so it kept
+1.10 V at ss_cold after 20 us at 0 V with VGON emptied. On re-power the
+inverter read that as high and START never asserted, so neither the
+forced pumping nor the boost doubler ran.
+
+The fix is a diode-connected nfet_01v8_lvt of 0.42/1 um from sdx to VDD.
+It conducts only while VDD is below sdx by about its threshold, and
+drains sdx during the dropout. It is reverse biased in regulation and as
+VDD ramps, so the cold start is untouched.
+
+The gate_supply_restart bench starts from an operating point with VGON
+held at 1.80 V. VDD falls to 0 V in 1 us at 2 us, stays there for 20 us
+and returns in 1 us from 23 us. A 10 kohm bleed, switched across VGON for
+the dropout, empties the reservoir to under 0.2 mV. The level is the mean
+VGON over the last 8 us of the 37 us after re-power, and the time is taken
+from the start of the ramp as in gate_supply_startup. The figures before
+and after the fix are listed below (schematic, runs sim-rst-before-CORNER
+and sim-rst-after-CORNER).
+
+==============================  ==========  ==========  ==========  ==========  ==========  ==========
+figure                          ss_cold     ss_cold     tt          tt          ss_hot      ff_hot
+                                before      after       before      after       after       after
+==============================  ==========  ==========  ==========  ==========  ==========  ==========
+sdx at the end of the dropout   1.096 V     0.338 V     1.195 V     0.223 V     0.189 V     0.116 V
+highest START after re-power    0.04 mV     1.621 V     0.08 mV     1.803 V     1.622 V     1.985 V
+VGON after re-power             1.004 V     1.808 V     1.804 V     1.820 V     1.800 V     1.805 V
+restart to within 1%            none        16.2 us     20.0 us     11.9 us     28.9 us     8.1 us
+==============================  ==========  ==========  ==========  ==========  ==========  ==========
+
+Before the fix VGON at ss_cold was still climbing slowly at 1.06 V at the
+end of the run, so the 33.5 us that the bench printed there is not a
+settling time. At tt VGON recovered without START, in 20.0 us against the
+cold start's 11.6 us. After the fix the restart repeats the cold start,
+11.9 us at tt and 16.2 us at ss_cold. At ss_hot VGON is within 1% 15.9 us
+after the ramp, but the limit cycle then dips to 1.778 V at 51 us and
+leaves the band again until 28.9 us (scratch run sim-rst-scratch-ss_hot,
+the same deck with VGON written out). It rises back to 1.817 V by 55.5 us,
+a swing of about 39 mV, far wider than the ripple row's 3 us windows have
+shown. The restart time row misses its 5 us at every corner, as
+gate_supply_startup does.
+
+gate_supply_startup at tt and ss_cold reads 11.557 and 16.153 us before the
+fix (runs sim-rst-su-before-CORNER) and 11.556 and 16.153 us after it (runs
+sim-rst-su-a1-CORNER). The level before the dropout is 1.8049 V at ss_cold
+and 1.8194 V at tt in both.
+
+6. Open items
 -------------
 
 - Ripple, the worst of the three supplies, is 10.8 to 16.9 mV against
