@@ -31,7 +31,7 @@ vboostpulse boost_src 0 pulse(0 {vdd} 2.7u 1n 1n 1.9u 1)
 
 .control
 set num_threads=1
-save v(vgon) v(vdd)
+save v(vgon) v(vdd) v(xdut.run)
 
 * ------------------------------------------------------------------------------
 * Throw-change charge at the corner's supply
@@ -53,23 +53,35 @@ echo "vgon_recovery_us = $&vgon_recovery_us"
 * Ripple over the supply range
 * ------------------------------------------------------------------------------
 
-* Over the last 3 us of 6 us, once the approach from 1.80 V has settled
+* Over 30 us from 3 us, once the approach from 1.80 V has settled. At 1.62 V
+* and the hot corners the small doubler cannot carry the load alone, so the
+* run timer fires boost events in a cycle of about 13 us. A 3 us window
+* missed most of that swing, so the window holds two cycles and the timer's
+* rising edges are counted.
 
 alter idraw dc=0
 alter @idraw[pulse] = [ 0 0 3u 10n 10n 90n 1 ]
 alter @vboostpulse[pulse] = [ 0 0 2.7u 1n 1n 1.9u 1 ]
 
 set ripple = 0
+set timer_edges = 0
 foreach supply 1.62 1.80 1.98
   alter vdd dc=$supply
-  tran 5n 6u
-  meas tran top max v(vgon) from=3u to=6u
-  meas tran bottom min v(vgon) from=3u to=6u
+  tran 5n 33u
+  meas tran top max v(vgon) from=3u to=33u
+  meas tran bottom min v(vgon) from=3u to=33u
   let ripple_now = (top - bottom)*1e3
-  echo "supply $supply: ripple $&ripple_now mV"
+
+  let running = (v(xdut.run) gt $supply/2) * (time ge 3u)
+  let points = length(running)
+  let rising = (running[1,points-1] - running[0,points-2]) gt 0.5
+  let edges_now = mean(rising)*(points - 1)
+  echo "supply $supply: ripple $&ripple_now mV, run-timer edges $&edges_now"
   if ripple_now gt $ripple
     set ripple = $&ripple_now
   end
+  let timer_edges = $timer_edges + edges_now
+  set timer_edges = $&timer_edges
 end
 
 * ------------------------------------------------------------------------------
@@ -101,6 +113,7 @@ if $peak_fast_v gt $peak_slow_v
   let vgon_step_peak_v = $peak_fast_v
 end
 echo "vgon_ripple_mv = $&vgon_ripple_mv"
+echo "run_timer_edges = $timer_edges"
 echo "vgon_step_peak_fast_v = $peak_fast_v"
 echo "vgon_step_peak_slow_v = $peak_slow_v"
 echo "vgon_step_peak_v = $&vgon_step_peak_v"

@@ -131,8 +131,11 @@ xcontrol clk rst_n throw_en sel1 sel0 ctl_s1 ctl_s2 ctl_s3 ctl_s4 ctl_h1 ctl_h2 
 .ic v(xdut.vneg)={-0.53*vdd}
 
 * The frozen doubler of the operating point would leave VGON at VDD less a
-* threshold, so it starts at its regulated level.
-.ic v(xdut.vgon)=1.80
+* threshold, so it starts near its regulated level. The sequencer's outputs
+* are low in the operating point, and the reset state that follows at once
+* charges the four shunt arms' gates from VNEG to VGON, about 6 pC from the
+* reservoir. VGON therefore starts 40 mV high and lands near its level.
+.ic v(xdut.vgon)=1.84
 
 .control
 set num_threads=1

@@ -217,6 +217,30 @@ holds about three periods of the limit cycle, and at ss_cold and 1.80 V it
 read 1.779 V where it caught the falling part of one. It now runs 10 us
 and reads the last 8 us.
 
+The ripple bench read the peak to peak over the last 3 us of 6 us, shorter
+than the run timer's period, so it could not show whether the timer stays
+off in regulation (finding GD-6). It now reads 30 us from 3 us at each
+supply and counts the timer's rising edges. The table below gives the
+result (gate_supply_events, schematic, runs sim-lead-ev30-CORNER).
+
+=========  ==========  ==========  ==========  ===========  ===================
+corner     1.62 V      1.80 V      1.98 V      timer edges  VGON at 1.62 V
+=========  ==========  ==========  ==========  ===========  ===================
+tt         20.0 mV     25.2 mV     11.7 mV     0            1.789 to 1.809 V
+ss_hot     54.7 mV     12.5 mV     8.7 mV      1            1.779 to 1.834 V
+ss_cold    8.1 mV      27.5 mV     17.6 mV     0            1.804 to 1.812 V
+ff_hot     48.1 mV     25.9 mV     8.2 mV      6            1.772 to 1.821 V
+=========  ==========  ==========  ==========  ===========  ===================
+
+At 1.62 V and the hot corners the small doubler cannot carry the load
+alone, so VGON sags until the run timer fires and the boost doubler lifts
+it by 40 to 50 mV. Where the timer stays off VGON still wanders by 20 to
+28 mV over tens of microseconds, down to 1.764 V at ss_cold and 1.80 V,
+which the 3 us windows could not hold. The fixes are those of GD-1 and
+GD-2 in the design review (a coarse threshold in place of the run timer, a
+small doubler split for low supplies, a chopped preamplifier), and the
+row stays listed with these figures.
+
 5. Restart after a supply dropout
 ---------------------------------
 
