@@ -1,4 +1,4 @@
-Gemthrow slow-mode supply current with the rail regulated and no RF
+Gemthrow slow-mode supply current and ANT spectrum with the rails regulated and no RF
 
 * ------------------------------------------------------------------------------
 * Supply and ports
@@ -25,11 +25,14 @@ rfast  fast     0     100
 * ------------------------------------------------------------------------------
 
 .include ../spice/gemthrow.spice
-xdut ant rf1 rf2 rf3 rf4 vdd 0 clk en fast ctl_off ctl_off ctl_off ctl_off ctl_on ctl_on ctl_on ctl_on
+xdut ant rf1 rf2 rf3 rf4 vdd 0 clk en fast ctl_on ctl_off ctl_off ctl_off ctl_off ctl_on ctl_on ctl_on
 + ctl_off gemthrow
 
-* The sequencer's reset state: every series arm off, every shunt arm on,
-* BOOST low
+* Throw 1 connected, BOOST low. VGON's ripple reaches ANT through the on
+* series arm, which the reset state lacks, so the spur row needs a connected
+* throw. That is also the normal slow-mode state for the current row, and
+* sharing this run adds only the ff_hot run to CI, where a spur bench of its
+* own would add runs at tt and ff_hot.
 rctloff ctl_off 0   1k
 rctlon  vdd     ctl_on 1k
 
@@ -48,8 +51,10 @@ rctlon  vdd     ctl_on 1k
 
 .control
 set num_threads=1
-save v(vdd) v(xdut.vneg) v(xdut.pump) i(vdd)
-tran 1n 8u
+save v(vdd) v(xdut.vneg) v(xdut.pump) i(vdd) v(ant) v(xdut.vgon)
+
+* Only the settled 6 us (60 CLK periods) are kept, for the spectrum
+tran 1n 8u 2u
 
 * ------------------------------------------------------------------------------
 * Current over whole regulation cycles
@@ -57,7 +62,7 @@ tran 1n 8u
 
 * From one PUMP assertion to the last one in the run, so that VNEG is at the
 * same point of its cycle at both ends and C_OUT adds no charge
-meas tran supply avg v(vdd) from=1u to=8u
+meas tran supply avg v(vdd) from=2u to=8u
 let half = supply/2
 meas tran start when v(xdut.pump)=$&half rise=1 td=2u
 meas tran stop when v(xdut.pump)=$&half rise=last
@@ -71,6 +76,42 @@ let vneg_idle_v = vneg_stop
 echo "idd_slow_ua = $&idd_slow_ua"
 echo "idle_window_us = $&idle_window_us"
 echo "vneg_idle_v = $&vneg_idle_v"
+
+* ------------------------------------------------------------------------------
+* Spur at ANT over the same 6 us
+* ------------------------------------------------------------------------------
+
+meas tran vgon_high max v(xdut.vgon) from=2u to=8u
+meas tran vgon_low min v(xdut.vgon) from=2u to=8u
+let vgon_ripple_mv = (vgon_high - vgon_low)*1e3
+echo "vgon_ripple_mv = $&vgon_ripple_mv"
+
+* ngspice pads the 6001 points to 8192 with zeros and scales by the padded
+* length, so the lines are scaled back by the ratio. A flat-top window keeps
+* a line between bins within 0.01 dB.
+set specwindow=flattop
+linearize v(ant) v(xdut.vgon) v(xdut.vneg)
+let points = length(time)
+let padding = 2^ceil(ln(points)/ln(2))/points
+set padding = "$&padding"
+fft v(ant) v(xdut.vgon) v(xdut.vneg)
+let ant_line = mag(v(ant))*$padding
+let vgon_line = mag(v(xdut.vgon))*$padding
+let vneg_line = mag(v(xdut.vneg))*$padding
+meas sp ant_peak max ant_line from=1e6 to=100e6
+meas sp ant_peak_hz max_at ant_line from=1e6 to=100e6
+meas sp vgon_at_peak find vgon_line at=$&ant_peak_hz
+meas sp vneg_at_peak find vneg_line at=$&ant_peak_hz
+
+* dBm of a sine of this peak amplitude into the 50 ohm at ANT
+let ant_spur_dbm = db(ant_peak) + 10
+let ant_spur_mhz = ant_peak_hz/1e6
+let vgon_spur_line_uv = vgon_at_peak*1e6
+let vneg_spur_line_uv = vneg_at_peak*1e6
+echo "ant_spur_dbm = $&ant_spur_dbm"
+echo "ant_spur_mhz = $&ant_spur_mhz"
+echo "vgon_spur_line_uv = $&vgon_spur_line_uv"
+echo "vneg_spur_line_uv = $&vneg_spur_line_uv"
 .endc
 
 .end

@@ -421,9 +421,15 @@ clean-clone CI run that the README quotes.
        VNEG's.
      - model bench in the CI run (spur_vgon_dbm, from the largest line of
        VGON's own spectrum in a gate_supply deck and the on gates'
-       coupling to ANT); FFT of V(ANT) in the idle bench at tt and ff_hot.
-     - Model run in CI. The ripple row is missed (listed), and the FFT in
-       the idle bench is not run (listed as vgon_spur_fft).
+       coupling to ANT); FFT of V(ANT) from 1 to 100 MHz in the idle bench
+       with throw 1 connected at tt and ff_hot, row ant_spur_fft
+       (doc/notes/ant-spur-fft.rst).
+     - Run. -105.12 dBm at 1.343 MHz at tt and -105.44 dBm at 2.076 MHz at
+       ff_hot, extracted core (runs sim-spur-tt, sim-spur-ff_hot), against
+       -107.42 dBm from the model at tt (run sim-spur-model-tt). The line
+       holds within 0.003 dB with reltol 1e-5 and vntol 1e-9 (run
+       sim-spur-floor-tight-tt). The ripple row is still missed (listed),
+       and the 1.62 V corners are not run.
 
 6. Review of the on-gate doubler
 ================================
