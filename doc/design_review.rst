@@ -530,8 +530,11 @@ key.
      - margin risk
      - At least 4 sigma of separation at ss_cold.
      - gate_supply at ss_cold over 8 samples, with the clamp current.
-     - Open, not run. The 16 samples at tt and ff_hot show clamp currents
-       of 0.04 to 0.22 uA.
+     - Run, open. Over 8 samples at ss_cold and 1.80 V the clamp takes
+       0.05 to 2.25 uA, and the block 2.9 to 8.7 uA (run
+       sim-lead-gd7-ss_cold, schematic). No sample fights in full, but the
+       clamp conducts in one. The 16 samples at tt and ff_hot show 0.04 to
+       0.22 uA.
    * - GD-8
      - Junctions forward biased in normal operation at the pA level: the
        level shifters' output PMOS sources 0.16 to 0.22 V above their VDD
@@ -548,4 +551,4 @@ key.
      - cosmetic
      - Binned widths, comments mended.
      - None.
-     - Open.
+     - Open (gate_supply_bins).
