@@ -126,8 +126,11 @@ VNEG (2.26 mV) is also 1.3 dB under the line that the whole circuit shows.
 ----------------------
 
 The row runs at each corner's own supply, 1.80 V at tt and 1.98 V at ff_hot.
-VGON's ripple is largest at 1.62 V (up to 16.9 mV in gate_supply_events,
-listed as gate_supply_ripple), and neither ss corner is run here. The
+VGON's ripple is largest at 1.62 V and the hot corners (up to 54.7 mV over
+30 us in gate_supply_events, runs sim-lead-ev30-CORNER, listed as
+gate_supply_ripple), and neither ss corner is run here. Most of that swing
+comes from the run timer's cycle of about 13 us, far below the 1 MHz edge
+of the band. The
 throw connected is throw 1 only. The line's frequency follows the event
 pattern of the pump, so it moves between runs at 1 to 3 MHz, and the row
 judges the band's largest line wherever it falls.

@@ -284,9 +284,9 @@ cold start's 11.6 us. After the fix the restart repeats the cold start,
 after the ramp, but the limit cycle then dips to 1.778 V at 51 us and
 leaves the band again until 28.9 us (scratch run sim-rst-scratch-ss_hot,
 the same deck with VGON written out). It rises back to 1.817 V by 55.5 us,
-a swing of about 39 mV, far wider than the ripple row's 3 us windows have
-shown. The restart time row misses its 5 us at every corner, as
-gate_supply_startup does.
+a swing of about 39 mV, far wider than the ripple row's 3 us windows then
+showed. The ripple row now reads 30 us windows (section 4). The restart
+time row misses its 5 us at every corner, as gate_supply_startup does.
 
 gate_supply_startup at tt and ss_cold reads 11.557 and 16.153 us before the
 fix (runs sim-rst-su-before-CORNER) and 11.556 and 16.153 us after it (runs
