@@ -109,7 +109,7 @@ ff_hot     ff       1.98 V  85 C     low
 =============================
 
 Every figure in this section comes from the spec check of ``signoff run
-signoff/gemthrow.toml`` in the clean-clone CI run of commit e195939 unless
+signoff/gemthrow.toml`` in the clean-clone CI run of commit 008b28f unless
 it says otherwise. The switch core is simulated from the merged-finger
 extraction of its layout, and every other analog block from its
 schematic, with the sequencer co-simulated. Figures marked model come from
@@ -157,15 +157,15 @@ input P0.1dB (model)                   24.4 dBm    24.0 dBm    23.8 dBm    25.0 
 fast-mode wake-up                      2.46 us     2.45 us     2.95 us     2.36 us     at most 5
 slow-mode start-up                     11.7 us     14.2 us     15.3 us     11.2 us     at most 25
 VNEG in slow mode                      -0.98 V     -0.88 V     -0.88 V     -1.08 V
-VNEG ripple                            8.7 mV      7.5 mV      7.9 mV      8.8 mV      at most 50
-on-gate level VGON                     1.804 V     1.802 V     1.807 V     1.809 V
+VNEG ripple                            8.7 mV      7.6 mV      7.7 mV      8.8 mV      at most 50
+on-gate level VGON                     1.804 V     1.802 V     1.804 V     1.809 V
 throws routed                          4           4           4           4           4
 =====================================  ==========  ==========  ==========  ==========  ===========
 
 Loss misses 1.2 dB at ss_hot and ff_hot, and return loss misses 10 dB at
 every corner. With VGON regulated near 1.80 V at 1.62 V, loss is 0.081 dB
 lower at ss_hot and 0.061 dB lower at ss_cold than with VGON at 1.61 V
-(clean-clone CI run of 531ed10). On the schematic core the same rows read 0.85 to
+(1.450 and 1.229 dB in the clean-clone CI run of 531ed10). On the schematic core the same rows read 0.85 to
 1.10 dB and 10.83 to 12.07 dB (clean-clone CI run of cc913c2). The drawn
 core adds the licon contact resistance of its fingers and about 220 fF at
 ANT, and a trade of the series width on the extraction did not meet both
@@ -190,25 +190,34 @@ parameter                              tt          ss_hot      ss_cold     ff_ho
 VGON, lowest and highest, 3 supplies   1.798,      1.793,      1.779,      1.787,      1.78 to 1.83
                                        1.819 V     1.815 V     1.808 V     1.805 V
 VGON with VDD at 1.98 V                1.810 V     1.815 V     1.800 V     1.805 V     at most 1.84
-ripple, worst of 3 supplies            16.9 mV     13.1 mV     11.3 mV     10.8 mV     at most 7
-highest VGON over supply steps         1.815 V     1.816 V     1.820 V     1.824 V     at most 1.84
-highest VGON after a 12 pC draw        1.829 V     1.798 V     1.815 V     1.822 V     at most 1.84
-back within 2% after the draw          0.75 us     0.96 us     0.76 us     0.56 us     at most 2
-block current at 1.80 V                6.09 uA     6.37 uA     2.88 uA     7.53 uA     at most 5 (tt)
-start-up from a 1 us ramp, to 1%       11.6 us     21.6 us     16.2 us     19.6 us     at most 5
+ripple over 30 us, worst of 3 supplies 25.2 mV     54.7 mV     27.5 mV     48.1 mV     at most 7
+highest VGON over supply steps         1.815 V     1.816 V     1.814 V     1.824 V     at most 1.84
+highest VGON after a 12 pC draw        1.826 V     1.798 V     1.810 V     1.822 V     at most 1.84
+back within 2% after the draw          0.66 us     0.96 us     0.67 us     0.56 us     at most 2
+block current at 1.80 V                5.72 uA     5.87 uA     2.96 uA     7.56 uA     at most 5 (tt)
+start-up from a 1 us ramp, to 1%       11.6 us     20.7 us     16.2 us     8.2 us      at most 5
+VGON after a 20 us dropout             1.820 V     1.800 V     1.808 V     1.805 V     at least 1.78
+restart after that dropout, to 1%      11.9 us     28.9 us     16.2 us     8.1 us      at most 5
 clamp loop phase margin                75.4 deg    74.7 deg    81.3 deg    70.6 deg    at least 45
 clamp loop unity-gain frequency        0.127 MHz   0.104 MHz   0.132 MHz   0.130 MHz   at least 0.1
 =====================================  ==========  ==========  ==========  ==========  ==============
 
-Over 8 fixed-seed mismatch samples at tt and at ff_hot the level spans 1.756
-to 1.849 V, with 7 of the 16 samples below 1.78 V or above 1.83 V at some
-supply. The ripple, the supply current, the start-up, the level over
+The ripple is read over 30 us at each supply, two periods of the run
+timer that fires a boost event when the small doubler has run for many
+cycles in a row. At 1.62 V at ss_hot and ff_hot the small doubler cannot
+carry the load and the timer fires (doc/notes/gate-supply-doubler.rst,
+section 4). The dropout figures come from the gate_supply_restart bench,
+in which VDD falls to 0 V for 20 us with VGON emptied and returns in 1 us;
+the VGON level is the mean over the last 8 us of 37 us. Over 8 fixed-seed
+mismatch samples at tt and at ff_hot the level spans 1.757 to 1.848 V, with
+10 of the 16 samples below 1.78 V or above 1.83 V at some supply. The
+ripple, the supply current, the start-up and restart times, the level over
 mismatch and the 1.779 V at ss_cold miss their limits and are listed open.
-In the whole circuit VGON is back within 2% of its level 0.75 to 0.95 us
-after a throw change, except 2.58 us after the first connection at ss_hot
-(throws bench, listed open). Held at 1.84 V, VGON leaves every on FET within
-the 1.95 V range at 20 dBm (1.9465 V gate to drain at ff_hot, extracted core,
-run sim-hchg-vgonhigh-ff_hot, doc/notes/vgon-ceiling.rst).
+In the whole circuit VGON is back within 2% of its level 0.66 to 0.85 us
+after a throw change (throws bench, section 7). Held at 1.84 V, VGON leaves
+every on FET within the 1.95 V range at 20 dBm (1.9465 V gate to drain at
+ff_hot, extracted core, run sim-hchg-vgonhigh-ff_hot,
+doc/notes/vgon-ceiling.rst).
 
 5. Voltage share in an off stack
 ================================
@@ -225,7 +234,7 @@ FET 1                        38.6%       40.0%       39.7%       37.1%
 FET 2                        23.1%       22.7%       22.8%       23.5%
 FET 3                        17.6%       16.8%       17.0%       18.5%
 FET 4                        20.6%       20.4%       20.5%       21.0%
-largest Vgs                  1.86 V      1.86 V      1.86 V      1.87 V
+largest Vgs                  1.86 V      1.86 V      1.85 V      1.87 V
 largest Vgd                  1.90 V      1.91 V      1.89 V      1.91 V
 largest Vds                  1.44 V      1.44 V      1.47 V      1.39 V
 least off-FET margin         0.57 V      0.50 V      0.48 V      0.67 V
@@ -247,24 +256,26 @@ the least level that the well clamp holds over the last 10 periods.
 =================
 
 The supply current in each mode is listed below, with no RF applied. The
-slow-mode figure at tt is the mean over whole regulation cycles (idle
-bench). The wake-up figure is the mean from EN to the instant every gate is
-within 5% of its level, from VNEG at 0 V, and the fast-mode figure the mean
-once awake with FAST still high (wakeup bench). The slow-mode figure comes
-from the clean-clone CI run of e195939 and the fast-mode figures from the
-run of 531ed10, with the earlier on-gate clamp.
+slow-mode figure is the mean over whole regulation cycles (idle bench, run
+at tt and ff_hot). The wake-up figure is the mean from EN to the instant
+every gate is within 5% of its level, from VNEG at 0 V, and the fast-mode
+figure the mean once awake with FAST still high (wakeup bench). Every
+figure comes from the clean-clone CI run of 008b28f, with the on-gate
+doubler running from CLK.
 
 ===========================  ==========  ==========  ==========  ==========
 mode                         tt          ss_hot      ss_cold     ff_hot
 ===========================  ==========  ==========  ==========  ==========
-slow mode, settled           13.7 uA
-fast mode, while waking      60.9 uA     60.6 uA     49.5 uA     86.0 uA
-fast mode, awake             10.4 uA     8.1 uA      7.8 uA      32.7 uA
+slow mode, settled           13.7 uA                             21.7 uA
+fast mode, while waking      65.3 uA     64.9 uA     53.4 uA     73.3 uA
+fast mode, awake             13.2 uA     11.7 uA     10.4 uA     22.3 uA
 ===========================  ==========  ==========  ==========  ==========
 
 Once VNEG is within the coarse threshold, fast mode runs slice 0 alone, so
-its settled current stays near the slow-mode figure except at ff_hot.
-How the ff_hot figure splits between the blocks was not measured.
+its settled current stays within 0.6 uA of the slow-mode figure at tt and
+ff_hot. How each figure splits between the blocks was not measured; the
+on-gate supply alone draws 5.72 uA at tt and 7.56 uA at ff_hot (section
+4.3).
 
 7. Wake-up and throw change
 ===========================
@@ -273,20 +284,23 @@ Fast-mode wake-up is timed from EN until every switch gate is within 5% of
 its slow-mode level, from VNEG at 0, -0.4 and -0.8 V, against a slow-mode
 run in the same deck. A throw change in slow mode is followed by BOOST for
 16 cycles after the make, and VNEG must stay within 5% beyond the
-slow-mode level and return within 2% of it within 2 us. The figures come from the clean-clone CI run of e195939, whose wakeup bench
-starts VGON at 1.80 V, since the on-gate supply runs from CLK whatever EN.
-They are listed below.
+slow-mode level and return within 2% of it within 2 us. The figures come
+from the clean-clone CI run of 008b28f. The wakeup bench starts VGON at
+1.80 V, since the on-gate supply runs from CLK whatever EN, and the throws
+bench at 1.84 V, because the reset state turns the shunt arms on about
+5 ns into the run and their gates take about 6 pC from the reservoir
+(doc/notes/throws-vgon-start.rst). They are listed below.
 
 =======================================  ==========  ==========  ==========  ==========
 figure                                   tt          ss_hot      ss_cold     ff_hot
 =======================================  ==========  ==========  ==========  ==========
 wake-up, worst of three starts           2.46 us     2.45 us     2.95 us     2.36 us
-VNEG beyond the slow level while waking  1.43%       2.34%       2.04%       1.01%
-VNEG past the slow level, throw change   0.92%       1.01%       1.10%       0.86%
-recovery within 2%, throw change         1.25 us     1.15 us     1.15 us     1.45 us
-break to make                            303 ns      299 ns      302 ns      302 ns
-VGON droop at a throw change             0.042 V     0.037 V     0.039 V     0.051 V
-VGON back within 2%, throw change        0.75 us     2.58 us     0.75 us     0.95 us
+VNEG beyond the slow level while waking  1.58%       2.34%       2.04%       1.01%
+VNEG past the slow level, throw change   0.81%       1.08%       0.92%       0.90%
+recovery within 2%, throw change         1.25 us     1.15 us     1.25 us     1.45 us
+break to make                            302 ns      299 ns      302 ns      302 ns
+VGON droop at a throw change             0.042 V     0.043 V     0.038 V     0.051 V
+VGON back within 2%, throw change        0.75 us     0.77 us     0.66 us     0.85 us
 =======================================  ==========  ==========  ==========  ==========
 
 VNEG during wake-up in fast mode at each corner is plotted below
@@ -321,7 +335,7 @@ the compression bench at -10 and 20 dBm, is plotted below
 (doc/plots/gain.png). The model line holds the core and its wells alone
 between 50 ohm ports with the on gates at the level of the model's own
 gate_supply deck, while the transistor points also include the wires (plots
-from the clean-clone CI run of e195939).
+from the clean-clone CI run of 008b28f).
 
 .. image:: plots/gain.png
 
@@ -335,17 +349,30 @@ model figure                    tt           ss_hot       ss_cold      ff_hot
 H2 at 20 dBm                    -40.1 dBc    -36.8 dBc    -36.8 dBc    -42.5 dBc
 H3 at 20 dBm                    -45.6 dBc    -41.6 dBc    -41.3 dBc    -48.1 dBc
 ripple spur at ANT from VNEG    -107.4 dBm   -110.1 dBm   -109.6 dBm   -104.4 dBm
-ripple spur at ANT from VGON    -111.0 dBm   -112.6 dBm   -114.1 dBm   -111.8 dBm
-model loss against transistors  0.016 dB     0.023 dB     0.022 dB     0.012 dB
+ripple spur at ANT from VGON    -117.9 dBm   -112.6 dBm   -111.9 dBm   -120.7 dBm
+model loss against transistors  0.016 dB     0.023 dB     0.023 dB     0.012 dB
 ==============================  ===========  ===========  ===========  ===========
 
 The spur limit is -90 dBm, and the row takes the larger of the two spurs.
 VGON's spur comes from the largest line of VGON's spectrum in the model's
-own gate_supply deck (1.2 to 1.7 mV at 1.0 to 1.25 MHz), times the coupling
+own gate_supply deck (1.1 to 1.5 mV at 0.5 to 1.25 MHz), times the coupling
 of the four on gates to ANT. The events bench's larger ripple at the other
-supplies is not in it. The model's loss agrees with the transistors'
-within 0.2 dB at every corner, both taken on the drawn core in the same
-run.
+supplies and over 30 us is not in it. The model's loss agrees with the
+transistors' within 0.2 dB at every corner, both taken on the drawn core in
+the same run.
+
+The idle bench also takes the FFT of V(ANT) into 50 ohm from 1 to 100 MHz,
+with throw 1 connected in slow mode, over the last 60 CLK periods of 8 us
+(flat-top window), which holds both rails' ripple as the circuit makes it.
+Its largest line is a transistor figure, extracted core, from the same run.
+
+==============================  ==========================  ==========================  ===========
+figure                          tt                          ff_hot                      limit
+==============================  ==========================  ==========================  ===========
+largest line of V(ANT)          -105.12 dBm at 1.343 MHz    -105.43 dBm at 2.076 MHz    at most -90
+==============================  ==========================  ==========================  ===========
+
+At tt the line lies 2.3 dB above the model's VNEG spur (doc/notes/ant-spur-fft.rst).
 
 
 9. Noise

@@ -115,7 +115,7 @@ work and has not run.
      - Bodies start at their rectified level so that short windows suffice, and
        each bench's CPU time is recorded.
      - CPU time per bench in the README.
-     - Run. The wall time of each bench under CI's load is in the README, and the clean-clone CI run of 531ed10 took 49 minutes (2940 s).
+     - Run. The wall time of each bench under CI's load is in the README. The clean-clone CI run of 531ed10 took 49 minutes (2940 s), and that of 008b28f 63 minutes (3776 s), with compression at 3358 s and throws at 3250 s of 15,420 s summed over its benches.
 
 2. Second review
 ================
@@ -369,10 +369,12 @@ clean-clone CI run that the README quotes.
      - gate_supply, gate_supply_events, gate_supply_startup and
        gate_supply_loop at every corner, the levels and loop at 1.62,
        1.80 and 1.98 V (doc/notes/gate-supply-doubler.rst).
-     - Run. Loop 70.6 to 81.3 degrees and 0.104 to 0.132 MHz, supply
-       steps 1.815 to 1.824 V, recovery after a 12 pC draw 0.56 to
-       0.96 us (runs sim-gs-MLP-CORNER, sim-gs-LEV-CORNER). Ripple, supply
-       current, start-up and the level over mismatch are missed and
+     - Run. In the CI run of 008b28f: loop 70.6 to 81.3 degrees and
+       0.104 to 0.132 MHz over 1.62, 1.80 and 1.98 V, supply steps 1.814
+       to 1.824 V, recovery after a 12 pC draw 0.56 to 0.96 us (schematic
+       on-gate supply), as in the design runs sim-gs-MLP-CORNER and
+       sim-gs-LEV-CORNER. Ripple, supply current, start-up, restart time,
+       the level over mismatch and the level at ss_cold are missed and
        listed in signoff/pending (section 6).
    * - RV-2
      - VGON above 1.843 V at any moment takes the on FETs past 1.95 V
@@ -386,8 +388,9 @@ clean-clone CI run that the README quotes.
      - Run. With VGON held at 1.84 V every stress row holds: 1.9465,
        1.9418 and 1.9261 V gate to drain at ff_hot, ss_hot and ss_cold
        (runs sim-hchg-vgonhigh-CORNER), so the ceiling stands and cannot
-       be raised. The step and draw peaks are met, and one mismatch
-       sample exceeds 1.84 V at 1.98 V (listed).
+       be raised. In the CI run of 008b28f the step and draw peaks are
+       met (at most 1.824 and 1.826 V), and one mismatch sample reaches
+       1.848 V at 1.98 V (ff_hot sample 8, listed).
    * - RV-3
      - The kit inductor's 2.07 ohm puts the lever study's combination at
        about 1.21 dB at ss_hot on the high extraction.
@@ -412,7 +415,12 @@ clean-clone CI run that the README quotes.
        11.7 pC out of VGON. With that charge VNEG recovers in 1.15 us at
        ss_cold and 1.55 us at ff_hot (runs sim-hchg-scaled-CORNER), so
        BOOST and C_OUT stay. Over 8 samples at ff_hot one recovers in
-       2.05 us (listed as throw_recovery_mismatch).
+       2.05 us (listed as throw_recovery_mismatch). On the present core
+       in the CI run of 008b28f, VNEG recovers in 1.15 to 1.45 us and
+       VGON in 0.66 to 0.85 us at every corner (throws, extracted core),
+       with the throws bench starting VGON 40 mV high for the shunt
+       gates' charge at reset (doc/notes/throws-vgon-start.rst). The
+       widened core is not drawn yet.
    * - RV-5
      - VGON's ripple reaches ANT through every on gate at about -52 dB,
        so 20 mV of sawtooth gives -85.6 dBm against the -90 dBm spur row.
@@ -428,8 +436,11 @@ clean-clone CI run that the README quotes.
        ff_hot, extracted core (runs sim-spur-tt, sim-spur-ff_hot), against
        -107.42 dBm from the model at tt (run sim-spur-model-tt). The line
        holds within 0.003 dB with reltol 1e-5 and vntol 1e-9 (run
-       sim-spur-floor-tight-tt). The ripple row is still missed (listed),
-       and the 1.62 V corners are not run.
+       sim-spur-floor-tight-tt). The CI run of 008b28f gives the same
+       lines (-105.12 and -105.43 dBm), and the model's VGON spur reads
+       -111.9 to -120.7 dBm, under its VNEG spur at every corner. The
+       ripple row is still missed (listed), and the 1.62 V corners are
+       not run for the FFT.
 
 6. Review of the on-gate doubler
 ================================

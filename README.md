@@ -16,7 +16,7 @@ The datasheet is doc/datasheet.rst.
 
 ## 1. Results
 
-The table below holds every row of the specification. Its figures come from `signoff run signoff/gemthrow.toml` in the clean-clone CI run of commit e195939 (`.ci/run`), whose spec check ran to its end and which was then stopped during its fault checks (section 6), with the whole circuit as transistors and the sequencer co-simulated in Icarus. sw_core is simulated from the project's merged-finger extraction of its layout (section 2), and every other analog block from its schematic. signoff's own table calls such a run "on the schematic", because the blocks around the core have no layout. Figures at tt and the worst of tt, ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -40 C) and ff_hot (1.98 V, 85 C) are given.
+The table below holds every row of the specification. Its figures come from `signoff run signoff/gemthrow.toml` in the clean-clone CI run of commit 008b28f (`.ci/run`, section 6), with the whole circuit as transistors and the sequencer co-simulated in Icarus. sw_core is simulated from the project's merged-finger extraction of its layout (section 2), and every other analog block from its schematic. signoff's own table calls such a run "on the schematic", because the blocks around the core have no layout. Figures at tt and the worst of tt, ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -40 C) and ff_hot (1.98 V, 85 C) are given.
 
 | row | limit | tt | worst (corner) | source | status |
 |---|---|---|---|---|---|
@@ -31,7 +31,7 @@ The table below holds every row of the specification. Its figures come from `sig
 | function at typical | 4 throws | 4 | tt only | extracted core, throws | met |
 | function at every corner | 4 throws | 4 | 4 (all corners) | extracted core, throws | met |
 | function over 8 mismatch samples, ss_cold | 4 throws | | 4 (every sample) | extracted core, throws | met |
-| model loss against transistors | at most 0.2 dB | 0.016 dB | 0.023 dB (ss_hot) | model and extracted core, model | met |
+| model loss against transistors | at most 0.2 dB | 0.016 dB | 0.023 dB (ss_cold) | model and extracted core, model | met |
 | input P0.1dB (stretch) | at least 24 dBm | 24.4 dBm | 23.8 dBm (ss_cold) | model | missed at ss_cold, printed only |
 | ripple spur at ANT (stretch), the larger of VNEG's and VGON's | at most -90 dBm | -107.4 dBm | -104.4 dBm (ff_hot) | model | met, printed only |
 | sequencer self-checking bench | 0 errors | 0 | | Icarus, sequencer | met, 345,494 checks |
@@ -40,7 +40,7 @@ The table below holds every row of the specification. Its figures come from `sig
 | sequencer flow: setup and hold slack, slow corner | not negative | 77.1 ns, 0.30 ns | | OpenROAD, flow | met |
 | sequencer flow: setup and hold slack, fast corner | not negative | 78.7 ns, 0.10 ns | | OpenROAD, flow | met |
 
-With VGON regulated near 1.80 V the on arm's channel no longer follows the supply, and loss fell by 0.081 dB at ss_hot and 0.061 dB at ss_cold against the CI run of 531ed10 (1.450 and 1.229 dB), so ss_cold now meets its row. The loss and return-loss rows met on the schematic core (0.85 and 1.10 dB, 12.07 and 10.83 dB at tt and ss_hot, clean-clone CI run of cc913c2). The drawn core adds about 0.36 dB of loss, mostly licon contact resistance that the FET model does not hold, and about 220 fF at ANT, against a budget of 40 fF. sparams puts 711 fF (tt) and 776 fF (ss_hot) of shunt capacitance on the path, against 500 and 570 fF on the schematic. A width trade on the extraction did not meet both rows (section 2), so both stay listed in signoff/pending with their figures.
+With VGON regulated near 1.80 V the on arm's channel no longer follows the supply: in this run loss reads 1.369 dB at ss_hot and 1.168 dB at ss_cold, 0.081 and 0.061 dB below the 1.450 and 1.229 dB of the CI run of 531ed10, where VGON followed the supply to 1.61 V, so ss_cold now meets its row. The loss and return-loss rows met on the schematic core (0.85 and 1.10 dB, 12.07 and 10.83 dB at tt and ss_hot, clean-clone CI run of cc913c2). The drawn core adds about 0.36 dB of loss, mostly licon contact resistance that the FET model does not hold, and about 220 fF at ANT, against a budget of 40 fF. sparams puts 712 fF (tt) and 780 fF (ss_hot) of shunt capacitance on the path, against 500 and 570 fF on the schematic. A width trade on the extraction did not meet both rows (section 2), so both stay listed in signoff/pending with their figures.
 
 The project adds its own rows, which the same run judges at every corner. They are listed below.
 
@@ -53,28 +53,31 @@ The project adds its own rows, which the same run judges at every corner. They a
 | lowest on-arm deep n-well at 20 dBm | at least 0.1 V | 0.40 V | 0.18 V (ss_cold) | compression |
 | VNEG under the 20 dBm tone against the slow-mode level | at most 2% | 0.95% | 1.66% (ff_hot) | compression |
 | VNEG when the AC levels are taken against the slow-mode level | at most 2% | 0.19% | 0.49% (ss_hot) | sparams |
-| on-arm body drift per 100 ns at the end of the 20 dBm tone | at most 50 mV | 8.0 mV | 12.9 mV (ss_hot) | compression |
-| off-arm gate drift per 100 ns | at most 20 mV | 5.7 mV | 18.6 mV (ff_hot) | compression |
-| off-arm body drift per 100 ns | at most 150 mV | 2.5 mV | 8.8 mV (ff_hot) | compression |
-| VNEG overshoot beyond the slow-mode level after a throw change | at most 5% | 0.92% | 1.10% (ss_cold) | throws |
+| on-arm body drift per 100 ns at the end of the 20 dBm tone | at most 50 mV | 6.6 mV | 13.0 mV (ss_hot) | compression |
+| off-arm gate drift per 100 ns | at most 20 mV | 4.7 mV | 18.6 mV (ff_hot) | compression |
+| off-arm body drift per 100 ns | at most 150 mV | 1.9 mV | 8.7 mV (ff_hot) | compression |
+| VNEG overshoot beyond the slow-mode level after a throw change | at most 5% | 0.81% | 1.08% (ss_hot) | throws |
 | recovery within 2% after a throw change | at most 2 us | 1.25 us | 1.45 us (ff_hot) | throws |
-| VGON back within 2% after a throw change | at most 2 us | 0.75 us | 2.58 us (ss_hot) | throws, missed, listed open |
+| VGON back within 2% after a throw change | at most 2 us | 0.75 us | 0.85 us (ff_hot) | throws |
 | coarse trip short of the fine trip, 8 mismatch samples, ss_cold and ff_hot | at least 2% | | 3.21% (ss_cold, sample 8) | vneg_sense |
 | VGON of the on-gate supply alone, VDD held at 1.98 V | at most 1.84 V | 1.810 V | 1.815 V (ss_hot) | gate_supply |
-| the same, 8 mismatch samples at tt and ff_hot | at most 1.84 V | | 1.849 V (ff_hot, sample 8) | gate_supply, missed, listed open |
+| the same, 8 mismatch samples at tt and ff_hot | at most 1.84 V | | 1.848 V (ff_hot, sample 8) | gate_supply, missed, listed open |
 | lowest VGON over VDD of 1.62, 1.80 and 1.98 V | at least 1.78 V | 1.798 V | 1.779 V (ss_cold) | gate_supply, missed, listed open |
 | highest VGON over the same supplies | at most 1.83 V | 1.819 V | 1.819 V (tt) | gate_supply |
-| lowest and highest VGON, 8 mismatch samples at tt and ff_hot | 1.78 to 1.83 V | | 1.756 to 1.849 V | gate_supply, missed, listed open |
+| lowest and highest VGON, 8 mismatch samples at tt and ff_hot | 1.78 to 1.83 V | | 1.757 to 1.848 V | gate_supply, missed, listed open |
 | highest VGON after supply steps from 1.62 to 1.98 V, 10 ns and 1 us edges | at most 1.84 V | 1.815 V | 1.824 V (ff_hot) | gate_supply_events |
-| highest VGON after a 12 pC draw with BOOST | at most 1.84 V | 1.829 V | 1.829 V (tt) | gate_supply_events |
-| VGON back within 2% after the 12 pC draw | at most 2 us | 0.75 us | 0.96 us (ss_hot) | gate_supply_events |
-| VGON ripple, settled, worst of 1.62, 1.80 and 1.98 V | at most 7 mV | 16.9 mV | 16.9 mV (tt) | gate_supply_events, missed, listed open |
-| supply current of the on-gate supply at 1.80 V | at most 5 uA | 6.09 uA | tt only | gate_supply, missed, listed open |
-| on-gate supply start-up from a 1 us supply ramp, to within 1% | at most 5 us | 11.6 us | 21.6 us (ss_hot) | gate_supply_startup, missed, listed open |
+| highest VGON after a 12 pC draw with BOOST | at most 1.84 V | 1.826 V | 1.826 V (tt) | gate_supply_events |
+| VGON back within 2% after the 12 pC draw | at most 2 us | 0.66 us | 0.96 us (ss_hot) | gate_supply_events |
+| VGON ripple, settled, worst of 1.62, 1.80 and 1.98 V over 30 us | at most 7 mV | 25.2 mV | 54.7 mV (ss_hot) | gate_supply_events, missed, listed open |
+| largest line of V(ANT) from 1 to 100 MHz, slow mode, throw 1 connected | at most -90 dBm | -105.12 dBm | -105.12 dBm (tt; -105.43 dBm at ff_hot) | idle, tt and ff_hot |
+| supply current of the on-gate supply at 1.80 V | at most 5 uA | 5.72 uA | tt only | gate_supply, missed, listed open |
+| on-gate supply start-up from a 1 us supply ramp, to within 1% | at most 5 us | 11.6 us | 20.7 us (ss_hot) | gate_supply_startup, missed, listed open |
+| VGON after a 20 us supply dropout with VGON emptied, last 8 us of 37 us | at least 1.78 V | 1.820 V | 1.800 V (ss_hot) | gate_supply_restart |
+| on-gate supply restart after that dropout, to within 1% | at most 5 us | 11.9 us | 28.9 us (ss_hot) | gate_supply_restart, missed, listed open |
 | phase margin of the clamp loop, VDD held at 1.62, 1.80 and 1.98 V | at least 45 deg | 75.4 deg | 70.6 deg (ff_hot) | gate_supply_loop |
 | unity-gain frequency of the clamp loop, the same | at least 0.1 MHz | 0.127 MHz | 0.104 MHz (ss_hot) | gate_supply_loop |
 
-The on-gate supply is regulated by a clocked doubler (doc/notes/gate-supply-doubler.rst). It holds VGON at 1.78 to 1.82 V at every corner and supply, within 2 mV of the range row at ss_cold, but its limit cycle gives 10.8 to 16.9 mV of ripple, its level spreads by about 20 mV of sigma over mismatch, and it draws 6.1 uA and starts in 11.6 to 21.6 us. These rows are listed in signoff/pending after three recorded attempts, and a review of the doubler by hand calculation is recorded in doc/design_review.rst, section 6. The whole-circuit rows hold with it, because the whole-circuit benches start VGON at 1.80 V (the on-gate supply runs from CLK whatever EN) and the startup bench meets its 25 us with VGON's own start-up inside it.
+The on-gate supply is regulated by a clocked doubler (doc/notes/gate-supply-doubler.rst). Its mean level over 8 us lies at 1.779 to 1.819 V at every corner and supply, 1 mV under the range row at ss_cold, but over 30 us windows its limit cycle wanders by 25.2 to 54.7 mV peak to peak, and at ss_hot and ff_hot the small doubler cannot carry the load at 1.62 V, so its run timer fires boost events. Its level spreads by about 20 mV of sigma over mismatch, and it draws 5.72 uA at tt and starts in 8.2 to 20.7 us. These rows are listed in signoff/pending after three recorded attempts, and a review of the doubler by hand calculation is recorded in doc/design_review.rst, section 6. The whole-circuit rows hold with it, because the whole-circuit benches start VGON settled (the on-gate supply runs from CLK whatever EN) and the startup bench meets its 25 us with VGON's own start-up inside it. The throws bench starts VGON at 1.84 V, 40 mV high, because the reset state turns the shunt arms on about 5 ns into the run and their gates take about 6 pC from the reservoir (doc/notes/throws-vgon-start.rst); VGON is back within 2% 0.66 to 0.85 us after each throw change. The ripple spur at ANT, read from the FFT of V(ANT) in the idle bench, is -105.12 dBm at tt and -105.43 dBm at ff_hot, within 2.3 dB of the model's VNEG spur at tt (doc/notes/ant-spur-fft.rst).
 
 In the first run of this configuration (commit 56ec00d) the on FETs of the drawn core reached 1.956 V gate to drain at ff_hot, so the clamp of gate_supply was widened to hold the on gates at 1.76 V there (doc/notes/gate-supply.rst). That diode clamp followed process and temperature, up to 1.98 V at -40 C, and it has since been replaced by a bandgap-referenced clamp that holds VGON at 1.80 to 1.81 V at 1.98 V at every process and temperature (doc/notes/gate-supply-cold.rst). The off-arm gate drift at ff_hot sits close to its bound, and that bound only catches a gate that runs away.
 
@@ -86,8 +89,8 @@ The compression bench also reports the share of the ANT swing and the harmonics 
 | second harmonic | -47.0 dBc | -43.9 dBc | -44.6 dBc | -50.0 dBc |
 | third harmonic | -57.7 dBc | -54.0 dBc | -56.7 dBc | -58.4 dBc |
 | slow-mode VNEG | -0.97 V | -0.88 V | -0.88 V | -1.05 V |
-| on-gate level (VGON) | 1.804 V | 1.802 V | 1.807 V | 1.809 V |
-| net core current into VNEG under RF, one slice's capacity | 0.01, 16.7 uA | 0.03, 16.7 uA | 0.04, 16.6 uA | -0.11, 16.4 uA |
+| on-gate level (VGON) | 1.804 V | 1.802 V | 1.804 V | 1.809 V |
+| net core current into VNEG under RF, one slice's capacity | 0.01, 16.7 uA | 0.03, 16.7 uA | 0.04, 16.6 uA | -0.10, 16.4 uA |
 
 ## 2. Drawn core
 
@@ -108,14 +111,14 @@ gemthrow/model.py computes loss, isolation and return loss from arm on-resistanc
 | model figure | tt | ss_hot | ss_cold | ff_hot |
 |---|---|---|---|---|
 | loss at 2 GHz, model and transistors (core) | 1.023, 1.040 dB | 1.204, 1.226 dB | 1.002, 1.025 dB | 1.117, 1.129 dB |
-| isolation, model | 32.2 dB | 30.9 dB | 32.0 dB | 32.0 dB |
+| isolation, model | 32.2 dB | 30.9 dB | 31.9 dB | 32.0 dB |
 | return loss, model | 10.05 dB | 9.13 dB | 9.30 dB | 10.79 dB |
 | input P0.1dB | 24.4 dBm | 24.0 dBm | 23.8 dBm | 25.0 dBm |
 | least off-FET margin at 20 dBm | 0.549 V | 0.478 V | 0.451 V | 0.649 V |
 | H2 and H3 at 20 dBm | -40.1, -45.6 dBc | -36.8, -41.6 dBc | -36.8, -41.3 dBc | -42.5, -48.1 dBc |
 | ripple spur at ANT from VNEG | -107.4 dBm | -110.1 dBm | -109.6 dBm | -104.4 dBm |
-| ripple spur at ANT from VGON | -111.0 dBm | -112.6 dBm | -114.1 dBm | -111.8 dBm |
-| VGON level, peak-to-peak ripple and largest line (gate_supply deck) | 1.811 V, 6.5 mV, 1.73 mV at 1.0 MHz | 1.813 V, 4.2 mV, 1.47 mV at 1.0 MHz | 1.807 V, 4.2 mV, 1.22 mV at 1.0 MHz | 1.807 V, 5.7 mV, 1.25 mV at 1.25 MHz |
+| ripple spur at ANT from VGON | -117.9 dBm | -112.6 dBm | -111.9 dBm | -120.7 dBm |
+| VGON level, peak-to-peak ripple and largest line (gate_supply deck) | 1.812 V, 6.5 mV, 1.53 mV at 0.50 MHz | 1.813 V, 4.2 mV, 1.47 mV at 1.0 MHz | 1.807 V, 4.2 mV, 1.27 mV at 1.25 MHz | 1.807 V, 5.6 mV, 1.10 mV at 0.50 MHz |
 | coarse level short of the rail level | 7.0% | 6.6% | 6.0% | 7.4% |
 | fast wake-up | 2.80 us | 2.68 us | 2.89 us | 1.37 us |
 | throw-change recovery | 0.84 us | 0.73 us | 0.71 us | 0.44 us |
@@ -129,12 +132,12 @@ rtl/throw_sequencer.sv is checked by rtl/tb/throw_sequencer_tb.sv against an ind
 
 ## 5. Planted faults
 
-Each planted fault is a patch in tests/faults/ whose first lines say it is a deliberate test bug. signoff applies it to a copy of the project and reruns the row it names. The CI run of e195939 was stopped before its fault checks finished, so the results below are those of the clean-clone CI run of 531ed10. A second clean-clone run, on commit 3714d96, had not reached its fault checks when this README was written.
+Each planted fault is a patch in tests/faults/ whose first lines say it is a deliberate test bug. signoff applies it to a copy of the project and reruns the row it names. The results below are those of the clean-clone CI run of 008b28f (section 6).
 
 | fault | configuration | result |
 |---|---|---|
 | single_via_band: the A band of every arm reaches metal 2 through one via1 (layout) | signoff/sw_core.toml | caught by core_loss_2g0, 1.34 to 1.53 dB on the RC extraction at every corner |
-| flying_cap_tenth_side: both flying capacitors of cp_slice drawn at a tenth of their side (circuit, moves the model) | signoff/gemthrow.toml | caught by wakeup_fast, 6 us (the bench's ceiling) at every corner; by hand at tt the model bench's slice output impedance went from 191 to 8157 kohm |
+| flying_cap_tenth_side: both flying capacitors of cp_slice drawn at a tenth of their side (circuit, moves the model) | signoff/gemthrow.toml | caught by wakeup_fast, 6 us (the bench's ceiling) at every corner; by hand at tt, in an earlier run, the model bench's slice output impedance went from 191 to 8157 kohm (190 kohm without the fault in this run) |
 | shifter_body_on_ground: the output pull-downs of every level shifter in the grounded substrate instead of the isolated p-well (circuit) | signoff/gemthrow.toml | caught by wakeup_fast, 5.98 to 6 us at every corner; VNEG holds only -0.58 V in slow mode at tt |
 | short_dead_time: the break reloads the dead-time count two cycles short (logic) | signoff/gemthrow.toml | caught by sequencer_bench, 4974 errors |
 | well_tie_shorted: every series arm's deep n-well tied to VDD by metal (schematic arm) | signoff/gemthrow.toml | not caught, listed open: return_loss_ant already fails on the drawn core, so signoff judges the fault unable to catch anything; run by hand (sparams at tt, run wts_sp_tt), signoff also finds the drawn core no longer an extraction of the patched arm and simulates no RF row |
@@ -144,26 +147,27 @@ Three other slips were tried by hand and are not planted faults, because no row 
 
 ## 6. Benches
 
-Every bench is a plain ngspice deck or a command in benches/ and flow/, run by `signoff`. The clean-clone run of `.ci/run` on commit e195939 reached the end of its spec check 2862 s after the clone, on 8 cores (the spec check of signoff/gemthrow.toml alone took 2451 s), and it was then stopped during its fault checks, because its spec check had failed on throw_change_vgon_recovery at ss_hot, which was not yet listed. Two hand runs of compression (tt and ff_hot) shared the machine for its first 10 minutes. The earlier whole runs took 2940 s (commit 531ed10) and 2392 s (commit 1151c7d). The table below gives the wall time of each bench's runs in the run of e195939, from the times of each run's own files, so each figure is close to its CPU time under CI's load. The throws bench takes 21.0% of their sum, against 51% (6899 of about 13,500 s) in the run of 531ed10.
+Every bench is a plain ngspice deck or a command in benches/ and flow/, run by `signoff`. The clean-clone run of `.ci/run` on commit 008b28f took 3776 s (63 minutes) from the clone to its end on 8 cores, with the machine otherwise idle: the spec check of signoff/gemthrow.toml took 2051 s and its fault checks 1333 s, and the run missed the specification's aim of 30 minutes and kept within its limit of 120. The earlier whole runs took 2940 s (commit 531ed10) and 2392 s (commit 1151c7d). The table below gives the wall time of each bench's runs in the spec check of that run, from the times of each run's own files, so each figure is close to its CPU time under CI's load. The throws bench takes 21.1% of their sum (3250 of 15,420 s), against 51% (6899 of about 13,500 s) in the run of 531ed10.
 
 | bench | rows | runs | wall time of all runs | longest run |
 |---|---|---|---|---|
-| sparams | loss, isolation, return loss, settled rail | 4 | 1475 s | 396 s |
-| compression | compression, stress, margin, well level, drift, rail under RF | 4 | 4952 s | 1311 s |
-| wakeup | fast wake-up from three starting levels, against a slow-mode run | 4 | 2873 s | 765 s |
-| startup | slow start-up, ripple | 4 | 3843 s | 1017 s |
-| idle | slow-mode current | 1 | 301 s | 301 s |
-| throws | function at tt, every corner, 8 mismatch samples at ss_cold; throw-change overshoot and recovery of VNEG and VGON | 12 | 4071 s | 374 s |
-| vneg_sense | coarse margin over 8 mismatch samples at ss_cold and ff_hot | 16 | 226 s | 17 s |
-| gate_supply | on-gate level over three supplies, over 8 mismatch samples at tt and ff_hot, supply current | 20 | 878 s | 52 s |
-| gate_supply_events | ripple, supply steps, 12 pC draw | 4 | 244 s | 63 s |
-| gate_supply_startup, gate_supply_loop | start-up, loop margin and bandwidth | 8 | 144 s | 36 s |
-| model | model agreement, P0.1dB and spur | 4 | 285 s | 80 s |
+| sparams | loss, isolation, return loss, settled rail | 4 | 897 s | 240 s |
+| compression | compression, stress, margin, well level, drift, rail under RF | 4 | 3358 s | 890 s |
+| wakeup | fast wake-up from three starting levels, against a slow-mode run | 4 | 2089 s | 581 s |
+| startup | slow start-up, ripple | 4 | 3017 s | 880 s |
+| idle | slow-mode current at tt, FFT of V(ANT) at tt and ff_hot | 2 | 524 s | 264 s |
+| throws | function at tt, every corner, 8 mismatch samples at ss_cold; throw-change overshoot and recovery of VNEG and VGON | 12 | 3250 s | 330 s |
+| vneg_sense | coarse margin over 8 mismatch samples at ss_cold and ff_hot | 16 | 235 s | 17 s |
+| gate_supply | on-gate level over three supplies, over 8 mismatch samples at tt and ff_hot, supply current | 20 | 768 s | 49 s |
+| gate_supply_events | ripple over 30 us, supply steps, 12 pC draw | 4 | 588 s | 154 s |
+| gate_supply_restart | level and restart time after a 20 us supply dropout | 4 | 211 s | 58 s |
+| gate_supply_startup, gate_supply_loop | start-up, loop margin and bandwidth | 8 | 136 s | 35 s |
+| model | model agreement, P0.1dB and spur | 4 | 247 s | 73 s |
 | sequencer | logic bench and reset test | 1 | 2 s | 2 s |
-| flow | sequencer through the stock flow | 1 | 102 s | 102 s |
-| all benches | | 83 | 19,396 s | |
+| flow | sequencer through the stock flow | 1 | 99 s | 99 s |
+| all benches | | 88 | 15,420 s | |
 
-The throws bench was made shorter without dropping a row: the rail starts at -0.53 VDD with the pump enabled in slow mode, the four throw changes are 2.6 us apart, the tone is read as its 1.9 GHz component over four periods on a fixed grid, and the deck uses KLU at ngspice's default relative tolerance (doc/notes/throws-bench-time.rst). pytest passed 86 tests on the committed tree, run by hand, since the CI run of e195939 did not reach it. The block benches fet_ron, arm_nodes, width_sweep, cp_slice, level_shifter, mode_changes and the throw-charge and VGON-ceiling studies (charge_throw, charge_core, charge_throws, compression_vgon_high) are run by hand with `make bench BENCH=name CORNER=corner`.
+The throws bench was made shorter without dropping a row: the rail starts at -0.53 VDD with the pump enabled in slow mode, the four throw changes are 2.6 us apart, the tone is read as its 1.9 GHz component over four periods on a fixed grid, and the deck uses KLU at ngspice's default relative tolerance (doc/notes/throws-bench-time.rst). pytest passed 86 tests in the same CI run. The block benches fet_ron, arm_nodes, width_sweep, cp_slice, level_shifter, mode_changes and the throw-charge and VGON-ceiling studies (charge_throw, charge_core, charge_throws, compression_vgon_high) are run by hand with `make bench BENCH=name CORNER=corner`.
 
 ## 7. Blocks
 
@@ -217,4 +221,4 @@ SIGNOFF FAIL gemthrow (not signed off): 1 passed; failed: spec, faults; not appl
 
 ## 9. Open items
 
-signoff/pending lists every row that is not met. On the drawn core, loss misses 1.2 dB at ss_hot and ff_hot (1.369 and 1.242 dB) and return loss misses 10 dB at every corner, after three recorded attempts at the series width. The on-gate supply misses its ripple, supply-current, start-up and level rows over mismatch, and its lowest level at ss_cold by 1 mV, after three recorded attempts (doc/notes/gate-supply-doubler.rst), and VGON's recovery after the first connection at ss_hot reads 2.58 us, not yet traced. The review of the doubler by hand calculation found nine faults, none mended yet (doc/design_review.rst, section 6). The P0.1dB stretch row reads 23.8 dBm at ss_cold (model). The planted fault well_tie_shorted no longer reaches a simulated circuit. With the widened series arm's charge one of 8 samples at ff_hot recovers in 2.05 us (doc/notes/throw-charge.rst). Design failures met so far, with their causes and fixes, are in doc/notes/, the crossing runs are in doc/notes/crossings.rst, and doc/design_review.rst records the review findings and the runs that cover them.
+signoff/pending lists every row that is not met. On the drawn core, loss misses 1.2 dB at ss_hot and ff_hot (1.369 and 1.242 dB) and return loss misses 10 dB at every corner, after three recorded attempts at the series width. The on-gate supply misses its ripple (25.2 to 54.7 mV over 30 us), supply-current, start-up, restart-time and level rows over mismatch, and its lowest level at ss_cold by 1 mV, after three recorded attempts (doc/notes/gate-supply-doubler.rst). The review of the doubler by hand calculation found nine faults: GD-4 (no restart after a supply dropout) is fixed and run, the ripple windows of GD-6 are lengthened, GD-7 (clamp separation at ss_cold) is run and open, and the others are open; each open one is listed in signoff/pending (doc/design_review.rst, section 6). The P0.1dB stretch row reads 23.8 dBm at ss_cold (model). The planted fault well_tie_shorted no longer reaches a simulated circuit. With the widened series arm's charge one of 8 samples at ff_hot recovers in 2.05 us (doc/notes/throw-charge.rst). Design failures met so far, with their causes and fixes, are in doc/notes/, the crossing runs are in doc/notes/crossings.rst, and doc/design_review.rst records the review findings and the runs that cover them.
