@@ -55,7 +55,7 @@ ANT                           RF         0 V dc          antenna, 50 ohm
 RF1 to RF4                    RF         0 V dc          throws, 50 ohm
 VDD, VSS                      supply     1.62 to 1.98 V  single supply and ground
 CLK                           in         CMOS            10 MHz clock of the pump, comparators and sequencer
-EN                            in         CMOS            enables the pump; low leaves VNEG at VSS
+EN                            in         CMOS            enables the pump; low stops it, and VNEG then returns to VSS through the sense divider's 2.4 Mohm
 FAST                          in         CMOS            1 lets slices 1 to 3 run on the coarse decision
 CTL_S1 to CTL_S4              in         CMOS            series arm controls, from the sequencer
 CTL_H1 to CTL_H4              in         CMOS            shunt arm controls, from the sequencer

@@ -197,7 +197,7 @@ The top-level ports are listed below.
 | RF1 to RF4 | RF | 0 V dc | throws, 50 ohm |
 | VDD, VSS | supply | 1.62 to 1.98 V | single supply |
 | CLK | in | CMOS | 10 MHz clock for the pump, the comparators and the sequencer |
-| EN | in | CMOS | enables the pump; low holds VNEG at VSS |
+| EN | in | CMOS | enables the pump; low stops it, and VNEG then returns to VSS through the sense divider's 2.4 Mohm |
 | FAST | in | CMOS | 1 lets slices 1 to 3 run on the coarse decision (wake-up), 0 leaves slice 0 alone |
 | CTL_S1 to CTL_S4, CTL_H1 to CTL_H4 | in | CMOS | series and shunt arm controls from the sequencer (RST_N, THROW_EN and SEL[1:0] are its inputs) |
 | BOOST | in | CMOS | from the sequencer, lets slices 1 to 3 run on the coarse decision after a throw change and runs the on-gate supply's boost doubler |
