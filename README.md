@@ -147,27 +147,27 @@ Three other slips were tried by hand and are not planted faults, because no row 
 
 ## 6. Benches
 
-Every bench is a plain ngspice deck or a command in benches/ and flow/, run by `signoff`. The clean-clone run of `.ci/run` on commit 3a400e9, with a read-only copy of the shared folder beside the clone so that signoff's lock check ran (and passed), took 3732 s (62 minutes) from the clone to its end on 8 cores, with the machine otherwise idle: the spec check of signoff/gemthrow.toml took 2080 s and its fault checks 1210 s. It missed the specification's aim of 30 minutes and kept within its limit of 120. Every row's value in that run equals the one in the run of 008b28f that section 1 quotes, which took 3776 s without the lock beside it. The earlier whole runs took 2940 s (commit 531ed10) and 2392 s (commit 1151c7d). The table below gives the wall time of each bench's runs in the spec check of the run of 3a400e9, from the times of each run's own files, so each figure is close to its CPU time under CI's load. The throws bench takes 20.1% of their sum (3175 of 15,819 s; 21.1% in the run of 008b28f), against 51% (6899 of about 13,500 s) in the run of 531ed10.
+Every bench is a plain ngspice deck or a command in benches/ and flow/, run by `signoff`. The clean-clone run of `.ci/run` on commit c20f22e, with a read-only copy of the shared folder beside the clone so that signoff's lock check ran (and passed), took 2213 s (37 minutes) from the clone to its end on 8 cores, with the machine otherwise idle: the spec check of signoff/gemthrow.toml took 1188 s and its fault checks 694 s. It missed the specification's aim of 30 minutes and kept within its limit of 120. Every figure of section 1's tables reads the same in that run as in the run of 008b28f that section 1 quotes, which took 3776 s without the lock beside it. The earlier whole runs took 3732 s (commit 3a400e9), 2940 s (commit 531ed10) and 2392 s (commit 1151c7d). The table below gives the wall time of each bench's runs in the spec check of the run of c20f22e, from the times of each run's own files, so each figure is close to its CPU time under CI's load. The throws bench takes 17.8% of their sum (1617 of 9067 s; 20.1% in the run of 3a400e9 and 21.1% in the run of 008b28f), against 51% (6899 of about 13,500 s) in the run of 531ed10.
 
 | bench | rows | runs | wall time of all runs | longest run |
 |---|---|---|---|---|
-| sparams | loss, isolation, return loss, settled rail | 4 | 1115 s | 305 s |
-| compression | compression, stress, margin, well level, drift, rail under RF | 4 | 3821 s | 973 s |
-| wakeup | fast wake-up from three starting levels, against a slow-mode run | 4 | 2211 s | 590 s |
-| startup | slow start-up, ripple | 4 | 2897 s | 841 s |
-| idle | slow-mode current at tt, FFT of V(ANT) at tt and ff_hot | 2 | 468 s | 250 s |
-| throws | function at tt, every corner, 8 mismatch samples at ss_cold; throw-change overshoot and recovery of VNEG and VGON | 12 | 3175 s | 377 s |
-| vneg_sense | coarse margin over 8 mismatch samples at ss_cold and ff_hot | 16 | 227 s | 17 s |
-| gate_supply | on-gate level over three supplies, over 8 mismatch samples at tt and ff_hot, supply current | 20 | 734 s | 54 s |
-| gate_supply_events | ripple over 30 us, supply steps, 12 pC draw | 4 | 527 s | 139 s |
-| gate_supply_restart | level and restart time after a 20 us supply dropout | 4 | 192 s | 56 s |
-| gate_supply_startup, gate_supply_loop | start-up, loop margin and bandwidth | 8 | 119 s | 29 s |
-| model | model agreement, P0.1dB and spur | 4 | 240 s | 65 s |
-| sequencer | logic bench and reset test | 1 | 2 s | 2 s |
-| flow | sequencer through the stock flow | 1 | 92 s | 92 s |
-| all benches | | 88 | 15,819 s | |
+| sparams | loss, isolation, return loss, settled rail | 4 | 804 s | 217 s |
+| compression | compression, stress, margin, well level, drift, rail under RF | 4 | 2224 s | 576 s |
+| wakeup | fast wake-up from three starting levels, against a slow-mode run | 4 | 1416 s | 387 s |
+| startup | slow start-up, ripple | 4 | 1436 s | 409 s |
+| idle | slow-mode current at tt, FFT of V(ANT) at tt and ff_hot | 2 | 253 s | 133 s |
+| throws | function at tt, every corner, 8 mismatch samples at ss_cold; throw-change overshoot and recovery of VNEG and VGON | 12 | 1617 s | 165 s |
+| vneg_sense | coarse margin over 8 mismatch samples at ss_cold and ff_hot | 16 | 118 s | 8 s |
+| gate_supply | on-gate level over three supplies, over 8 mismatch samples at tt and ff_hot, supply current | 20 | 464 s | 28 s |
+| gate_supply_events | ripple over 30 us, supply steps, 12 pC draw | 4 | 338 s | 88 s |
+| gate_supply_restart | level and restart time after a 20 us supply dropout | 4 | 127 s | 35 s |
+| gate_supply_startup, gate_supply_loop | start-up, loop margin and bandwidth | 8 | 78 s | 20 s |
+| model | model agreement, P0.1dB and spur | 4 | 139 s | 38 s |
+| sequencer | logic bench and reset test | 1 | 1 s | 1 s |
+| flow | sequencer through the stock flow | 1 | 53 s | 53 s |
+| all benches | | 88 | 9067 s | |
 
-The throws bench was made shorter without dropping a row: the rail starts at -0.53 VDD with the pump enabled in slow mode, the four throw changes are 2.6 us apart, the tone is read as its 1.9 GHz component over four periods on a fixed grid, and the deck uses KLU at ngspice's default relative tolerance (doc/notes/throws-bench-time.rst). pytest passed 86 tests in both CI runs. The block benches fet_ron, arm_nodes, width_sweep, cp_slice, level_shifter, mode_changes and the throw-charge and VGON-ceiling studies (charge_throw, charge_core, charge_throws, compression_vgon_high) are run by hand with `make bench BENCH=name CORNER=corner`.
+The throws bench was made shorter without dropping a row: the rail starts at -0.53 VDD with the pump enabled in slow mode, the four throw changes are 2.6 us apart, the tone is read as its 1.9 GHz component over four periods on a fixed grid, and the deck uses KLU at ngspice's default relative tolerance (doc/notes/throws-bench-time.rst). pytest passed 86 tests in that run. The block benches fet_ron, arm_nodes, width_sweep, cp_slice, level_shifter, mode_changes and the throw-charge and VGON-ceiling studies (charge_throw, charge_core, charge_throws, compression_vgon_high) are run by hand with `make bench BENCH=name CORNER=corner`.
 
 ## 7. Blocks
 
