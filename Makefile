@@ -18,7 +18,7 @@ CORNER     ?= tt
 RUNS       ?= build/signoff/gemthrow
 CORNERS    ?=
 
-.PHONY: all netlists rtl layout extracted layout-png plots flow test pytest sequencer signoff signoff-core bench clean
+.PHONY: all netlists rtl layout extracted layout-png plots flow test pytest pending sequencer signoff signoff-core bench clean
 
 all: signoff
 
@@ -85,11 +85,16 @@ flow:
 # ----------------------------------------------------------------------------
 
 # The strap test reads the drawn core's RC extraction, so it runs after
-# the sign-off of sw_core.
-test: signoff pytest
+# the sign-off of sw_core. The open items close the log: signoff prints only
+# the rows that fail in its run, so the project's own rows are printed here.
+test: signoff pytest pending
 
 pytest:
 	$(PYTHON) -m pytest -q tests
+
+pending:
+	@echo "Open items (signoff/pending):"
+	@grep -v '^#' signoff/pending | grep -v '^[[:space:]]*$$'
 
 # Sequencer logic bench and reset test, in Icarus
 sequencer:

@@ -211,7 +211,7 @@ python3 -m pip install -r requirements.txt
 make test
 ```
 
-`make test` netlists the arms, compiles the sequencer, draws the core in Magic and extracts it, runs `signoff run` on signoff/sw_core.toml and then on signoff/gemthrow.toml, and last the pytest cases: the known-answer cases of the S-parameter, spectrum and model code, the plot generator's failure cases, the check of the layout script's strap resistances against the RC extraction, and the check of sw_wells' junction sizes against the layout's report. The project needs ngspice (with XSPICE and its Icarus co-simulation), xschem, Magic, netgen, KLayout, Icarus Verilog, Yosys and OpenROAD with the kit's stock OpenROAD-flow-scripts in FLOW_HOME, and `signoff`, the sign-off command installed on the machine. Only a last line of SIGNOFF PASS from `signoff` is a sign-off. signoff/sw_core.toml ends in SIGNOFF PASS, and while rows remain in signoff/pending the verdict of signoff/gemthrow.toml is SIGNOFF OPEN. The Python packages are numpy, scipy, scikit-rf, matplotlib and pytest. The SKY130 kit is found through PDK_ROOT. The sparams post also writes one Touchstone file per throw state and corner (build/touchstone/gemthrow_CORNER_throwN.s5p). `make plots RUNS=build/signoff/gemthrow NAME="..."` redraws the datasheet's plots from a finished run with doc/plots/make_plots.py, and `make layout-png` redraws doc/plots/sw_core.png with layout/plot_core.py.
+`make test` netlists the arms, compiles the sequencer, draws the core in Magic and extracts it, runs `signoff run` on signoff/sw_core.toml and then on signoff/gemthrow.toml, and last the pytest cases: the known-answer cases of the S-parameter, spectrum and model code, the plot generator's failure cases, the check of the layout script's strap resistances against the RC extraction, and the check of sw_wells' junction sizes against the layout's report; it ends by printing signoff/pending, whose project rows signoff does not print. The project needs ngspice (with XSPICE and its Icarus co-simulation), xschem, Magic, netgen, KLayout, Icarus Verilog, Yosys and OpenROAD with the kit's stock OpenROAD-flow-scripts in FLOW_HOME, and `signoff`, the sign-off command installed on the machine. Only a last line of SIGNOFF PASS from `signoff` is a sign-off. signoff/sw_core.toml ends in SIGNOFF PASS, and while rows remain in signoff/pending the verdict of signoff/gemthrow.toml is SIGNOFF OPEN. The Python packages are numpy, scipy, scikit-rf, matplotlib and pytest. The SKY130 kit is found through PDK_ROOT. The sparams post also writes one Touchstone file per throw state and corner (build/touchstone/gemthrow_CORNER_throwN.s5p). `make plots RUNS=build/signoff/gemthrow NAME="..."` redraws the datasheet's plots from a finished run with doc/plots/make_plots.py, and `make layout-png` redraws doc/plots/sw_core.png with layout/plot_core.py.
 
 `signoff run signoff/gemthrow.toml --release` was tried in the clone of the CI run of 983b464, after that run, and has not been run again on later commits. With the release bars no pending row may stand, so every open item fails, and its last line was:
 
@@ -221,4 +221,4 @@ SIGNOFF FAIL gemthrow (not signed off): 1 passed; failed: spec, faults; not appl
 
 ## 9. Open items
 
-signoff/pending lists every row that is not met. On the drawn core, loss misses 1.2 dB at ss_hot and ff_hot (1.369 and 1.242 dB) and return loss misses 10 dB at every corner, after three recorded attempts at the series width. The on-gate supply misses its ripple (25.2 to 54.7 mV over 30 us), supply-current, start-up, restart-time and level rows over mismatch, and its lowest level at ss_cold by 1 mV, after three recorded attempts (doc/notes/gate-supply-doubler.rst). The review of the doubler by hand calculation found nine faults: GD-4 (no restart after a supply dropout) is fixed and run, the ripple windows of GD-6 are lengthened, GD-7 (clamp separation at ss_cold) is run and open, and the others are open; each open one is listed in signoff/pending (doc/design_review.rst, section 6). The P0.1dB stretch row reads 23.8 dBm at ss_cold (model). The planted fault well_tie_shorted no longer reaches a simulated circuit. With the widened series arm's charge one of 8 samples at ff_hot recovers in 2.05 us (doc/notes/throw-charge.rst). Design failures met so far, with their causes and fixes, are in doc/notes/, the crossing runs are in doc/notes/crossings.rst, and doc/design_review.rst records the review findings and the runs that cover them.
+signoff/pending lists every row that is not met. On the drawn core, loss misses 1.2 dB at ss_hot and ff_hot (1.369 and 1.242 dB) and return loss misses 10 dB at every corner, after three recorded attempts at the series width. The on-gate supply misses its ripple (25.2 to 54.7 mV over 30 us), supply-current, start-up, restart-time and level rows over mismatch, and its lowest level at ss_cold by 1 mV, after three recorded attempts (doc/notes/gate-supply-doubler.rst). The review of the doubler by hand calculation found nine faults: GD-4 (no restart after a supply dropout) is fixed and run, the ripple windows of GD-6 are lengthened, GD-7 (clamp separation at ss_cold) is run and open, and the others are open; each open one is listed in signoff/pending (doc/design_review.rst, section 6). The P0.1dB stretch row reads 23.8 dBm at ss_cold (model). The planted fault well_tie_shorted no longer reaches a simulated circuit. CI's wall time misses the specification's 30-minute aim (section 6). With the widened series arm's charge one of 8 samples at ff_hot recovers in 2.05 us (doc/notes/throw-charge.rst). Design failures met so far, with their causes and fixes, are in doc/notes/, the crossing runs are in doc/notes/crossings.rst, and doc/design_review.rst records the review findings and the runs that cover them.
